@@ -1,0 +1,78 @@
+# Build and check rules of the pixel project.
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+BUILD    := build
+RTLB     := $(BUILD)/rtl
+
+.PHONY: all rtl decks sim test unit sequencer-bench sequencer-reset signoff stream-first-hit clean
+
+PYTHON   ?= python3
+VENV     := $(BUILD)/venv
+SIGNOFF  ?= signoff
+
+all: rtl
+
+# ---- Benches -----------------------------------------------------------------
+
+# Rewrite the generated decks from their writer.
+decks:
+	$(PYTHON) benches/write_decks.py
+
+# Whole-pixel stream at the typical corner.
+sim: rtl
+	$(SIGNOFF) sim signoff/pixel.toml stream --corner typ
+
+# The stream once more with the opposite first bit, outside CI.
+stream-first-hit: rtl
+	@mkdir -p $(BUILD)/stream-first-hit
+	$(PYTHON) benches/write_decks.py --first-bit 1 --out benches/stream.sp
+	$(SIGNOFF) sim signoff/pixel.toml stream --corner typ | tee $(BUILD)/stream-first-hit/result.txt; \
+	status=$$?; $(PYTHON) benches/write_decks.py --first-bit 0 --out benches/stream.sp; exit $$status
+
+# ---- Tests -------------------------------------------------------------------
+
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet pytest
+
+unit: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: rtl
+	$(SIGNOFF) run signoff/pixel.toml
+
+test: rtl unit sequencer-bench sequencer-reset signoff
+	@echo "pending items:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)
+
+# ---- Wake-up sequencer (Icarus, loaded by ngspice d_cosim) ----------------
+
+rtl: $(RTLB)/wake_sequencer.vvp
+
+$(RTLB)/wake_sequencer.vvp: rtl/wake_sequencer.sv
+	@mkdir -p $(RTLB)
+	$(IVERILOG) -g2012 -s wake_sequencer -o $@ $<
+
+$(RTLB)/tb_wake_sequencer.vvp: rtl/tb_wake_sequencer.sv rtl/wake_sequencer.sv
+	@mkdir -p $(RTLB)
+	$(IVERILOG) -g2012 -s tb_wake_sequencer -o $@ $^
+
+$(RTLB)/tb_wake_reset.vvp: rtl/tb_wake_reset.sv rtl/wake_sequencer.sv
+	@mkdir -p $(RTLB)
+	$(IVERILOG) -g2012 -s tb_wake_reset -o $@ $^
+
+# Each prints its figure line last; the vvp log is kept beside the vvp.
+# Fails when the simulation does not run or does not print its figure.
+sequencer-bench: $(RTLB)/tb_wake_sequencer.vvp
+	$(VVP) -n $< | tee $(RTLB)/tb_wake_sequencer.log
+	@grep -q '^failures = [0-9]' $(RTLB)/tb_wake_sequencer.log
+	@grep '^failures = ' $(RTLB)/tb_wake_sequencer.log | tail -n 1
+
+sequencer-reset: $(RTLB)/tb_wake_reset.vvp
+	$(VVP) -n $< | tee $(RTLB)/tb_wake_reset.log
+	@grep -q '^unknown_outputs = [0-9]' $(RTLB)/tb_wake_reset.log
+	@grep '^unknown_outputs = ' $(RTLB)/tb_wake_reset.log | tail -n 1

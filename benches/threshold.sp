@@ -1,0 +1,145 @@
+kutter-spark threshold
+* Written by benches/write_decks.py (charge staircase); edit the writer, not this file.
+
+.include supplies.spice
+.include ../cells/pixel.spice
+.param vdd=1.2 tclk=4n cdet=30f
+
+* clock through a kit buffer, rising at every multiple of tclk
+Vclk clk_s 0 PULSE(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
+Xbclk clk clk_s vddb 0 sg13g2_buf_4
+
+* cold start: rst_n released at 40 ns, en a few cycles later
+Vrstn rst_n_s 0 PWL(0 0 40n 0 40.05n {vdd})
+Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1
+Ven en_s 0 PWL(0 0 {12*tclk+0.5n} 0 {12*tclk+0.55n} {vdd})
+Xben en en_s vddb 0 sg13g2_buf_1
+
+* trim code 8
+Vtrim1 trim_one 0 {vdd}
+Vtrim0 trim_zero 0 0
+Xbt3 trim3 trim_one vddb 0 sg13g2_buf_1
+Xbt2 trim2 trim_zero vddb 0 sg13g2_buf_1
+Xbt1 trim1 trim_zero vddb 0 sg13g2_buf_1
+Xbt0 trim0 trim_zero vddb 0 sg13g2_buf_1
+
+* staircase from cycle 140: empty, level, 1000 e, level, for each level
+Ilevel0a det 0 PULSE(0 4.80653e-08 {141*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior0 det 0 PULSE(0 1.60218e-07 {142*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel0b det 0 PULSE(0 4.80653e-08 {143*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel1a det 0 PULSE(0 5.20707e-08 {145*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior1 det 0 PULSE(0 1.60218e-07 {146*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel1b det 0 PULSE(0 5.20707e-08 {147*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel2a det 0 PULSE(0 5.60762e-08 {149*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior2 det 0 PULSE(0 1.60218e-07 {150*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel2b det 0 PULSE(0 5.60762e-08 {151*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel3a det 0 PULSE(0 6.00816e-08 {153*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior3 det 0 PULSE(0 1.60218e-07 {154*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel3b det 0 PULSE(0 6.00816e-08 {155*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel4a det 0 PULSE(0 6.40871e-08 {157*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior4 det 0 PULSE(0 1.60218e-07 {158*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel4b det 0 PULSE(0 6.40871e-08 {159*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel5a det 0 PULSE(0 6.80925e-08 {161*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior5 det 0 PULSE(0 1.60218e-07 {162*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel5b det 0 PULSE(0 6.80925e-08 {163*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel6a det 0 PULSE(0 7.20979e-08 {165*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior6 det 0 PULSE(0 1.60218e-07 {166*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel6b det 0 PULSE(0 7.20979e-08 {167*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel7a det 0 PULSE(0 7.61034e-08 {169*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior7 det 0 PULSE(0 1.60218e-07 {170*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel7b det 0 PULSE(0 7.61034e-08 {171*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel8a det 0 PULSE(0 8.01088e-08 {173*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior8 det 0 PULSE(0 1.60218e-07 {174*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel8b det 0 PULSE(0 8.01088e-08 {175*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel9a det 0 PULSE(0 8.41143e-08 {177*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior9 det 0 PULSE(0 1.60218e-07 {178*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel9b det 0 PULSE(0 8.41143e-08 {179*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel10a det 0 PULSE(0 8.81197e-08 {181*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior10 det 0 PULSE(0 1.60218e-07 {182*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel10b det 0 PULSE(0 8.81197e-08 {183*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel11a det 0 PULSE(0 9.21252e-08 {185*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior11 det 0 PULSE(0 1.60218e-07 {186*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel11b det 0 PULSE(0 9.21252e-08 {187*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel12a det 0 PULSE(0 9.61306e-08 {189*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior12 det 0 PULSE(0 1.60218e-07 {190*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel12b det 0 PULSE(0 9.61306e-08 {191*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel13a det 0 PULSE(0 1.00136e-07 {193*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior13 det 0 PULSE(0 1.60218e-07 {194*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel13b det 0 PULSE(0 1.00136e-07 {195*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel14a det 0 PULSE(0 1.04141e-07 {197*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior14 det 0 PULSE(0 1.60218e-07 {198*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel14b det 0 PULSE(0 1.04141e-07 {199*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel15a det 0 PULSE(0 1.08147e-07 {201*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior15 det 0 PULSE(0 1.60218e-07 {202*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel15b det 0 PULSE(0 1.08147e-07 {203*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel16a det 0 PULSE(0 1.12152e-07 {205*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior16 det 0 PULSE(0 1.60218e-07 {206*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel16b det 0 PULSE(0 1.12152e-07 {207*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+
+Xpixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr ibias hit valid cal_timeout vdd 0 pixel
+
+* next-stage loads
+Xlhit hit_l hit vddb 0 sg13g2_buf_1
+Xlvalid valid_l valid vddb 0 sg13g2_buf_1
+Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
+
+.tran 100p {211*tclk}
+
+.control
+save v(clk_s) v(vdd) v(hit) v(valid) i(Vdd) i(Vrst) i(Vcal) i(Vthr)
+run
+
+* take the clock period from the run, so tclk needs no copy here
+meas tran tper trig v(clk_s) val=0.6 rise=10 targ v(clk_s) val=0.6 rise=11
+set period = "$&tper"
+
+linearize v(hit) v(valid)
+let step = time[1] - time[0]
+
+* lowest level that reads as a hit, after an empty window and after a hit
+compose level values 300 325 350 375 400 425 450 475 500 525 550 575 600 625 650 675 700
+let after_empty = 725
+let after_hit = 725
+let flips_empty = 0
+let flips_hit = 0
+let last_empty = 0
+let last_hit = 0
+let invalid = 0
+let k = 0
+while k lt 17
+  let at = floor((140+4*k+1+2)*$period/step + 0.5)
+  let seen = v(hit)[at] gt 0.6
+  let good = v(valid)[at] gt 0.6
+  let invalid = invalid + (good = 0)
+  if seen and (after_empty gt level[k])
+    let after_empty = level[k]
+  end
+  let flips_empty = flips_empty + (seen ne last_empty)
+  let last_empty = seen
+  let at = floor((140+4*k+3+2)*$period/step + 0.5)
+  let seen = v(hit)[at] gt 0.6
+  let good = v(valid)[at] gt 0.6
+  let invalid = invalid + (good = 0)
+  if seen and (after_hit gt level[k])
+    let after_hit = level[k]
+  end
+  let flips_hit = flips_hit + (seen ne last_hit)
+  let last_hit = seen
+  let k = k + 1
+end
+
+* a staircase that never crosses, or crosses back, gives no threshold
+if invalid = 0 and flips_empty = 1 and flips_hit = 1
+  let electrons_after_empty = after_empty - 12.5
+  let electrons_after_hit = after_hit - 12.5
+  if abs(electrons_after_empty - 500) gt abs(electrons_after_hit - 500)
+    let electrons = electrons_after_empty
+  else
+    let electrons = electrons_after_hit
+  end
+  print electrons electrons_after_empty electrons_after_hit
+else
+  print invalid flips_empty flips_hit
+end
+.endc
+.end

@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""Bench deck writer"""
+
+import argparse
+import pathlib
+
+HERE = pathlib.Path(__file__).parent
+ELECTRON = 1.602176634e-19
+RUN_CYCLE = 140
+STREAM_CYCLES = 100
+STREAM_SEED = 0x5A
+JITTER_SEED = 0x33
+STAIR_LOW, STAIR_HIGH, STAIR_STEP = 300, 700, 25
+
+
+def prbs7(seed, count):
+    """Bits of x^7 + x^6 + 1 from a nonzero 7-bit seed."""
+    state, bits = seed & 0x7F, []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def stream_pattern(first_bit):
+    bits = prbs7(STREAM_SEED, STREAM_CYCLES)
+    bits[0] = first_bit
+    if not any(bits[i:i + 3] == [1, 1, 0] for i in range(STREAM_CYCLES - 2)):
+        raise SystemExit("stream pattern has no hit, hit, empty sequence")
+    return bits
+
+
+def jitter(count):
+    """Each pulse's start within its window, as a fraction of it, in steps of 1/7."""
+    words = prbs7(JITTER_SEED, 3 * count)
+    return [(4 * words[3 * k] + 2 * words[3 * k + 1] + words[3 * k + 2]) / 7 for k in range(count)]
+
+
+def pulse(name, cycle, electrons, share):
+    """A 1 ns detector current pulse with 0.1 ns edges, starting 0.45 to 0.8 ns after the falling clock edge."""
+    amps = electrons * ELECTRON / 1e-9
+    start = f"{cycle}*tclk+tclk/2+0.45n+{share:.4f}*max(0,tclk/2-1.65n)"
+    return f"I{name} det 0 PULSE(0 {amps:.6g} {{{start}}} 100p 100p 900p 1)"
+
+
+def pixel_bench(title, origin, sources, stop_cycle):
+    return [
+        title,
+        f"* Written by benches/write_decks.py ({origin}); edit the writer, not this file.",
+        "",
+        ".include supplies.spice",
+        ".include ../cells/pixel.spice",
+        ".param vdd=1.2 tclk=4n cdet=30f",
+        "",
+        "* clock through a kit buffer, rising at every multiple of tclk",
+        "Vclk clk_s 0 PULSE(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})",
+        "Xbclk clk clk_s vddb 0 sg13g2_buf_4",
+        "",
+        "* cold start: rst_n released at 40 ns, en a few cycles later",
+        "Vrstn rst_n_s 0 PWL(0 0 40n 0 40.05n {vdd})",
+        "Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1",
+        "Ven en_s 0 PWL(0 0 {12*tclk+0.5n} 0 {12*tclk+0.55n} {vdd})",
+        "Xben en en_s vddb 0 sg13g2_buf_1",
+        "",
+        "* trim code 8",
+        "Vtrim1 trim_one 0 {vdd}",
+        "Vtrim0 trim_zero 0 0",
+        "Xbt3 trim3 trim_one vddb 0 sg13g2_buf_1",
+        "Xbt2 trim2 trim_zero vddb 0 sg13g2_buf_1",
+        "Xbt1 trim1 trim_zero vddb 0 sg13g2_buf_1",
+        "Xbt0 trim0 trim_zero vddb 0 sg13g2_buf_1",
+        "",
+        *sources,
+        "",
+        "Xpixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr ibias hit valid cal_timeout vdd 0 pixel",
+        "",
+        "* next-stage loads",
+        "Xlhit hit_l hit vddb 0 sg13g2_buf_1",
+        "Xlvalid valid_l valid vddb 0 sg13g2_buf_1",
+        "Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1",
+        "",
+        f".tran 100p {{{stop_cycle}*tclk}}",
+        "",
+        ".control",
+        "save v(clk_s) v(vdd) v(hit) v(valid) i(Vdd) i(Vrst) i(Vcal) i(Vthr)",
+        "run",
+        "",
+        "* take the clock period from the run, so tclk needs no copy here",
+        "meas tran tper trig v(clk_s) val=0.6 rise=10 targ v(clk_s) val=0.6 rise=11",
+        "set period = \"$&tper\"",
+        "",
+    ]
+
+
+def sampled():
+    """Hit and valid on an even grid, in a plot of their own."""
+    return ["linearize v(hit) v(valid)", "let step = time[1] - time[0]", ""]
+
+
+def sample_at(cycle_expression):
+    """Hit and valid two edges after the window of the cycle."""
+    return [
+        f"  let at = floor(({cycle_expression}+2)*$period/step + 0.5)",
+        "  let seen = v(hit)[at] gt 0.6",
+        "  let good = v(valid)[at] gt 0.6",
+    ]
+
+
+def stream_deck(first_bit):
+    bits, shares = stream_pattern(first_bit), jitter(STREAM_CYCLES)
+    sources = [f"* hits of 1000 e in a pseudo-random pattern from cycle {RUN_CYCLE}"]
+    sources += [pulse(f"hit{k}", RUN_CYCLE + k, 1000, share) for k, (bit, share) in enumerate(zip(bits, shares)) if bit]
+    lines = pixel_bench("kutter-spark hit stream", f"first bit {first_bit}", sources, RUN_CYCLE + STREAM_CYCLES + 3)
+    lines += [
+        "* power over the stream, with the references and the bias current",
+        f"let from = {RUN_CYCLE}*tper",
+        f"let to = {RUN_CYCLE + STREAM_CYCLES}*tper",
+        "meas tran idd avg i(Vdd) from=$&from to=$&to",
+        "meas tran irst avg i(Vrst) from=$&from to=$&to",
+        "meas tran ical avg i(Vcal) from=$&from to=$&to",
+        "meas tran ithr avg i(Vthr) from=$&from to=$&to",
+        "meas tran vsupply avg v(vdd) from=$&from to=$&to",
+        "let power = 1e6*(-idd*vsupply - irst*0.9 - ical*0.8 - ithr*1.0 + 2u*vsupply)",
+        "set power_v = \"$&power\"",
+        "",
+        *sampled(),
+        "* pair each hit sample with the window two edges earlier",
+        "compose expect values " + " ".join(map(str, bits)),
+        "let correct = 0",
+        "let missed = 0",
+        "let false_hits = 0",
+        "let invalid = 0",
+        "let k = 0",
+        f"while k lt {STREAM_CYCLES}",
+        *sample_at(f"{RUN_CYCLE}+k"),
+        "  let want = expect[k]",
+        "  if good = 0",
+        "    let invalid = invalid + 1",
+        "  end",
+        "  if good and (seen = want)",
+        "    let correct = correct + 1",
+        "  end",
+        "  if want and (not (good and seen))",
+        "    let missed = missed + 1",
+        "  end",
+        "  if (not want) and good and seen",
+        "    let false_hits = false_hits + 1",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        "let power_uw = $power_v",
+        "print correct missed false_hits invalid power_uw",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def threshold_deck():
+    levels = list(range(STAIR_LOW, STAIR_HIGH + 1, STAIR_STEP))
+    sources = [f"* staircase from cycle {RUN_CYCLE}: empty, level, 1000 e, level, for each level"]
+    for k, electrons in enumerate(levels):
+        base = RUN_CYCLE + 4 * k
+        sources.append(pulse(f"level{k}a", base + 1, electrons, 0.5))
+        sources.append(pulse(f"prior{k}", base + 2, 1000, 0.5))
+        sources.append(pulse(f"level{k}b", base + 3, electrons, 0.5))
+    lines = pixel_bench("kutter-spark threshold", "charge staircase", sources, RUN_CYCLE + 4 * len(levels) + 3)
+    lines += [
+        *sampled(),
+        "* lowest level that reads as a hit, after an empty window and after a hit",
+        "compose level values " + " ".join(map(str, levels)),
+        f"let after_empty = {STAIR_HIGH + STAIR_STEP}",
+        f"let after_hit = {STAIR_HIGH + STAIR_STEP}",
+        "let flips_empty = 0",
+        "let flips_hit = 0",
+        "let last_empty = 0",
+        "let last_hit = 0",
+        "let invalid = 0",
+        "let k = 0",
+        f"while k lt {len(levels)}",
+        *sample_at(f"{RUN_CYCLE}+4*k+1"),
+        "  let invalid = invalid + (good = 0)",
+        "  if seen and (after_empty gt level[k])",
+        "    let after_empty = level[k]",
+        "  end",
+        "  let flips_empty = flips_empty + (seen ne last_empty)",
+        "  let last_empty = seen",
+        *sample_at(f"{RUN_CYCLE}+4*k+3"),
+        "  let invalid = invalid + (good = 0)",
+        "  if seen and (after_hit gt level[k])",
+        "    let after_hit = level[k]",
+        "  end",
+        "  let flips_hit = flips_hit + (seen ne last_hit)",
+        "  let last_hit = seen",
+        "  let k = k + 1",
+        "end",
+        "",
+        "* a staircase that never crosses, or crosses back, gives no threshold",
+        "if invalid = 0 and flips_empty = 1 and flips_hit = 1",
+        f"  let electrons_after_empty = after_empty - {STAIR_STEP / 2}",
+        f"  let electrons_after_hit = after_hit - {STAIR_STEP / 2}",
+        "  if abs(electrons_after_empty - 500) gt abs(electrons_after_hit - 500)",
+        "    let electrons = electrons_after_empty",
+        "  else",
+        "    let electrons = electrons_after_hit",
+        "  end",
+        "  print electrons electrons_after_empty electrons_after_hit",
+        "else",
+        "  print invalid flips_empty flips_hit",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+DECKS = {"stream": lambda: stream_deck(0), "threshold": threshold_deck}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--first-bit", type=int, choices=(0, 1), help="write only the stream deck, with this first bit")
+    parser.add_argument("--out", type=pathlib.Path, help="where the stream deck goes with --first-bit")
+    args = parser.parse_args()
+    if args.first_bit is not None:
+        path = args.out or HERE / "stream.sp"
+        path.write_text("\n".join(stream_deck(args.first_bit)) + "\n")
+        print(f"wrote {path}")
+        return
+    for name, make in DECKS.items():
+        path = HERE / f"{name}.sp"
+        path.write_text("\n".join(make()) + "\n")
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

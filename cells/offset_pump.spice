@@ -1,0 +1,40 @@
+* Two-sided offset pump
+
+.subckt offset_pump vhold vcal hit pump coarse preset vbo vdd vss
+
+* control decode
+Xhitb hitb hit vdd vss sg13g2_inv_1
+Xcoarseb coarseb coarse vdd vss sg13g2_inv_1
+Xpresetb presetb preset vdd vss sg13g2_inv_1
+Xupn upb pump hit vdd vss sg13g2_nand2_1
+Xupi up upb vdd vss sg13g2_inv_1
+Xdnn dnb pump hitb vdd vss sg13g2_nand2_1
+Xdni dn dnb vdd vss sg13g2_inv_1
+
+* sink from the ibias diode (1u/0.5u at 2 uA)
+* fine 1/16 of the coarse 2 uA; l=10u because a short mirror gave twice that
+XNdf dns vbo vss vss sg13_lv_nmos w=0.5u l=10u
+XNdc dnc vbo vss vss sg13_lv_nmos w=1u l=0.5u
+XNdcs dns coarse dnc vss sg13_lv_nmos w=0.5u l=0.13u
+
+* source through a PMOS diode
+XNpd pdiode vbo vss vss sg13_lv_nmos w=1u l=0.5u
+XPpd pdiode pdiode vdd vdd sg13_lv_pmos w=2u l=0.5u
+XPuf ups pdiode vdd vdd sg13_lv_pmos w=0.5u l=5u
+XPuc upc pdiode vdd vdd sg13_lv_pmos w=2u l=0.5u
+XPucs ups coarseb upc vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* steering: each source runs into vcal between pulses, so its drain never jumps and the two switch kicks cancel
+XSuh vhold upb ups vdd sg13_lv_pmos w=0.3u l=0.13u
+XSud vcal up ups vdd sg13_lv_pmos w=0.3u l=0.13u
+XSdh vhold dn dns vss sg13_lv_nmos w=0.3u l=0.13u
+XSdd vcal dnb dns vss sg13_lv_nmos w=0.3u l=0.13u
+
+* preset to vcal while rst_n is low, 3 pF settles in about 10 ns
+XSpn vhold preset vcal vss sg13_lv_nmos w=1u l=0.13u
+XSpp vhold presetb vcal vdd sg13_lv_pmos w=2u l=0.13u
+
+* hold capacitor, 3 pF
+XChold vhold vss cap_cmim w=44.7u l=44.7u
+
+.ends offset_pump

@@ -1,0 +1,12 @@
+* Decision latch
+
+.subckt output_latch outp outn hit vdd vss
+
+* NOR set-reset latch, holds while both comparator outputs are low
+Xset q outp qb vdd vss sg13g2_nor2_1
+Xreset qb outn q vdd vss sg13g2_nor2_1
+
+* output buffer
+Xbuf hit q vdd vss sg13g2_buf_2
+
+.ends output_latch

@@ -1,0 +1,33 @@
+* kutter-spark pixel
+
+.include reset_pair.spice
+.include threshold_step.spice
+.include core.spice
+.include output_latch.spice
+.include phase_gen.spice
+.include sequencer.spice
+
+.subckt pixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr ibias hit valid cal_timeout vdd vss
+
+* wake sequencer
+Xseq clk rst_n en hit bias_en clk_en pump_en coarse step_en valid cal_timeout preset vdd vss sequencer
+
+* analog blocks
+Xphase clk clk_en outp outn step_en pump_en clkc rstb step_hi pump vdd vss phase_gen
+Xreset det ref vrst rstb vdd vss reset_pair
+Xstep det vthr trim3 trim2 trim1 trim0 step_hi bias_en vdd vss threshold_step
+Xcore det ref vcal ibias clkc hit pump coarse preset bias_en outp outn vdd vss core
+Xlatch outp outn hit vdd vss output_latch
+
+* estimated wire loads
+Cwdet det vss 2f
+Cwref ref vss 2f
+Cwclkc clkc vss 4f
+Cwrstb rstb vss 5f
+Cwstep step_hi vss 2f
+Cwpump pump vss 2f
+Cwoutp outp vss 2f
+Cwoutn outn vss 2f
+Cwhit hit vss 3f
+
+.ends pixel

@@ -1,0 +1,167 @@
+// Pixel wake-up sequencer
+
+`timescale 1ps/1ps
+
+module wake_sequencer_core #(
+    parameter int BIAS_CYCLES   = 8,
+    parameter int COARSE_MAX    = 256,
+    parameter int FINE_CYCLES   = 48
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    input  logic hit,
+    output logic bias_en,
+    output logic clk_en,
+    output logic pump_en,
+    output logic coarse,
+    output logic step_en,
+    output logic valid,
+    output logic cal_timeout,
+    output logic preset
+);
+
+    typedef enum logic [2:0] {
+        S_OFF    = 3'd0,
+        S_BIAS   = 3'd1,
+        S_COARSE = 3'd2,
+        S_FINE   = 3'd3,
+        S_ARM    = 3'd4,
+        S_RUN    = 3'd5,
+        S_HALT   = 3'd6
+    } state_t;
+
+    state_t     state, state_nx;
+    logic [7:0] cnt, cnt_nx;          // cycles spent in the current mode
+    logic       prev_hit, prev_hit_nx;
+    logic       have_prev, have_prev_nx; // a sample exists in this COARSE
+    logic       one_change, one_change_nx;
+    logic       en_meta, en_s;        // en synchroniser
+    logic       pre_meta;             // preset release chain
+
+    // en synchroniser; cleared by rst_n so the release of rst_n is safe.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_meta <= 1'b0;
+            en_s    <= 1'b0;
+        end else begin
+            en_meta <= en;
+            en_s    <= en_meta;
+        end
+    end
+
+    // preset: high at once when rst_n falls, low 2 edges after it rises.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pre_meta <= 1'b1;
+            preset   <= 1'b1;
+        end else begin
+            pre_meta <= 1'b0;
+            preset   <= pre_meta;
+        end
+    end
+
+    // Next state.
+    always_comb begin
+        state_nx      = state;
+        cnt_nx        = cnt + 8'd1;
+        prev_hit_nx   = prev_hit;
+        have_prev_nx  = have_prev;
+        one_change_nx = one_change;
+
+        if (!en_s) begin
+            state_nx = S_OFF;
+        end else begin
+            case (state)
+                S_OFF: begin
+                    state_nx = S_BIAS;
+                end
+                S_BIAS: begin
+                    if (cnt == 8'(BIAS_CYCLES - 1)) state_nx = S_COARSE;
+                end
+                S_COARSE: begin
+                    // Sample hit; the first sample has no predecessor.
+                    prev_hit_nx  = hit;
+                    have_prev_nx = 1'b1;
+                    if (have_prev && (hit != prev_hit)) begin
+                        if (one_change) state_nx = S_FINE;
+                        else            one_change_nx = 1'b1;
+                    end
+                    if (state_nx == S_COARSE && cnt == 8'(COARSE_MAX - 1))
+                        state_nx = S_HALT;
+                end
+                S_FINE: begin
+                    if (cnt == 8'(FINE_CYCLES - 1)) state_nx = S_ARM;
+                end
+                S_ARM:  state_nx = S_RUN;
+                S_RUN:  state_nx = S_RUN;
+                S_HALT: state_nx = S_HALT;
+                default: state_nx = S_OFF;
+            endcase
+        end
+
+        if (state_nx != state) begin
+            cnt_nx        = 8'd0;
+            have_prev_nx  = 1'b0;
+            one_change_nx = 1'b0;
+        end
+        if (state_nx == S_RUN || state_nx == S_HALT || state_nx == S_OFF)
+            cnt_nx = 8'd0;
+    end
+
+    // State and registered outputs (decoded from the next state).
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= S_OFF;
+            cnt         <= 8'd0;
+            prev_hit    <= 1'b0;
+            have_prev   <= 1'b0;
+            one_change  <= 1'b0;
+            bias_en     <= 1'b0;
+            clk_en      <= 1'b0;
+            pump_en     <= 1'b0;
+            coarse      <= 1'b0;
+            step_en     <= 1'b0;
+            valid       <= 1'b0;
+            cal_timeout <= 1'b0;
+        end else begin
+            state       <= state_nx;
+            cnt         <= cnt_nx;
+            prev_hit    <= prev_hit_nx;
+            have_prev   <= have_prev_nx;
+            one_change  <= one_change_nx;
+            bias_en     <= (state_nx != S_OFF);
+            clk_en      <= (state_nx != S_OFF);
+            pump_en     <= (state_nx == S_COARSE) || (state_nx == S_FINE);
+            coarse      <= (state_nx == S_COARSE);
+            step_en     <= (state_nx == S_ARM) || (state_nx == S_RUN)
+                           || (state_nx == S_HALT);
+            valid       <= (state_nx == S_RUN);
+            cal_timeout <= (state_nx == S_HALT);
+        end
+    end
+
+endmodule
+
+// Pack the ports into one input and one output vector, as d_cosim needs.
+module wake_sequencer (
+    input  logic [3:0] in_bits,
+    output logic [7:0] out_bits
+);
+
+    wake_sequencer_core u_core (
+        .clk         (in_bits[0]),
+        .rst_n       (in_bits[1]),
+        .en          (in_bits[2]),
+        .hit         (in_bits[3]),
+        .bias_en     (out_bits[0]),
+        .clk_en      (out_bits[1]),
+        .pump_en     (out_bits[2]),
+        .coarse      (out_bits[3]),
+        .step_en     (out_bits[4]),
+        .valid       (out_bits[5]),
+        .cal_timeout (out_bits[6]),
+        .preset      (out_bits[7])
+    );
+
+endmodule

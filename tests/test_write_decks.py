@@ -1,0 +1,77 @@
+"""Bench deck writer tests"""
+
+import pathlib
+import re
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import write_decks  # noqa: E402
+
+
+def test_prbs7_known_sequence():
+    # from 0x01 the one reaches tap 6 after five shifts and tap 7 after six
+    assert write_decks.prbs7(0x01, 10) == [0, 0, 0, 0, 0, 1, 1, 0, 0, 0]
+    assert len(set(tuple(write_decks.prbs7(0x5A, 127)))) == 2
+
+
+def test_prbs7_repeats_after_127():
+    bits = write_decks.prbs7(0x5A, 254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+
+
+def test_pulse_carries_the_charge():
+    line = write_decks.pulse("hit0", 140, 1000, 0.0)
+    amps = float(re.search(r"PULSE\(0 (\S+) ", line)[1])
+    electrons = amps * 1e-9 / write_decks.ELECTRON
+    assert electrons == pytest.approx(1000, rel=1e-4)
+    assert line.startswith("Ihit0 det 0 ")
+
+
+def test_pulse_starts_after_the_falling_edge():
+    early = write_decks.pulse("a", 3, 1000, 0.0)
+    late = write_decks.pulse("b", 3, 1000, 1.0)
+    assert "{3*tclk+tclk/2+0.45n+0.0000*" in early
+    assert "{3*tclk+tclk/2+0.45n+1.0000*" in late
+
+
+def test_pattern_first_bit_both_ways():
+    zero, one = write_decks.stream_pattern(0), write_decks.stream_pattern(1)
+    assert zero[0] == 0 and one[0] == 1
+    assert zero[1:] == one[1:]
+    for bits in (zero, one):
+        assert any(bits[i:i + 3] == [1, 1, 0] for i in range(len(bits) - 2))
+
+
+def test_pattern_without_hit_hit_empty_fails(monkeypatch):
+    monkeypatch.setattr(write_decks, "STREAM_SEED", 0)
+    with pytest.raises(SystemExit):
+        write_decks.stream_pattern(0)
+
+
+def test_jitter_inside_window():
+    shares = write_decks.jitter(100)
+    assert min(shares) >= 0 and max(shares) <= 1
+    assert len(set(shares)) > 4
+
+
+def test_stream_deck_counts_every_hit():
+    lines = write_decks.stream_deck(0)
+    hits = [line for line in lines if line.startswith("Ihit")]
+    assert len(hits) == sum(write_decks.stream_pattern(0))
+    assert any(line.startswith("compose expect values 0 ") for line in lines)
+
+
+def test_threshold_deck_interleaves_prior_windows():
+    lines = write_decks.threshold_deck()
+    levels = list(range(write_decks.STAIR_LOW, write_decks.STAIR_HIGH + 1, write_decks.STAIR_STEP))
+    assert sum(line.startswith("Iprior") for line in lines) == len(levels)
+    assert sum(line.startswith("Ilevel") for line in lines) == 2 * len(levels)
+
+
+@pytest.mark.parametrize("name", sorted(write_decks.DECKS))
+def test_committed_decks_are_current(name):
+    committed = (write_decks.HERE / f"{name}.sp").read_text()
+    assert committed == "\n".join(write_decks.DECKS[name]()) + "\n"
