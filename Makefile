@@ -5,7 +5,7 @@ VVP      ?= vvp
 BUILD    := build
 RTLB     := $(BUILD)/rtl
 
-.PHONY: all rtl decks sim test unit sequencer-bench sequencer-reset signoff stream-first-hit clean
+.PHONY: all rtl decks sim long test unit sequencer-bench sequencer-reset signoff stream-first-hit clean
 
 PYTHON   ?= python3
 VENV     := $(BUILD)/venv
@@ -22,6 +22,12 @@ decks:
 # Whole-pixel stream at the typical corner.
 sim: rtl
 	$(SIGNOFF) sim signoff/pixel.toml stream --corner typ
+
+# Offset and wake with their mismatch samples, too long for CI; logs in build/long.
+long: rtl
+	@mkdir -p $(BUILD)/long
+	$(SIGNOFF) sim benches/long.toml offset --corner typ --samples 30 | tee $(BUILD)/long/offset.log
+	$(SIGNOFF) sim benches/long.toml wake --corner fast_hot --samples 20 | tee $(BUILD)/long/wake.log
 
 # The stream once more with the opposite first bit, outside CI.
 stream-first-hit: rtl

@@ -24,7 +24,7 @@ Xfix det vrst_det vrst vcal ibias clk clk_en bias_en preset step_en pump_en coar
 Xlstep step_load step_hi vddb 0 sg13g2_inv_1
 Xlhit hit_l hit vddb 0 sg13g2_buf_1
 
-.tran 10p 16n
+.tran 10p 16n uic
 
 .control
 save v(clk) v(xfix.clkc) v(hit) v(xfix.xcore.xcomp.dip)

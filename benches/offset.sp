@@ -28,7 +28,7 @@ Xfix det vrst_det vrst vcal ibias clk clk_en bias_en preset step_en pump_en coar
 Xlstep step_load step_hi vddb 0 sg13g2_inv_1
 Xlhit hit_l hit vddb 0 sg13g2_buf_1
 
-.tran 100p 660n
+.tran 100p 660n uic
 
 .control
 save v(clk_s) v(hit) v(det) v(xfix.ref) v(xfix.xcore.vhold)
@@ -41,7 +41,7 @@ while n lt 11
   let mid = (low + high)/2
   alterparam vbal = $&mid
   reset
-  tran 50p 16n
+  tran 50p 16n uic
   meas tran late find v(hit) at=15.5n
   if late gt 0.6
     let low = mid

@@ -83,7 +83,7 @@ Xlhit hit_l hit vddb 0 sg13g2_buf_1
 Xlvalid valid_l valid vddb 0 sg13g2_buf_1
 Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
-.tran 100p {243*tclk}
+.tran 100p {243*tclk} uic
 
 .control
 save v(clk_s) v(vdd) v(hit) v(valid) i(Vdd) i(Vrst) i(Vcal) i(Vthr)

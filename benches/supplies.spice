@@ -1,8 +1,11 @@
 * Bench supplies, references and detector
 
 * supplies, the bench's own buffers on vddb
-Vdd vdd 0 {vdd}
-Vddb vddb 0 {vdd}
+* The transient starts from zero with the supplies ramping up in 1 ns, because
+* the operating point of the latches fails at slow_cold. The decoupled references
+* start at their levels.
+Vdd vdd 0 PWL(0 0 1n {vdd})
+Vddb vddb 0 PWL(0 0 1n {vdd})
 
 * references through 1 kohm and their decoupling
 Vrst vrst_s 0 0.9
@@ -14,6 +17,7 @@ Ccal vcal 0 10p
 Vthr vthr_s 0 1.0
 Rthr vthr_s vthr 1k
 Cthr vthr 0 10p
+.ic v(vrst)=0.9 v(vcal)=0.8 v(vthr)=1.0
 
 * bias current from a PMOS mirror of the bench
 Iref pref 0 2u

@@ -40,7 +40,7 @@ Xlhit hit_l hit vddb 0 sg13g2_buf_1
 Xlvalid valid_l valid vddb 0 sg13g2_buf_1
 Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
-.tran 100p 11120n
+.tran 100p 11120n uic
 
 .control
 save v(en) v(valid) v(hit) v(xfix.xcore.vhold) i(Vdd) i(Vrst) i(Vcal) i(Vthr) i(Vibias)

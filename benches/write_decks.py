@@ -80,7 +80,7 @@ def pixel_bench(title, origin, sources, stop_cycle):
         "Xlvalid valid_l valid vddb 0 sg13g2_buf_1",
         "Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1",
         "",
-        f".tran 100p {{{stop_cycle}*tclk}}",
+        f".tran 100p {{{stop_cycle}*tclk}} uic",
         "",
         ".control",
         "save v(clk_s) v(vdd) v(hit) v(valid) i(Vdd) i(Vrst) i(Vcal) i(Vthr)",

@@ -8,11 +8,11 @@
 * enable
 Xbiasb bias_enb bias_en vdd vss sg13g2_inv_1
 
-* tail reference, (vdd - Vgs of a latch-enable replica) over 130 kohm
+* tail reference, (vdd - Vgs of a latch-enable replica) over 120 kohm, about 5 uA
 * so the integration time holds over supply and corners
 XPen rtop bias_enb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRb rtop vbt vss rppd w=0.5u l=256u
-XMrep vbt vbt vss vss sg13_lv_nmos w=1u l=0.13u
+XRb rtop vbt vss rppd w=0.5u l=236u
+XMrep vbt vbt vss vss sg13_lv_nmos w=1u l=0.26u
 XNbtoff vbt bias_enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XCbt vbt vss cap_cmim w=5u l=5u
 

@@ -59,3 +59,55 @@ sg13g2_lgcp_1 gave 0.134 ns from clk to clkc into 20 fF at typ, more than
 the 0.1 ns allotted to the clock path. The phase generator builds the same
 latch-and-gate from sg13g2_dllrq_1, a NAND and an sg13g2_inv_4, which gave
 0.099 ns.
+
+Hold capacitor not preset
+-------------------------
+
+In the first whole-pixel stream at typ, valid rose only 80 cycles into the
+pattern, and not at all at 333 MHz. The hold node started at 0.50 V from the
+operating point, and the 0.3/0.13 um preset switches (about 10 kohm on 3 pF)
+could not bring it to vcal during a 10 ns rst_n pulse, so COARSE slewed it
+by 1.9 mV a cycle for about 200 cycles. The preset switches are now 1 and
+2 um wide, which settle the hold in about 10 ns, and the benches hold rst_n
+low for 40 ns.
+
+Threshold string simulation time
+--------------------------------
+
+The threshold string was first 120 identical rppd units. Each is an r3_cmc
+device, and together they took a third of the whole-pixel simulation time in
+a 40 ns run at typ. The top twelve and the bottom 93 units are now one
+resistor each. Their fewer heads move the tap ratios by up to 1.2 % over
+corners, about 6 e of threshold, inside the 30 e allowed for the step.
+
+Bench measurements read as redirection
+--------------------------------------
+
+The first measurement loops in the stream and threshold decks compared with
+``>`` in ngspice control lines, which ngspice takes as output redirection, so
+every sample counted as a hit. A mock deck with a known hit waveform showed
+it. The decks now compare with ``gt`` and ``ne``, and each loop was checked on
+such a mock before it ran on the pixel.
+
+Tail current starved at slow_cold
+---------------------------------
+
+The first delay run at slow_cold found no decision within the clock phase.
+The 1/0.13 um latch-enable replica ran at 3.6 uA in weak inversion, its gate
+sat at 0.54 V, and the short tail mirror gave about 50 uA instead of the
+130 uA intended, so the Di nodes needed 2.6 ns to reach the latch-enable
+level. The replica is now 1/0.26 um at about 5 uA (120 kohm of rppd) and the
+tail mirror 36/0.26 um, 36 times the replica, at the same
+current density. The integration time in the comparator noise bench is then
+0.52 ns at typ, 0.61 ns at slow_cold and 0.44 ns at fast_hot. The delay bench
+at slow_cold gave 1.52 ns against 1.2 ns with a 2/0.26 um replica at 10 uA,
+which stays open. A run with vrst at 1.0 V gave 1.44 ns, so the
+reset level is not what limits it, and vrst stays at 0.90 V.
+
+Operating point at slow_cold
+----------------------------
+
+At slow_cold ngspice found no operating point for the latches, and its
+transient fallback failed too, so every bench now starts the transient from
+zero with the supplies ramping in 1 ns (uic) and the decoupled references
+set to their levels by initial conditions.
