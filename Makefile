@@ -5,7 +5,7 @@ VVP      ?= vvp
 BUILD    := build
 RTLB     := $(BUILD)/rtl
 
-.PHONY: all rtl decks sim long test unit sequencer-bench sequencer-reset signoff stream-first-hit clean
+.PHONY: all rtl decks sim long test unit sequencer-bench sequencer-reset signoff clean
 
 PYTHON   ?= python3
 VENV     := $(BUILD)/venv
@@ -23,18 +23,19 @@ decks:
 sim: rtl
 	$(SIGNOFF) sim signoff/pixel.toml stream --corner typ
 
-# Offset and wake with their mismatch samples, too long for CI; logs in build/long.
+# Runs too long for CI, logs in build/long: offset and wake with their mismatch
+# samples, and the stream with the first bit a hit and with the hold started at
+# 0 V and at vdd.
 long: rtl
 	@mkdir -p $(BUILD)/long
+	$(PYTHON) benches/write_decks.py --first-bit 1 --out benches/stream_first_hit.sp
+	$(PYTHON) benches/write_decks.py --first-bit 0 --hold 0 --out benches/stream_hold_low.sp
+	$(PYTHON) benches/write_decks.py --first-bit 0 --hold '{vdd}' --out benches/stream_hold_high.sp
+	for bench in stream_first_hit stream_hold_low stream_hold_high; do \
+	  $(SIGNOFF) sim benches/long.toml $$bench --corner typ | tee $(BUILD)/long/$$bench.log || exit 1; \
+	done
 	$(SIGNOFF) sim benches/long.toml offset --corner typ --samples 30 | tee $(BUILD)/long/offset.log
 	$(SIGNOFF) sim benches/long.toml wake --corner fast_hot --samples 20 | tee $(BUILD)/long/wake.log
-
-# The stream once more with the opposite first bit, outside CI.
-stream-first-hit: rtl
-	@mkdir -p $(BUILD)/stream-first-hit
-	$(PYTHON) benches/write_decks.py --first-bit 1 --out benches/stream.sp
-	$(SIGNOFF) sim signoff/pixel.toml stream --corner typ | tee $(BUILD)/stream-first-hit/result.txt; \
-	status=$$?; $(PYTHON) benches/write_decks.py --first-bit 0 --out benches/stream.sp; exit $$status
 
 # ---- Tests -------------------------------------------------------------------
 

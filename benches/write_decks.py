@@ -107,11 +107,14 @@ def sample_at(cycle_expression):
     ]
 
 
-def stream_deck(first_bit):
+def stream_deck(first_bit, hold=None):
     bits, shares = stream_pattern(first_bit), jitter(STREAM_CYCLES)
     sources = [f"* hits of 1000 e in a pseudo-random pattern from cycle {RUN_CYCLE}"]
+    if hold is not None:
+        sources = [f"* hold node started at {hold}", f".ic v(xpixel.xcore.vhold)={hold}", ""] + sources
     sources += [pulse(f"hit{k}", RUN_CYCLE + k, 1000, share) for k, (bit, share) in enumerate(zip(bits, shares)) if bit]
-    lines = pixel_bench("kutter-spark hit stream", f"first bit {first_bit}", sources, RUN_CYCLE + STREAM_CYCLES + 3)
+    origin = f"first bit {first_bit}" + (f", hold at {hold}" if hold is not None else "")
+    lines = pixel_bench("kutter-spark hit stream", origin, sources, RUN_CYCLE + STREAM_CYCLES + 3)
     lines += [
         "* power over the stream, with the references and the bias current",
         f"let from = {RUN_CYCLE}*tper",
@@ -221,11 +224,12 @@ DECKS = {"stream": lambda: stream_deck(0), "threshold": threshold_deck}
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--first-bit", type=int, choices=(0, 1), help="write only the stream deck, with this first bit")
+    parser.add_argument("--hold", help="with --first-bit: the hold node's starting voltage, as 0 or {vdd}")
     parser.add_argument("--out", type=pathlib.Path, help="where the stream deck goes with --first-bit")
     args = parser.parse_args()
     if args.first_bit is not None:
         path = args.out or HERE / "stream.sp"
-        path.write_text("\n".join(stream_deck(args.first_bit)) + "\n")
+        path.write_text("\n".join(stream_deck(args.first_bit, args.hold)) + "\n")
         print(f"wrote {path}")
         return
     for name, make in DECKS.items():

@@ -75,3 +75,11 @@ def test_threshold_deck_interleaves_prior_windows():
 def test_committed_decks_are_current(name):
     committed = (write_decks.HERE / f"{name}.sp").read_text()
     assert committed == "\n".join(write_decks.DECKS[name]()) + "\n"
+
+
+def test_stream_deck_can_start_the_hold():
+    low = write_decks.stream_deck(0, "0")
+    high = write_decks.stream_deck(0, "{vdd}")
+    assert ".ic v(xpixel.xcore.vhold)=0" in low
+    assert ".ic v(xpixel.xcore.vhold)={vdd}" in high
+    assert not any(line.startswith(".ic v(xpixel") for line in write_decks.stream_deck(0))
