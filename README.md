@@ -34,7 +34,28 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (no layout is drawn yet). *CI* is the
+`signoff run signoff/pixel.toml` of this revision on 8 cores; *outside CI*
+is one nominal `signoff sim benches/long.toml BENCH` run, with no mismatch.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| Hit stream at typ | 100 of 100 | 100 | CI, typ |
+| Hit stream at every corner | 100 of 100 | 100 at typ, fast_cold and fast_hot; 75 at slow_hot; 0 at slow_cold | CI |
+| Hit stream at 333 MHz (stretch) | 100 of 100 | 96 | CI, typ |
+| Threshold, 20 and 40 fF | 400 to 600 e | 462.5 and 487.5 e at typ; 537.5 and 537.5 e at fast_cold; 487.5 and 512.5 e at fast_hot; no value at the slow corners | CI |
+| Clock-to-decision delay at 1 mV | at most 1.2 ns | 1.02 ns at typ; 1.48 ns at slow_hot; no value at slow_cold and the fast corners | CI |
+| Comparator noise | at most 250 uV | 224 uV at typ; 184 to 286 uV over the corners | CI |
+| Active power | at most 300 uW | 295.8 uW | CI, typ |
+| Residual offset, 30 samples | at most 0.25 mV sigma | 0.05 mV (nominal, no samples) | outside CI, typ |
+| Raw offset (reported) | none | 19.96 mV (nominal, the evaluation kickback) | outside CI, typ |
+| Wake time, wake offset, power-down current, cold start | see the specification | nominal run at fast_hot did not finish within 60 minutes | outside CI |
+| Total noise, model agreement | at most 110 e, 50 e | the model is not built yet | none |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | CI |
+| Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
+
+Every row not met stands in `signoff/pending` with its figure, so the CI run
+ends with the pending list and not with a sign-off.
 
 ## Set-up and use
 
@@ -49,7 +70,8 @@ OPEN` means that everything that failed is on the pending list.
 
 `make test` builds the sequencer from source, runs the tests and
 `signoff run signoff/pixel.toml`, and prints `signoff/pending`. A whole run
-takes PUT_TIME on 8 cores. `.ci/run` calls `make test`.
+took 61 minutes on 8 cores. `make long` runs the offset and wake benches with their
+mismatch samples, and the stream variants of the design review, outside CI. `.ci/run` calls `make test`.
 
 ## Ports
 
@@ -88,11 +110,11 @@ its charge arrived.
 | Event | Time in a 4 ns cycle (typ) |
 |---|---|
 | compare starts (clk rises) | 0 |
-| decision on hit | DELAY_TYP |
+| decision on hit | 1.02 ns from the clk pin (CI, typ) |
 | reset closes, comparator precharges | at the decision |
 | clk falls | 2.0 ns |
 | reset opens | 2.15 ns |
-| threshold step | 2.4 ns |
+| threshold step | about 2.4 ns |
 | hit pulses may start | 2.45 to 2.8 ns |
 
 After `en` rises, the sequencer runs BIAS (8 cycles), COARSE (until two sign
@@ -100,6 +122,22 @@ changes of the decision, at most 256 cycles, pump at 16 times the fine
 charge), FINE (48 cycles), ARM (one cycle with the step on) and then RUN with
 `valid` high. A COARSE search that reaches 256 cycles enters HALT, sets
 `cal_timeout` and keeps `valid` low.
+
+## Threshold trim
+
+The trim code picks one of 16 taps of the rppd string on vthr, and the step
+from that tap to vthr sets the charge. Code 0 gives the smallest step and each
+code adds about 25 e. Code 8 was chosen at typ as the code closest to 500 e
+and is held at every corner. The table was measured on the threshold step
+alone, with det held at 0.90 V and the step repeated at 250 MHz, before the
+string's top and bottom units were merged into single resistors (which moves
+the tap ratios by up to 1.2 % over corners).
+
+| Code | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| 7 | 471.5 e | 454.3 e | 463.7 e | 488.6 e | 477.5 e |
+| 8 | 496.2 e | 478.2 e | 488.0 e | 514.3 e | 502.7 e |
+| 9 | 521.0 e | 502.0 e | 512.3 e | 540.0 e | 527.8 e |
 
 ## Files
 
