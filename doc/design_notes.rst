@@ -111,3 +111,16 @@ At slow_cold ngspice found no operating point for the latches, and its
 transient fallback failed too, so every bench now starts the transient from
 zero with the supplies ramping in 1 ns (uic) and the decoupled references
 set to their levels by initial conditions.
+
+Slow corners and bench run time
+-------------------------------
+
+The first CI run met the stream at typ and the fast corners but not at the
+slow corners. There valid had not risen by the end of the stream (slow_cold)
+or rose 24 cycles into it (slow_hot), and the decision at 1 mV takes 1.5 ns
+or more. The cause of the late valid is not yet traced. These stay open
+with their figures. The offset and wake benches, with 30 and 20 mismatch
+samples, needed more time than CI allows at the present simulation speed (a
+nominal wake run at fast_hot had not finished after 60 minutes), so they run
+from ``make long`` outside CI, and their rows stay open until the netlist
+simulates faster.
