@@ -11,7 +11,7 @@ XNck clkcb clkc vss vss sg13_lv_nmos w=1u l=0.13u
 XM1 dip det tail vss sg13_lv_nmos w=3u l=0.13u
 XM2 din ref tail vss sg13_lv_nmos w=3u l=0.13u
 
-* clocked tail, 36 times the latch-enable replica in core, 180 uA at typ
+* clocked tail, 36 times the latch-enable replica in core
 XMtsw tail clkc tailm vss sg13_lv_nmos w=36u l=0.13u ng=18
 XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
 

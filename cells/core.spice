@@ -9,7 +9,7 @@
 Xbiasb bias_enb bias_en vdd vss sg13g2_inv_1
 
 * tail reference, (vdd - Vgs of a latch-enable replica) over 120 kohm, about 5 uA
-* so the integration time holds over supply and corners
+* so the tail current follows the latch-enable swing
 XPen rtop bias_enb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XRb rtop vbt vss rppd w=0.5u l=236u
 XMrep vbt vbt vss vss sg13_lv_nmos w=1u l=0.26u
