@@ -2,7 +2,7 @@
 
 .subckt comparator det ref vhold vcal clkc outp outn vbt vbo vdd vss
 
-* clock inverter for the latch tail
+* clock inverter for the latch tail, 2:1 for equal edges into its 4 um gate
 XPck clkcb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u
 XNck clkcb clkc vss vss sg13_lv_nmos w=1u l=0.13u
 
@@ -12,7 +12,7 @@ XM1 dip det tail vss sg13_lv_nmos w=3u l=0.13u
 XM2 din ref tail vss sg13_lv_nmos w=3u l=0.13u
 
 * clocked tail, 36 times the latch-enable replica in core
-XMtsw tail clkc tailm vss sg13_lv_nmos w=36u l=0.13u ng=18
+XMtsw tail clkc tailm vss sg13_lv_nmos w=36u l=0.13u ng=18  $ as wide as the mirror, to keep its drop small
 XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
 
 * offset pair with its own clocked tail
@@ -21,7 +21,7 @@ XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
 XM5 dip vhold otail vss sg13_lv_nmos w=2u l=0.5u
 XM6 din vcal otail vss sg13_lv_nmos w=2u l=0.5u
 XMosw otail clkc otailm vss sg13_lv_nmos w=8u l=0.13u ng=4
-XMotail otailm vbo vss vss sg13_lv_nmos w=36u l=0.5u ng=18
+XMotail otailm vbo vss vss sg13_lv_nmos w=36u l=0.5u ng=18  $ 36 times the 1/0.5 ibias diode, 72 uA
 
 * Di precharge, over within 0.25 ns so the reset can absorb its kick
 XM3 dip clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
@@ -32,6 +32,7 @@ XCip dip vss cap_cmim w=9u l=9u
 XCin din vss cap_cmim w=9u l=9u
 
 * latch, held low by the Di nodes until they fall
+* Minimum length throughout for regeneration speed, PMOS twice the NMOS.
 XMp7 lp ln latch vdd sg13_lv_pmos w=2u l=0.13u
 XMp8 ln lp latch vdd sg13_lv_pmos w=2u l=0.13u
 XMn7 lp ln vss vss sg13_lv_nmos w=1u l=0.13u
@@ -40,7 +41,7 @@ XMr1 lp dip vss vss sg13_lv_nmos w=1u l=0.13u
 XMr2 ln din vss vss sg13_lv_nmos w=1u l=0.13u
 XMlt latch clkcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* output buffers
+* output buffers, small first stage to load the latch nodes lightly
 XPbp lpb lp vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XNbp lpb lp vss vss sg13_lv_nmos w=0.4u l=0.13u
 XPbn lnb ln vdd vdd sg13_lv_pmos w=0.6u l=0.13u

@@ -24,7 +24,8 @@ XPuf ups pdiode vdd vdd sg13_lv_pmos w=0.5u l=5u
 XPuc upc pdiode vdd vdd sg13_lv_pmos w=2u l=0.5u
 XPucs ups coarseb upc vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* steering: each source runs into vcal between pulses, so its drain never jumps and the two switch kicks cancel
+* steering, minimum switches for the least injection
+* Each source runs into vcal between pulses, so its drain never jumps and the two switch kicks cancel.
 XSuh vhold upb ups vdd sg13_lv_pmos w=0.3u l=0.13u
 XSud vcal up ups vdd sg13_lv_pmos w=0.3u l=0.13u
 XSdh vhold dn dns vss sg13_lv_nmos w=0.3u l=0.13u
