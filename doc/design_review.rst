@@ -81,7 +81,7 @@ Findings of the first review
      - Bench time over the CI aim.
      - erodes CI time
      - Faults planted on short benches.
-     - per-bench times of the CI run; the CI run took 61 minutes on 8 cores for stream, threshold, delay and noise; the offset and wake benches run outside CI until the netlist is faster, and no fault is planted yet
+     - per-bench times of the CI run; the CI run took 31 minutes on 8 cores for stream, threshold, delay and noise; the offset and wake benches run outside CI until the netlist is faster, and no fault is planted yet
 
 Findings of the second review
 -----------------------------

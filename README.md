@@ -70,7 +70,7 @@ OPEN` means that everything that failed is on the pending list.
 
 `make test` builds the sequencer from source, runs the tests and
 `signoff run signoff/pixel.toml`, and prints `signoff/pending`. A whole run
-took 61 minutes on 8 cores. `make long` runs the offset and wake benches with
+took 31 minutes on 8 cores. `make long` runs the offset and wake benches with
 their mismatch samples, and the stream variants of the design review, outside
 CI. `.ci/run` calls `make test`.
 
