@@ -20,6 +20,9 @@ Xbcoarse coarse mode_lo vddb 0 sg13g2_buf_1
 
 * input: det resets to vrst + vbal - vsig, + vsig, - vsig, changed while the reset is closed
 Vin vrst_det vrst PWL(0 {vbal-vsig} 5.5n {vbal-vsig} 5.55n {vbal+vsig} 9.5n {vbal+vsig} 9.55n {vbal-vsig})
+* hold starts at vcal, where the preset holds it, since the transient starts from zero
+* The kit capacitor takes its initial condition on its inner node.
+.ic v(xfix.xcore.vhold)=0.8 v(xfix.xcore.xpump.xchold.1)=0.8
 Xfix det vrst_det vrst vcal ibias clk clk_en bias_en preset step_en pump_en coarse hit step_hi vdd 0 fixture
 Xlstep step_load step_hi vddb 0 sg13g2_inv_1
 Xlhit hit_l hit vddb 0 sg13g2_buf_1

@@ -24,6 +24,9 @@ Xbcoarse coarse coarse_s vddb 0 sg13g2_buf_1
 * input: det resets to vrst + vbal, then a staircase of 100 uV a cycle from -1 mV at cycle 140
 Vbal vrst_bal vrst {vbal}
 Bstair vrst_det vrst_bal V=(time > 561.4n) ? (-1m + 100u*floor((time - 561.4n)/4n)) : 0
+* hold starts at vcal, where the preset holds it, since the transient starts from zero
+* The kit capacitor takes its initial condition on its inner node.
+.ic v(xfix.xcore.vhold)=0.8 v(xfix.xcore.xpump.xchold.1)=0.8
 Xfix det vrst_det vrst vcal ibias clk clk_en bias_en preset step_en pump_en coarse hit step_hi vdd 0 fixture
 Xlstep step_load step_hi vddb 0 sg13g2_inv_1
 Xlhit hit_l hit vddb 0 sg13g2_buf_1

@@ -124,3 +124,15 @@ samples, needed more time than CI allows at the present simulation speed (a
 nominal wake run at fast_hot had not finished after 60 minutes), so they run
 from ``make long`` outside CI, and their rows stay open until the netlist
 simulates faster.
+
+Hold drifting in the short benches
+----------------------------------
+
+Once the benches started from zero, the hold node in the delay and offset
+benches began at 0 V and the preset switches were still charging it (0.43 V
+at 8 ns, 0.57 V at 16 ns at typ), so the balance point of the successive
+approximation and the raw offset were taken with a moving offset pair. A
+waveform check of the delay bench showed it. Both benches now start the hold
+at vcal by an initial condition on the hold capacitor's inner node. The delay
+at typ and slow_hot moved by less than 20 ps, and the fast corners and
+slow_cold still give no delay value, so that failure has another cause.

@@ -28,7 +28,7 @@ Findings of the first review
      - The tail is 36 times a latch-enable replica fed by (vdd - Vgs)/120 kohm,
        so the current follows the swing.
      - delay bench prints integration_ns beside the delay at every corner;
-       0.79 ns at typ and 1.04 ns at slow_hot in the CI run, open: the delay row misses at the slow corners
+       0.80 ns at typ and 1.08 ns at slow_hot, open: the delay row misses at the slow corners
    * - DR2
      - At vrst = 0.70 V the PMOS reset switch is too weak at slow_cold and
        leaves memory of a hit.

@@ -44,11 +44,11 @@ is one nominal `signoff sim benches/long.toml BENCH` run, with no mismatch.
 | Hit stream at every corner | 100 of 100 | 100 at typ, fast_cold and fast_hot; 75 at slow_hot; 0 at slow_cold | CI |
 | Hit stream at 333 MHz (stretch) | 100 of 100 | 96 | CI, typ |
 | Threshold, 20 and 40 fF | 400 to 600 e | 462.5 and 487.5 e at typ; 537.5 and 537.5 e at fast_cold; 487.5 and 512.5 e at fast_hot; no value at the slow corners | CI |
-| Clock-to-decision delay at 1 mV | at most 1.2 ns | 1.02 ns at typ; 1.48 ns at slow_hot; no value at slow_cold and the fast corners | CI |
+| Clock-to-decision delay at 1 mV | at most 1.2 ns | 1.02 ns at typ; 1.47 ns at slow_hot; no value at slow_cold and the fast corners | CI |
 | Comparator noise | at most 250 uV | 224 uV at typ; 184 to 286 uV over the corners | CI |
 | Active power | at most 300 uW | 295.8 uW | CI, typ |
-| Residual offset, 30 samples | at most 0.25 mV sigma | 0.05 mV (nominal, no samples) | outside CI, typ |
-| Raw offset (reported) | none | 19.96 mV (nominal, the evaluation kickback) | outside CI, typ |
+| Residual offset, 30 samples | at most 0.25 mV sigma | OFFSET_RESIDUAL | outside CI, typ |
+| Raw offset (reported) | none | OFFSET_RAW | outside CI, typ |
 | Wake time, wake offset, power-down current, cold start | see the specification | nominal run at fast_hot did not finish within 60 minutes | outside CI |
 | Total noise, model agreement | at most 110 e, 50 e | the model is not built yet | none |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | CI |
