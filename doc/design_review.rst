@@ -70,7 +70,7 @@ Findings of the first review
      - Hold capacitor 3 pF; current-steered pump whose switch kicks cancel;
        fine step about 40 uV at the input.
      - offset bench prints the hold voltage after COARSE and after FINE;
-       wake bench prints the droop; one nominal run at typ outside CI gave 0.854 V after COARSE and 0.853 V after FINE; the pump's up and down steps are not printed yet, and the wake run at fast_hot did not finish within 60 minutes, so the droop is not measured
+       wake bench prints the droop; one nominal run at typ outside CI gave 0.855 V after COARSE and 0.853 V after FINE; the pump's up and down steps are not printed yet, and the wake run at fast_hot did not finish within 60 minutes, so the droop is not measured
    * - DR8
      - The Di precharge kick lands on det and ref while the reset opens.
      - erodes loop range
@@ -108,7 +108,7 @@ Findings of the second review
      - hides offset faults
      - The staircase spans plus or minus 1 mV in 50 uV steps, and a sample
        without a crossing inside it gives no figure, which fails the row.
-     - offset and wake benches; one nominal offset run at typ crossed at 0.05 mV; the 30-sample and wake runs are not done
+     - offset and wake benches; one nominal offset run at typ crossed at 0.15 mV; the 30-sample and wake runs are not done
    * - DR12
      - A hit during calibration ends COARSE early, and valid rises with the
        threshold far off.

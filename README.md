@@ -47,8 +47,8 @@ is one nominal `signoff sim benches/long.toml BENCH` run, with no mismatch.
 | Clock-to-decision delay at 1 mV | at most 1.2 ns | 1.02 ns at typ; 1.47 ns at slow_hot; no value at slow_cold and the fast corners | CI |
 | Comparator noise | at most 250 uV | 224 uV at typ; 184 to 286 uV over the corners | CI |
 | Active power | at most 300 uW | 295.8 uW | CI, typ |
-| Residual offset, 30 samples | at most 0.25 mV sigma | OFFSET_RESIDUAL | outside CI, typ |
-| Raw offset (reported) | none | OFFSET_RAW | outside CI, typ |
+| Residual offset, 30 samples | at most 0.25 mV sigma | 0.15 mV (nominal, no samples) | outside CI, typ |
+| Raw offset (reported) | none | 19.57 mV (nominal, the evaluation kickback) | outside CI, typ |
 | Wake time, wake offset, power-down current, cold start | see the specification | nominal run at fast_hot did not finish within 60 minutes | outside CI |
 | Total noise, model agreement | at most 110 e, 50 e | the model is not built yet | none |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | CI |
