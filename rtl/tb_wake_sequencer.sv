@@ -90,6 +90,17 @@ module tb_wake_sequencer;
         -> sampled;
     end
 
+    // ---- gated mode clock: edges counted, none allowed in RUN and HALT ---
+    int mode_edges = 0;
+    always @(posedge dut.u_core.mode_clk) mode_edges++;
+
+    task automatic expect_quiet(input int m, input int n, input string what);
+        int start_edges = mode_edges;
+        expect_stay(m, n, what);
+        check(mode_edges == start_edges, $sformatf("%s: mode clock ran %0d edges in %s",
+                                              what, mode_edges - start_edges, mname(m)));
+    endtask
+
     // ---- helpers ----------------------------------------------------------
     task automatic cycles(input int n);
         repeat (n) @(sampled);
@@ -189,7 +200,7 @@ module tb_wake_sequencer;
 
         // 2. Nominal wake-up, changes at samples 2 and 3 (shortest COARSE).
         calibrate(2, 3, 1'b0, 1'b0, "wake c=2,3");
-        expect_stay(M_RUN, 50, "RUN holds");
+        expect_quiet(M_RUN, 50, "RUN holds");
 
         // 3. en low from RUN back to OFF.
         en_set(1'b0);
@@ -223,7 +234,7 @@ module tb_wake_sequencer;
         check(out_bits[6:4] === 3'b101, $sformatf("HALT: cal_timeout/valid/step %b", out_bits[6:4]));
         // HALT stays, whatever hit does.
         idle_toggle = 1'b1;
-        expect_stay(M_HALT, 300, "HALT holds with hit toggling");
+        expect_quiet(M_HALT, 300, "HALT holds with hit toggling");
         idle_toggle = 1'b0;
         // Left by en low then high.
         en_set(1'b0);

@@ -38,6 +38,7 @@ module wake_sequencer_core #(
     logic       one_change, one_change_nx;
     logic       en_meta, en_s;        // en synchroniser
     logic       pre_meta;             // preset release chain
+    logic       gate_open, gate_latch, mode_clk;
 
     // en synchroniser; cleared by rst_n so the release of rst_n is safe.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -60,6 +61,17 @@ module wake_sequencer_core #(
             preset   <= pre_meta;
         end
     end
+
+    // Gate the mode clock in RUN and HALT
+    // Nothing but en can leave these modes, and the en synchroniser keeps the
+    // free clock, so the mode registers stop toggling while the pixel runs.
+    assign gate_open = !((state == S_RUN || state == S_HALT) && en_s);
+
+    always_latch begin
+        if (!clk) gate_latch = gate_open;
+    end
+
+    assign mode_clk = clk & gate_latch;
 
     // Next state.
     always_comb begin
@@ -110,7 +122,7 @@ module wake_sequencer_core #(
     end
 
     // State and registered outputs (decoded from the next state).
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge mode_clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= S_OFF;
             cnt         <= 8'd0;
