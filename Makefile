@@ -1,11 +1,14 @@
 # Build and check rules of the pixel project.
 
+SHELL    := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 IVERILOG ?= iverilog
 VVP      ?= vvp
 BUILD    := build
 RTLB     := $(BUILD)/rtl
 
-.PHONY: all rtl decks sim long test unit sequencer-bench sequencer-reset signoff clean
+.PHONY: all rtl decks sim long crossings test unit sequencer-bench sequencer-reset signoff clean
 
 PYTHON   ?= python3
 VENV     := $(BUILD)/venv
@@ -36,6 +39,22 @@ long: rtl
 	done
 	$(SIGNOFF) sim benches/long.toml offset --corner typ --samples 30 | tee $(BUILD)/long/offset.log
 	$(SIGNOFF) sim benches/long.toml wake --corner fast_hot --samples 20 | tee $(BUILD)/long/wake.log
+
+# Each block's shortest bench once at the crossings of the supply, temperature
+# and passive ranges, outside CI; logs in build/crossings. Each corner runs
+# under its own configuration name, so make -j4 crossings keeps them apart.
+CROSSINGS := slow_cold_high fast_hot_low fast_wcs slow_bcs
+
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%: rtl
+	@mkdir -p $(BUILD)/crossings
+	for bench in delay comparator_noise; do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $* -D crossing=$* \
+	    | tee $(BUILD)/crossings/$$bench.$*.log || exit 1; \
+	done
+	$(SIGNOFF) sim benches/crossings.toml threshold --corner $* --at cdet=4e-14 -D crossing=$* \
+	  | tee $(BUILD)/crossings/threshold.$*.log
 
 # ---- Tests -------------------------------------------------------------------
 
