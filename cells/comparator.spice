@@ -1,6 +1,6 @@
 * Double-tail dynamic comparator
 
-.subckt comparator det ref vhold vcal clkc outp outn vbt vbo vdd vss
+.subckt comparator det ref vhold vcal clkc outp outn vbt vdd vss
 
 * clock inverter for the latch tail, 2:1 for equal edges into its 4 um gate
 XPck clkcb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -12,16 +12,24 @@ XM1 dip det tail vss sg13_lv_nmos w=3u l=0.13u
 XM2 din ref tail vss sg13_lv_nmos w=3u l=0.13u
 
 * clocked tail, 36 times the latch-enable replica in core
-XMtsw tail clkc tailm vss sg13_lv_nmos w=36u l=0.13u ng=18  $ as wide as the mirror, to keep its drop small
+* The switch drops about 40 mV at slow_cold, well inside the mirror's headroom,
+* and keeps the clock load small.
+XMtsw tail clkc tailm vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
+
+* tail node reset
+* A floating tail charges through the pair for as long as the previous decision
+* left it, and its kick onto det at the next compare then depends on history.
+* Pulling it to vdd between compares makes that kick the same every cycle.
+XPtr tail clkc vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * offset pair with its own clocked tail
 * vhold above vcal speeds dip, as det above ref does
 * 2/0.5 gives 50 mV of range over 0.15 V of hold at a quarter of the noise
 XM5 dip vhold otail vss sg13_lv_nmos w=2u l=0.5u
 XM6 din vcal otail vss sg13_lv_nmos w=2u l=0.5u
-XMosw otail clkc otailm vss sg13_lv_nmos w=8u l=0.13u ng=4
-XMotail otailm vbo vss vss sg13_lv_nmos w=36u l=0.5u ng=18  $ 36 times the 1/0.5 ibias diode, 72 uA
+XMosw otail clkc otailm vss sg13_lv_nmos w=2u l=0.13u
+XMotail otailm vbt vss vss sg13_lv_nmos w=6u l=0.26u ng=3  $ 6 times the replica, about 30 uA
 
 * Di precharge, over within 0.25 ns so the reset can absorb its kick
 XM3 dip clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
@@ -41,14 +49,26 @@ XMr1 lp dip vss vss sg13_lv_nmos w=1u l=0.13u
 XMr2 ln din vss vss sg13_lv_nmos w=1u l=0.13u
 XMlt latch clkcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* output buffers, small first stage to load the latch nodes lightly
-XPbp lpb lp vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XNbp lpb lp vss vss sg13_lv_nmos w=0.4u l=0.13u
-XPbn lnb ln vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XNbn lnb ln vss vss sg13_lv_nmos w=0.4u l=0.13u
-XPop outp lpb vdd vdd sg13_lv_pmos w=2u l=0.13u
-XNop outp lpb vss vss sg13_lv_nmos w=1u l=0.13u
-XPon outn lnb vdd vdd sg13_lv_pmos w=2u l=0.13u
-XNon outn lnb vss vss sg13_lv_nmos w=1u l=0.13u
+* time-out, tips an undecided latch once both Di nodes are low
+* The weak stacked PMOS puts the NOR threshold near 0.35 V, so the time-out
+* follows the integration speed of each corner and leaves the latch time to regenerate.
+XPt1 tnor dip vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPt2 tmo din tnor vdd sg13_lv_pmos w=0.5u l=0.13u
+XNt1 tmo dip vss vss sg13_lv_nmos w=1u l=0.13u
+XNt2 tmo din vss vss sg13_lv_nmos w=1u l=0.13u
+XNtip ln tmo vss vss sg13_lv_nmos w=0.3u l=0.5u
+XNtipd lp vss vss vss sg13_lv_nmos w=0.3u l=0.5u  $ matches the load on ln
+
+* output buffers, skewed for the rising latch node
+* The first stage switches low and the second high, so the decision edge
+* passes two fast stages. The reset edge has the whole low phase.
+XPbp lpb lp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNbp lpb lp vss vss sg13_lv_nmos w=1u l=0.13u
+XPbn lnb ln vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNbn lnb ln vss vss sg13_lv_nmos w=1u l=0.13u
+XPop outp lpb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XNop outp lpb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XPon outn lnb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XNon outn lnb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 .ends comparator

@@ -4,30 +4,35 @@
 
 Xtie   hi     vdd vss sg13g2_tiehi
 
-* clock gate, an lgcp_1 with a stronger last stage
-* clkc also falls once the reset closes, so the Di precharge kicks det and ref while they are held.
+* enable, latched while clk is low
 Xlen   en_l   clk_en clk hi vdd vss sg13g2_dllrq_1
-Xng    ckn    clk en_l rstb vdd vss sg13g2_nand3_1
-Xdrv   clkc   ckn vdd vss sg13g2_inv_4
-Xni    ckni   clk en_l vdd vss sg13g2_nand2_1
-
-* reset opening, 0.15 ns after the falling edge
 Xen    en     clk_en en_l vdd vss sg13g2_and2_1
-Xr     r_n    ckni en vdd vss sg13g2_nand2_2
-Xrnb   rn_b   r_n vdd vss sg13g2_inv_1
+Xenb   en_b   en vdd vss sg13g2_inv_2
 
-* time-out for a decision that never comes
-Xto1   to1    rn_b vdd vss sg13g2_dlygate4sd3_1
-Xto2   to2    to1 vdd vss sg13g2_dlygate4sd3_1
-Xto3   tmo_d  to2 vdd vss sg13g2_buf_1
-Xst    st     rn_b tmo_d vdd vss sg13g2_nor2_1
+* comparator clock, clk while the reset is open
+* clk_gate is a lightly loaded copy of rstb, so clkc falls soon after the
+* decision and the Di precharge kicks det and ref early in the reset.
+Xgate  clk_gate q clk en_b vdd vss sg13g2_a21oi_1
+Xng    ckn    clk clk_gate vdd vss sg13g2_nand2_2
+Xdrv   clkc   ckn vdd vss sg13g2_inv_8
 
-* reset closing: decision or time-out, active low
-Xsd    sd_n   outp outn st vdd vss sg13g2_nor3_1
+* decision, from either comparator output
+* The comparator tips its own latch once both Di nodes are low, so no
+* separate time-out is needed here.
+Xsd    sd_n   outp outn vdd vss sg13g2_nor2_1
 
-* reset latch, held closed while clk_en is low
-Xq     q      sd_n clk_en rstb vdd vss sg13g2_nand3_1
-Xqb    rstb   r_n q vdd vss sg13g2_nand2_2
+* reset latch, set by the decision, held while the reset is closed
+Xq     q      sd_n rstb vdd vss sg13g2_nand2_1
+
+* reset switch driver, closed while q and clk are high, and while disabled
+* One stage from the clk pin opens the switches, so they open within 0.15 ns
+* of the falling edge at the slow corners.
+XPrc   rpu    clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XPrq   rpu    q vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPre   rstb   en_b rpu vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XNrc   rstb   clk rpd vss sg13_lv_nmos w=3u l=0.13u ng=2
+XNrq   rpd    q vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XNre   rstb   en_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * threshold step, at least 0.15 ns after the reset opens
 * step_en is latched while the reset is closed, so it never moves the step during a comparison.
