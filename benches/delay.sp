@@ -4,9 +4,10 @@ kutter-spark clock-to-decision delay
 .include fixture.spice
 .param vdd=1.2 tclk=4n cdet=30f
 
-* The default tolerance gives the same delay as reltol=1e-4 within 2 ps, and the
-* step cap of 50 ps keeps each 30 ps clock edge and the decision resolved.
-.options reltol=1e-3
+* reltol=1e-4, because at the default tolerance three identical compares at
+* 0.25 mV from the balance decided differently at fast_hot. The step cap of
+* 50 ps keeps each 30 ps clock edge and the decision resolved.
+.options reltol=1e-4
 
 * clock through a kit buffer, rising at every multiple of tclk
 Vclk clk_s 0 PULSE(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
@@ -23,13 +24,15 @@ Xbstep step_en mode_lo vddb 0 sg13g2_buf_1
 Xbpump pump_en mode_lo vddb 0 sg13g2_buf_1
 Xbcoarse coarse mode_lo vddb 0 sg13g2_buf_1
 
-* input: det resets to vrst + v(Vin), set by the control loop
+* input: det resets to 0.9 V + v(Vin), set by the control loop
 * vrst_det is decoupled like vrst, so the switches' injection divides the same
 * way on both sides, and its 100 ps settling fits between the decision and the
-* opening of the reset.
-Vin vin_s vrst DC 0
+* opening of the reset. Vin stands on the ideal side of vrst, because its
+* charging current through vrst's 1 kohm moved the reference of ref.
+Vin vin_s vrst_s DC 0
 Rin vin_s vrst_det 10
 Cin vrst_det 0 10p
+.ic v(vrst_det)=0.9
 
 * hold starts at vcal, where the preset holds it, since the transient starts from zero
 * The kit capacitor takes its initial condition on its inner node.

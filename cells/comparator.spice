@@ -6,10 +6,20 @@
 XPck clkcb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u
 XNck clkcb clkc vss vss sg13_lv_nmos w=1u l=0.13u
 
-* input pair
-* 3/0.13 trades noise against the capacitance added to det
-XM1 dip det tail vss sg13_lv_nmos w=3u l=0.13u
-XM2 din ref tail vss sg13_lv_nmos w=3u l=0.13u
+* input pair with cascodes
+* 3/0.13 trades noise against the capacitance added to det. The cascodes hold
+* the pair's drains still while the Di nodes fall, so the fall does not kick
+* det through the gate-drain capacitance.
+XM1 dcp det tail vss sg13_lv_nmos w=3u l=0.13u
+XM2 dcn ref tail vss sg13_lv_nmos w=3u l=0.13u
+XMc1 dip vdd dcp vss sg13_lv_nmos w=3u l=0.13u
+XMc2 din vdd dcn vss sg13_lv_nmos w=3u l=0.13u
+
+* kick balance on ref
+* The opening reset pushes four times the det charge onto ref, and the falling
+* tail pulls one det charge from each input. XNrt pulls the rest from ref with
+* the tail's own timing, so the two kicks cancel within a few mV over C_D.
+XNrt tail ref tail vss sg13_lv_nmos w=8.4u l=0.13u ng=4
 
 * clocked tail, 36 times the latch-enable replica in core
 * The switch drops about 40 mV at slow_cold, well inside the mirror's headroom,
@@ -20,8 +30,9 @@ XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
 * tail node reset
 * A floating tail charges through the pair for as long as the previous decision
 * left it, and its kick onto det at the next compare then depends on history.
-* Pulling it to vdd between compares makes that kick the same every cycle.
-XPtr tail clkc vdd vdd sg13_lv_pmos w=1u l=0.13u
+* A follower lifts it to one Vth below vdd between compares, where the pair is
+* just off, which halves the swing that kicks det and ref.
+XNtr vdd clkcb tail vss sg13_lv_nmos w=1u l=0.13u
 
 * offset pair with its own clocked tail
 * vhold above vcal speeds dip, as det above ref does
@@ -50,13 +61,19 @@ XMr2 ln din vss vss sg13_lv_nmos w=1u l=0.13u
 XMlt latch clkcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * time-out, tips an undecided latch once both Di nodes are low
-* The weak stacked PMOS puts the NOR threshold near 0.35 V, so the time-out
-* follows the integration speed of each corner and leaves the latch time to regenerate.
-XPt1 tnor dip vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XPt2 tmo din tnor vdd sg13_lv_pmos w=0.5u l=0.13u
+* The long stacked PMOS puts the NOR threshold near 0.25 V, so the time-out
+* follows the integration speed of each corner, and the buffer keeps the tip
+* device fully off until then. A tip device driven by the bare NOR output
+* leaned on ln in ordinary compares at fast_hot.
+XPt1 tnor dip vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XPt2 tmo din tnor vdd sg13_lv_pmos w=0.5u l=0.5u
 XNt1 tmo dip vss vss sg13_lv_nmos w=1u l=0.13u
 XNt2 tmo din vss vss sg13_lv_nmos w=1u l=0.13u
-XNtip ln tmo vss vss sg13_lv_nmos w=0.3u l=0.5u
+XPtb tmob tmo vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XNtb tmob tmo vss vss sg13_lv_nmos w=0.6u l=0.13u
+XPtc tip tmob vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNtc tip tmob vss vss sg13_lv_nmos w=0.3u l=0.13u
+XNtip ln tip vss vss sg13_lv_nmos w=0.3u l=0.5u
 XNtipd lp vss vss vss sg13_lv_nmos w=0.3u l=0.5u  $ matches the load on ln
 
 * output buffers, skewed for the rising latch node

@@ -9,17 +9,23 @@ Xlen   en_l   clk_en clk hi vdd vss sg13g2_dllrq_1
 Xen    en     clk_en en_l vdd vss sg13g2_and2_1
 Xenb   en_b   en vdd vss sg13g2_inv_2
 
-* comparator clock, clk while the reset is open
-* clk_gate is a lightly loaded copy of rstb, so clkc falls soon after the
-* decision and the Di precharge kicks det and ref early in the reset.
+* comparator clock, clk until the decision
+* clkc falls on sd_n directly, so the tail stops and the Di precharge kicks
+* det and ref early in the reset. clk_gate, a lightly loaded copy of rstb,
+* then holds it low once the comparator outputs return.
 Xgate  clk_gate q clk en_b vdd vss sg13g2_a21oi_1
-Xng    ckn    clk clk_gate vdd vss sg13g2_nand2_2
+XPgc   ckn    clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XPgg   ckn    clk_gate vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPgd   ckn    sd_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+XNgc   ckn    clk ngc vss sg13_lv_nmos w=4u l=0.13u ng=2
+XNgg   ngc    clk_gate ngd vss sg13_lv_nmos w=4u l=0.13u ng=2
+XNgd   ngd    sd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 Xdrv   clkc   ckn vdd vss sg13g2_inv_8
 
 * decision, from either comparator output
 * The comparator tips its own latch once both Di nodes are low, so no
 * separate time-out is needed here.
-Xsd    sd_n   outp outn vdd vss sg13g2_nor2_1
+Xsd    sd_n   outp outn vdd vss sg13g2_nor2_2
 
 * reset latch, set by the decision, held while the reset is closed
 Xq     q      sd_n rstb vdd vss sg13g2_nand2_1
