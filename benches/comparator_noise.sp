@@ -1,7 +1,15 @@
-kutter-spark comparator noise, estimated from .noise of the frozen pre-amplifier
+kutter-spark comparator noise, estimated from .noise of the frozen comparator
+
+* ngspice has no periodic noise analysis, and its devices are silent in a
+* transient. The noise is therefore estimated from .noise at two frozen points
+* of one compare, whose timing and gain come from transients of the same deck:
+* the pre-amplifier halfway through its integration, band-limited by a boxcar
+* of the integration time, and the latch where its nodes part, referred to the
+* Di nodes and divided by the pre-amplifier's gain there.
 
 .include ../cells/core.spice
-.param vdd=1.2 vmid=0.9 rforce=1e12 vac_det=1 vac_hold=0
+.param vdd=1.2 vsig=1m vmid=0.9 vlatch=0.3 rforce=1e12 rlatch=1e12
+.param vac_det=1 vac_hold=0 vac_di=0
 
 * supplies, references and bias
 Vdd vdd 0 {vdd}
@@ -23,19 +31,27 @@ Xbhit hit mode_lo vddb 0 sg13g2_buf_1
 * inputs at the reset level, the AC source on det
 Vref ref 0 0.9
 Vdetb detb 0 0.9
-Vin det detb DC 0 AC {vac_det}
+Vin det detb DC {vsig} AC {vac_det}
 
-* one compare from 3 ns for the integration time; the DC point has the tail on
+* one compare from 3 ns; the DC point has the tail on
 Vck ck_s 0 PULSE({vdd} 0 1n 30p 30p 2n 20n)
 Xbck clkc ck_s vddb 0 sg13g2_buf_4
 
-* Di forced to their mid-integration level for .noise, through noiseless resistors
+* Di held at a frozen level for .noise, through noiseless resistors
 Rfp xcore.xcomp.dip forcep {rforce} noisy=0
 Rfn xcore.xcomp.din forcen {rforce} noisy=0
-Vfp forcep 0 {vmid}
+Vfp forcep 0 DC {vmid} AC {vac_di}
 Vfn forcen 0 {vmid}
 Hp sensep 0 Vfp 1k
 Hn sensen 0 Vfn 1k
+
+* latch nodes held at their parting level for the latch term
+Rflp xcore.xcomp.lp forcelp {rlatch} noisy=0
+Rfln xcore.xcomp.ln forceln {rlatch} noisy=0
+Vflp forcelp 0 {vlatch}
+Vfln forceln 0 {vlatch}
+Hlp senselp 0 Vflp 1k
+Hln senseln 0 Vfln 1k
 
 * hold held at vcal, noiseless, with the AC source for the offset pair's gain
 Rfh xcore.vhold forceh 1m noisy=0
@@ -46,22 +62,64 @@ Cload_p outp 0 2f
 Cload_n outn 0 2f
 
 .control
-save v(clkc) v(xcore.xcomp.dip) v(sensep) v(sensen)
-tran 5p 5n
+save v(clkc) v(xcore.xcomp.dip) v(xcore.xcomp.din) v(xcore.xcomp.lp) v(xcore.xcomp.ln) v(vdd)
 
-* integration time, and the Di level halfway through it
-meas tran tint trig v(clkc) val=0.6 rise=1 td=2.5n targ v(xcore.xcomp.dip) val=0.6 fall=1 td=2.5n
-meas tran trise when v(clkc)=0.6 rise=1 td=2.5n
-let half = trise + tint/2
-meas tran vhalf find v(xcore.xcomp.dip) at=$&half
+* compare at minus the signal, for the gain
+alterparam vsig = -1m
+reset
+tran 5p 5n
+meas tran vsupply find v(vdd) at=2n
+let half = vsupply/2
+let quarter = vsupply/4
+set supply_v = "$&vsupply"
+set half_v = "$&half"
+set quarter_v = "$&quarter"
+meas tran tclk when v(clkc)=$&half rise=1 td=2.5n
+set tclk_v = "$&tclk"
+let lmax = (v(xcore.xcomp.lp) + v(xcore.xcomp.ln) + abs(v(xcore.xcomp.lp) - v(xcore.xcomp.ln)))/2
+meas tran tpart when lmax=$quarter_v rise=1 td=2.5n
+meas tran dminus find v(xcore.xcomp.dip) at=$&tpart
+meas tran nminus find v(xcore.xcomp.din) at=$&tpart
+let split_minus = dminus - nminus
+set split_v = "$&split_minus"
+set tpart_minus = "$&tpart"
+
+* compare at plus the signal: parting time, Di levels, latch level, decision
+alterparam vsig = 1m
+reset
+tran 5p 5n
+let lmax = (v(xcore.xcomp.lp) + v(xcore.xcomp.ln) + abs(v(xcore.xcomp.lp) - v(xcore.xcomp.ln)))/2
+meas tran tpart_plus when lmax=$quarter_v rise=1 td=2.5n
+meas tran tdecide when lmax=$half_v rise=1 td=2.5n
+let tpart = (tpart_plus + $tpart_minus)/2
+meas tran dplus find v(xcore.xcomp.dip) at=$&tpart
+meas tran nplus find v(xcore.xcomp.din) at=$&tpart
+meas tran lpart find v(xcore.xcomp.lp) at=$&tpart
+meas tran npart find v(xcore.xcomp.ln) at=$&tpart
+let thalf = $tclk_v + (tpart - $tclk_v)/2
+meas tran dhalf find v(xcore.xcomp.dip) at=$&thalf
+meas tran nhalf find v(xcore.xcomp.din) at=$&thalf
+
+* gain from det to the Di difference where the latch parts
+let gain = abs((dplus - nplus) - $split_v)/2m
+let tint = tpart - $tclk_v
+let tregen = tdecide - tpart
+let vpart = (dplus + nplus)/2
+let vmid_half = (dhalf + nhalf)/2
+let vlatch_part = (lpart + npart)/2
 set tint_v = "$&tint"
-alterparam vmid = $&vhalf
+set tregen_v = "$&tregen"
+set gain_v = "$&gain"
+set vpart_v = "$&vpart"
+set vlatch_v = "$&vlatch_part"
+
+* pre-amplifier halfway through the integration, input-referred to det
+alterparam vsig = 0
+alterparam vmid = $&vmid_half
 alterparam rforce = 1m
 reset
-
-* input-referred density through a boxcar of the integration time
 noise v(sensep,sensen) Vin dec 10 1e3 1e11
-setplot noise1
+setplot previous
 let f = frequency
 let x = pi*f*$tint_v
 let y = inoise_spectrum^2*(sin(x)/x)^2
@@ -71,20 +129,52 @@ while k lt length(f)
   let total = total + 0.5*(y[k] + y[k-1])*(f[k] - f[k-1])
   let k = k + 1
 end
-let input_uv = 1e6*sqrt(total)
-set input_v = "$&input_uv"
+set preamp_v = "$&total"
+let density_det = inoise_spectrum[60]
+set density_v = "$&density_det"
 
-* offset pair's transconductance against the input pair's, for the shares
+* offset pair's transconductance against the input pair's
 alterparam vac_det = 0
 alterparam vac_hold = 1
 reset
 noise v(sensep,sensen) Vfh dec 10 1e3 1e11
-setplot noise3
-let ratio = inoise_spectrum[60]/noise1.inoise_spectrum[60]
-let offset_share_pct = 100/(1 + ratio)
-let input_share_pct = 100 - offset_share_pct
+setplot previous
+let ratio = inoise_spectrum[60]/$density_v
+set ratio_v = "$&ratio"
+
+* latch where its nodes part, referred to the Di nodes through a boxcar of the
+* regeneration time, then to det through the gain
+alterparam vac_hold = 0
+alterparam vac_di = 1
+alterparam vmid = $vpart_v
+alterparam vlatch = $vlatch_v
+alterparam rlatch = 1m
+reset
+noise v(senselp,senseln) Vfp dec 10 1e3 1e11
+setplot previous
+let f = frequency
+let x = pi*f*$tregen_v
+let y = inoise_spectrum^2*(sin(x)/x)^2
+let total = 0
+let k = 1
+while k lt length(f)
+  let total = total + 0.5*(y[k] + y[k-1])*(f[k] - f[k-1])
+  let k = k + 1
+end
+let latch_sq = total/($gain_v)^2
+let preamp_sq = $preamp_v
+let all_sq = preamp_sq + latch_sq
+let input_uv = 1e6*sqrt(all_sq)
+let preamp_uv = 1e6*sqrt(preamp_sq)
+let latch_uv = 1e6*sqrt(latch_sq)
+let offset_share_pct = 100*(preamp_sq/all_sq)/(1 + $ratio_v)
+let latch_share_pct = 100*latch_sq/all_sq
+let input_share_pct = 100 - offset_share_pct - latch_share_pct
 let integration_ns = 1e9*$tint_v
-let input_uv = $input_v
-print input_uv integration_ns input_share_pct offset_share_pct
+let regeneration_ns = 1e9*$tregen_v
+let gain_at_part = $gain_v
+let di_swing_v = $supply_v - $vpart_v
+print input_uv preamp_uv latch_uv integration_ns regeneration_ns gain_at_part di_swing_v
+print input_share_pct offset_share_pct latch_share_pct
 .endc
 .end
