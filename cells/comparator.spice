@@ -36,9 +36,9 @@ XNtr vdd clkcb tail vss sg13_lv_nmos w=1u l=0.13u
 
 * offset pair with its own clocked tail
 * vhold above vcal speeds dip, as det above ref does
-* 2/0.5 gives 50 mV of range over 0.15 V of hold at a quarter of the noise
-XM5 dip vhold otail vss sg13_lv_nmos w=2u l=0.5u
-XM6 din vcal otail vss sg13_lv_nmos w=2u l=0.5u
+* 4/0.5 on 30 uA gives about 50 mV of range over 0.15 V of hold
+XM5 dip vhold otail vss sg13_lv_nmos w=4u l=0.5u ng=2
+XM6 din vcal otail vss sg13_lv_nmos w=4u l=0.5u ng=2
 XMosw otail clkc otailm vss sg13_lv_nmos w=2u l=0.13u
 XMotail otailm vbt vss vss sg13_lv_nmos w=6u l=0.26u ng=3  $ 6 times the replica, about 30 uA
 
