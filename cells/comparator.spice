@@ -18,12 +18,11 @@ XMc2 din vdd dcn vss sg13_lv_nmos w=3u l=0.13u
 * kick balance on ref
 * The opening reset pushes four times the det charge onto ref, and the falling
 * tail pulls one det charge from each input. XNrt pulls the rest from ref with
-* the tail's own timing, so the two kicks cancel within a few mV over C_D.
+* the tail's own timing, so each node keeps little net kick at any C_D.
 XNrt tail ref tail vss sg13_lv_nmos w=8.4u l=0.13u ng=4
 
 * clocked tail, 36 times the latch-enable replica in core
-* The switch drops about 40 mV at slow_cold, well inside the mirror's headroom,
-* and keeps the clock load small.
+* The switch is a quarter of the mirror's width to keep the clock load small.
 XMtsw tail clkc tailm vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
 
@@ -42,7 +41,7 @@ XM6 din vcal otail vss sg13_lv_nmos w=4u l=0.5u ng=2
 XMosw otail clkc otailm vss sg13_lv_nmos w=2u l=0.13u
 XMotail otailm vbt vss vss sg13_lv_nmos w=6u l=0.26u ng=3  $ 6 times the replica, about 30 uA
 
-* Di precharge, over within 0.25 ns so the reset can absorb its kick
+* Di precharge, from the decision while the reset is closed
 XM3 dip clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XM4 din clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 
@@ -61,10 +60,10 @@ XMr2 ln din vss vss sg13_lv_nmos w=1u l=0.13u
 XMlt latch clkcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * time-out, tips an undecided latch once both Di nodes are low
-* The long stacked PMOS puts the NOR threshold near 0.25 V, so the time-out
-* follows the integration speed of each corner, and the buffer keeps the tip
-* device fully off until then. A tip device driven by the bare NOR output
-* leaned on ln in ordinary compares at fast_hot.
+* The long stacked PMOS puts the NOR threshold low, so the time-out follows
+* the integration speed of each corner, and the buffer keeps the tip device
+* fully off until then. A tip device driven by the bare NOR output leaned on
+* ln in ordinary compares at fast_hot.
 XPt1 tnor dip vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 XPt2 tmo din tnor vdd sg13_lv_pmos w=0.5u l=0.5u
 XNt1 tmo dip vss vss sg13_lv_nmos w=1u l=0.13u

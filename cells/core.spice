@@ -25,9 +25,9 @@ XMbo vbo vbo vss vss sg13_lv_nmos w=1u l=0.5u
 XNbooff vbo bias_enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * wake precharge of vbt and vbo
-* The enable edge couples each bias above its level at every corner, and the
-* diode pulls it back within a few ns. Charging the tail mirrors from 5 uA and
-* the pump mirrors from 2 uA would take longer than BIAS.
+* The enable edge couples each bias up near its level, and the diode settles
+* the rest within a few ns. Charging the tail mirrors from 5 uA and the pump
+* mirrors from 2 uA alone would take longer than BIAS.
 XCkt kick vbt cap_cmim w=8u l=8u
 XCkb kick vbo cap_cmim w=6u l=6u
 
