@@ -48,7 +48,7 @@ save v(clk) v(hit) v(vdd) v(xfix.clkc) v(xfix.xcore.xcomp.dip) v(xfix.xcore.xcom
 + v(xfix.xcore.xcomp.lp) v(xfix.xcore.xcomp.ln) v(xfix.xcore.vbo) v(xfix.xcore.vbt) v(xfix.rstb)
 
 * Compare k starts at k*tclk. BIAS takes the first 8 cycles after the wake, and
-* the search starts at compare 9. The input is changed 1.6 ns into a compare,
+* the search starts after compare 9. The input is changed 1.6 ns into a compare,
 * once the decision is in and while the reset is closed, and holds for the next one.
 let tclk = 4n
 let first = 9
@@ -129,9 +129,8 @@ meas tran dminus4 trig v(clk) val=$&half rise=1 td=$&tm4 targ v(hit) val=$&half 
 let quarter = half/2
 meas tran tpin when v(clk)=$&half rise=1 td=$&tp1
 meas tran tclkc when v(xfix.clkc)=$&half rise=1 td=$&tp1
-meas tran tlp when v(xfix.xcore.xcomp.lp)=$&quarter rise=1 td=$&tp1
-meas tran tln when v(xfix.xcore.xcomp.ln)=$&quarter rise=1 td=$&tp1
-let tpart = min(tlp, tln)
+let lmax = (v(xfix.xcore.xcomp.lp) + v(xfix.xcore.xcomp.ln) + abs(v(xfix.xcore.xcomp.lp) - v(xfix.xcore.xcomp.ln)))/2
+meas tran tpart when lmax=$&quarter rise=1 td=$&tp1
 meas tran dip_part find v(xfix.xcore.xcomp.dip) at=$&tpart
 meas tran din_part find v(xfix.xcore.xcomp.din) at=$&tpart
 
