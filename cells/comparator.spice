@@ -1,29 +1,47 @@
 * Double-tail dynamic comparator
 
-.subckt comparator det ref vhold vcal clkc outp outn vbt vbo vdd vss
+.subckt comparator det ref vhold vcal clkc outp outn vbt vdd vss
 
 * clock inverter for the latch tail, 2:1 for equal edges into its 4 um gate
 XPck clkcb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u
 XNck clkcb clkc vss vss sg13_lv_nmos w=1u l=0.13u
 
-* input pair
-* 3/0.13 trades noise against the capacitance added to det
-XM1 dip det tail vss sg13_lv_nmos w=3u l=0.13u
-XM2 din ref tail vss sg13_lv_nmos w=3u l=0.13u
+* input pair with cascodes
+* 3/0.13 trades noise against the capacitance added to det. The cascodes hold
+* the pair's drains still while the Di nodes fall, so the fall does not kick
+* det through the gate-drain capacitance.
+XM1 dcp det tail vss sg13_lv_nmos w=3u l=0.13u
+XM2 dcn ref tail vss sg13_lv_nmos w=3u l=0.13u
+XMc1 dip vdd dcp vss sg13_lv_nmos w=3u l=0.13u
+XMc2 din vdd dcn vss sg13_lv_nmos w=3u l=0.13u
+
+* kick balance on ref
+* The opening reset pushes four times the det charge onto ref, and the falling
+* tail pulls one det charge from each input. XNrt pulls the rest from ref with
+* the tail's own timing, so each node keeps little net kick at any C_D.
+XNrt tail ref tail vss sg13_lv_nmos w=8.4u l=0.13u ng=4
 
 * clocked tail, 36 times the latch-enable replica in core
-XMtsw tail clkc tailm vss sg13_lv_nmos w=36u l=0.13u ng=18  $ as wide as the mirror, to keep its drop small
+* The switch is a quarter of the mirror's width to keep the clock load small.
+XMtsw tail clkc tailm vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
+
+* tail node reset
+* A floating tail charges through the pair for as long as the previous decision
+* left it, and its kick onto det at the next compare then depends on history.
+* A follower lifts it to one Vth below vdd between compares, where the pair is
+* just off, which halves the swing that kicks det and ref.
+XNtr vdd clkcb tail vss sg13_lv_nmos w=1u l=0.13u
 
 * offset pair with its own clocked tail
 * vhold above vcal speeds dip, as det above ref does
-* 2/0.5 gives 50 mV of range over 0.15 V of hold at a quarter of the noise
-XM5 dip vhold otail vss sg13_lv_nmos w=2u l=0.5u
-XM6 din vcal otail vss sg13_lv_nmos w=2u l=0.5u
-XMosw otail clkc otailm vss sg13_lv_nmos w=8u l=0.13u ng=4
-XMotail otailm vbo vss vss sg13_lv_nmos w=36u l=0.5u ng=18  $ 36 times the 1/0.5 ibias diode, 72 uA
+* 4/0.5 on 30 uA gives about 50 mV of range over 0.15 V of hold
+XM5 dip vhold otail vss sg13_lv_nmos w=4u l=0.5u ng=2
+XM6 din vcal otail vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMosw otail clkc otailm vss sg13_lv_nmos w=2u l=0.13u
+XMotail otailm vbt vss vss sg13_lv_nmos w=6u l=0.26u ng=3  $ 6 times the replica, about 30 uA
 
-* Di precharge, over within 0.25 ns so the reset can absorb its kick
+* Di precharge, from the decision while the reset is closed
 XM3 dip clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XM4 din clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 
@@ -41,14 +59,32 @@ XMr1 lp dip vss vss sg13_lv_nmos w=1u l=0.13u
 XMr2 ln din vss vss sg13_lv_nmos w=1u l=0.13u
 XMlt latch clkcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* output buffers, small first stage to load the latch nodes lightly
-XPbp lpb lp vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XNbp lpb lp vss vss sg13_lv_nmos w=0.4u l=0.13u
-XPbn lnb ln vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XNbn lnb ln vss vss sg13_lv_nmos w=0.4u l=0.13u
-XPop outp lpb vdd vdd sg13_lv_pmos w=2u l=0.13u
-XNop outp lpb vss vss sg13_lv_nmos w=1u l=0.13u
-XPon outn lnb vdd vdd sg13_lv_pmos w=2u l=0.13u
-XNon outn lnb vss vss sg13_lv_nmos w=1u l=0.13u
+* time-out, tips an undecided latch once both Di nodes are low
+* The long stacked PMOS puts the NOR threshold low, so the time-out follows
+* the integration speed of each corner, and the buffer keeps the tip device
+* fully off until then. A tip device driven by the bare NOR output leaned on
+* ln in ordinary compares at fast_hot.
+XPt1 tnor dip vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XPt2 tmo din tnor vdd sg13_lv_pmos w=0.5u l=0.5u
+XNt1 tmo dip vss vss sg13_lv_nmos w=1u l=0.13u
+XNt2 tmo din vss vss sg13_lv_nmos w=1u l=0.13u
+XPtb tmob tmo vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XNtb tmob tmo vss vss sg13_lv_nmos w=0.6u l=0.13u
+XPtc tip tmob vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNtc tip tmob vss vss sg13_lv_nmos w=0.3u l=0.13u
+XNtip ln tip vss vss sg13_lv_nmos w=0.3u l=0.5u
+XNtipd lp vss vss vss sg13_lv_nmos w=0.3u l=0.5u  $ matches the load on ln
+
+* output buffers, skewed for the rising latch node
+* The first stage switches low and the second high, so the decision edge
+* passes two fast stages. The reset edge has the whole low phase.
+XPbp lpb lp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNbp lpb lp vss vss sg13_lv_nmos w=1u l=0.13u
+XPbn lnb ln vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNbn lnb ln vss vss sg13_lv_nmos w=1u l=0.13u
+XPop outp lpb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XNop outp lpb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XPon outn lnb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XNon outn lnb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 .ends comparator
