@@ -35,11 +35,11 @@ XNtr vdd clkcb tail vss sg13_lv_nmos w=1u l=0.13u
 
 * offset pair with its own clocked tail
 * vhold above vcal speeds dip, as det above ref does
-* 4/0.5 on 30 uA gives about 50 mV of range over 0.15 V of hold
+* 4/0.5 on 60 uA gives about 75 mV of range over 0.15 V of hold at slow_cold
 XM5 dip vhold otail vss sg13_lv_nmos w=4u l=0.5u ng=2
 XM6 din vcal otail vss sg13_lv_nmos w=4u l=0.5u ng=2
-XMosw otail clkc otailm vss sg13_lv_nmos w=2u l=0.13u
-XMotail otailm vbt vss vss sg13_lv_nmos w=6u l=0.26u ng=3  $ 6 times the replica, about 30 uA
+XMosw otail clkc otailm vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMotail otailm vbt vss vss sg13_lv_nmos w=12u l=0.26u ng=6  $ 12 times the replica, about 60 uA
 
 * Di precharge, from the decision while the reset is closed
 XM3 dip clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
