@@ -5,9 +5,13 @@ kutter-spark offset before and after compensation
 .param vdd=1.2 tclk=4n cdet=30f
 
 * tolerance and step cap
-* reltol 1e-4 because the default moved the raw offset by 1.5 mV and the residual by 0.4 mV at typ.
-* TMAX 1 ns is only felt over the idle start, because every clock edge is a breakpoint.
-.options reltol=1e-4
+* A decision 100 uV from balance needs reltol 1e-4. The default moved the raw offset by 1.5 mV
+* and the residual by 0.4 mV at typ, and running only COARSE at the default still moved the
+* residual by 0.1 mV. trtol 20
+* gave the raw offset of reltol 1e-5 within 10 uV in two thirds of the time, and trtol 50 made
+* the staircase cross three times. TMAX 1 ns is only felt over the idle start, because every
+* clock edge is a breakpoint.
+.options reltol=1e-4 trtol=20
 
 * clock held high until 58 ns, then rising at every multiple of tclk
 * The comparator decides once, the reset closes and the tail turns off, so the bias settles with det held.
@@ -17,7 +21,7 @@ Xbclk clk clk_s vddb 0 sg13g2_buf_4
 * modes, in cycles of 4 ns
 * Preset holds the hold at vcal up to the end of the search (cycle 37). The pump runs COARSE from
 * cycle 38 to 133 and FINE to 181, each level changing just after a rising edge as the sequencer does.
-* The mode lines come from bench sources through 1 kohm, since a kit buffer on each cost 10 % of the run.
+* The mode lines come from bench sources through 1 kohm, since a kit buffer on each adds a tenth of the devices.
 Rclken vddb clk_en 1k
 Rbias vddb bias_en 1k
 Rstep step_en 0 1k

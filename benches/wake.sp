@@ -6,23 +6,38 @@ kutter-spark cold start, power-down and wake
 .include ../cells/sequencer.spice
 .param vdd=1.2 tclk=4n cdet=30f
 
-* cold start at 48.5 ns, power-down from 600 ns, wake at 10.6 us
-Vrstn rst_n_s 0 PWL(0 0 40n 0 40.05n {vdd})
+* tolerance and step cap
+* The default tolerance puts the residual one staircase step (0.1 mV) below a run at reltol 1e-4
+* from the wake on, which took 40 % longer. Every clock edge is a breakpoint, so TMAX 2 ns is felt
+* only over the power-down, where nothing but leakage moves and 2 ns still resolves the supply
+* currents that are averaged there.
+.options reltol=1e-3
+
+* rst_n low for its 100 ns minimum, cold start at 108.5 ns, power-down from 800.5 ns, wake at 10800.5 ns
+Vrstn rst_n_s 0 PWL(0 0 100n 0 100.05n {vdd})
 Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1
-Ven en_s 0 PWL(0 0 48.5n 0 48.55n {vdd} 600.5n {vdd} 600.55n 0 10600.5n 0 10600.55n {vdd})
+Ven en_s 0 PWL(0 0 108.5n 0 108.55n {vdd} 800.5n {vdd} 800.55n 0 10800.5n 0 10800.55n {vdd})
 Xben en en_s vddb 0 sg13g2_buf_1
 
-* clock through kit cells, stopped while the pixel is off to save simulation time
-Vclk clk_s 0 PULSE(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
-Vclkon clk_on 0 PWL(0 {vdd} 640.5n {vdd} 640.55n 0 10560.5n 0 10560.55n {vdd})
-Xgclk clk_gated clk_s clk_on vddb 0 sg13g2_and2_1
-Xbclk clk_pin clk_gated vddb 0 sg13g2_buf_4
+* clock in two bursts, stopped at its source while the pixel is off
+* A gated clock would still put a breakpoint at every edge of the power-down.
+* The first burst runs from edge 24 (96 ns) to edge 210 (840 ns), the second starts at edge 2690 (10760 ns).
+Vclk clk_a 0 PULSE(0 {vdd} 96n 30p 30p {tclk/2-30p} {tclk} 187)
+Vclkw clk_s clk_a PULSE(0 {vdd} 10760n 30p 30p {tclk/2-30p} {tclk})
+Xbclk clk_pin clk_s vddb 0 sg13g2_buf_4
 
 * bias current into the pin, measured
 Vibias ibias ibias_pin 0
 
-* input: a staircase of 100 uV a cycle from -1 mV, from cycle 2755 (420 ns after the wake)
-Bstair vrst_det vrst V=(time > 11021.4n) ? (-1m + 100u*floor((time - 11021.4n)/4n)) : 0
+* input: a staircase of 100 uV a cycle from -1 mV, from cycle 2776 (304 ns after the wake)
+Vstair vrst_det vrst PWL(0 0 11105.40n 0 11105.45n -1.0m 11109.40n -1.0m 11109.45n -0.9m 11113.40n -0.9m
++ 11113.45n -0.8m 11117.40n -0.8m 11117.45n -0.7m 11121.40n -0.7m 11121.45n -0.6m 11125.40n -0.6m
++ 11125.45n -0.5m 11129.40n -0.5m 11129.45n -0.4m 11133.40n -0.4m 11133.45n -0.3m 11137.40n -0.3m
++ 11137.45n -0.2m 11141.40n -0.2m 11141.45n -0.1m 11145.40n -0.1m 11145.45n 0.0m 11149.40n 0.0m
++ 11149.45n 0.1m 11153.40n 0.1m 11153.45n 0.2m 11157.40n 0.2m 11157.45n 0.3m 11161.40n 0.3m
++ 11161.45n 0.4m 11165.40n 0.4m 11165.45n 0.5m 11169.40n 0.5m 11169.45n 0.6m 11173.40n 0.6m
++ 11173.45n 0.7m 11177.40n 0.7m 11177.45n 0.8m 11181.40n 0.8m 11181.45n 0.9m 11185.40n 0.9m
++ 11185.45n 1.0m)
 Xfix det vrst_det vrst vcal ibias_pin clk_pin clk_en bias_en preset step_en pump_en coarse hit step_hi vdd 0 fixture
 Xseq clk_pin rst_n en hit bias_en clk_en pump_en coarse step_en valid cal_timeout preset vdd 0 sequencer
 
@@ -40,33 +55,42 @@ Xlhit hit_l hit vddb 0 sg13g2_buf_1
 Xlvalid valid_l valid vddb 0 sg13g2_buf_1
 Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
-.tran 100p 11120n uic
+.tran 50p 11200n 0 2n uic
 
 .control
-save v(en) v(valid) v(hit) v(xfix.xcore.vhold) i(Vdd) i(Vrst) i(Vcal) i(Vthr) i(Vibias)
+save v(en) v(valid) v(hit) v(coarse) v(vcal) v(xfix.xcore.vhold) v(xfix.xcore.vbo) i(Vdd) i(Vrst) i(Vcal) i(Vthr) i(Vibias)
 run
 
 * cold start and wake, from en to valid
 meas tran tcold trig v(en) val=0.6 rise=1 targ v(valid) val=0.6 rise=1
-meas tran twake trig v(en) val=0.6 rise=2 targ v(valid) val=0.6 rise=2
+meas tran twake trig v(en) val=0.6 rise=2 targ v(valid) val=0.6 rise=1 td=10800n
 let cold_start_ns = 1e9*tcold
 let valid_ns = 1e9*twake
 
+* bias at the first COARSE compare after the wake, and settled in RUN
+meas tran tcoarse when v(coarse)=0.6 rise=1 td=10800n
+meas tran vbo_coarse find v(xfix.xcore.vbo) at=$&tcoarse
+meas tran vbo_run find v(xfix.xcore.vbo) at=11100n
+
 * power-down current from every supply and reference, after 2 us off
-meas tran idd avg i(Vdd) from=2u to=10u
-meas tran irst avg i(Vrst) from=2u to=10u
-meas tran ical avg i(Vcal) from=2u to=10u
-meas tran ithr avg i(Vthr) from=2u to=10u
-meas tran ibias_off avg i(Vibias) from=2u to=10u
+meas tran idd avg i(Vdd) from=2.8u to=10.7u
+meas tran irst avg i(Vrst) from=2.8u to=10.7u
+meas tran ical avg i(Vcal) from=2.8u to=10.7u
+meas tran ithr avg i(Vthr) from=2.8u to=10.7u
+meas tran ibias_off avg i(Vibias) from=2.8u to=10.7u
 let pd_current_na = 1e9*(abs(idd) + abs(irst) + abs(ical) + abs(ithr) + abs(ibias_off))
 
-* hold droop over the power-down
-meas tran hold_down find v(xfix.xcore.vhold) at=600n
-meas tran hold_up find v(xfix.xcore.vhold) at=10600n
-let hold_droop = 1e3*(hold_up - hold_down)
-set kept = ( "$&valid_ns" "$&cold_start_ns" "$&pd_current_na" "$&hold_droop" )
+* hold against vcal at the release of rst_n, and its droop over the power-down
+meas tran hold_release find v(xfix.xcore.vhold) at=100n
+meas tran vcal_release find v(vcal) at=100n
+meas tran hold_down find v(xfix.xcore.vhold) at=860n
+meas tran hold_up find v(xfix.xcore.vhold) at=10750n
+let hold_droop_mv = 1e3*(hold_up - hold_down)
+let preset_error_mv = 1e3*(hold_release - vcal_release)
+let vbo_settle_mv = 1e3*(vbo_run - vbo_coarse)
+set kept = ( "$&valid_ns" "$&cold_start_ns" "$&pd_current_na" "$&hold_droop_mv" "$&vbo_coarse" "$&vbo_settle_mv" "$&preset_error_mv" )
 
-* residual offset after the wake
+* residual offset after the wake: hit at edge 2778 + k holds the decision on level k
 linearize v(hit)
 let step = time[1] - time[0]
 let flips = 0
@@ -74,7 +98,7 @@ let last = 1
 let crossing = 0
 let k = 0
 while k lt 21
-  let at = floor((2757 + k)*4n/step + 0.5)
+  let at = floor((2778 + k)*4n/step + 0.5)
   let seen = v(hit)[at] gt 0.6
   if seen ne last
     let flips = flips + 1
@@ -84,17 +108,20 @@ while k lt 21
   let k = k + 1
 end
 
+* print the figures; a staircase that never crosses, or crosses back, gives no residual
 let valid_ns = $kept[1]
 let cold_start_ns = $kept[2]
 let pd_current_na = $kept[3]
 let hold_droop_mv = $kept[4]
-
-* a staircase that never crosses, or crosses back, gives no residual
+let vbo_coarse_v = $kept[5]
+let vbo_settle_mv = $kept[6]
+let preset_error_mv = $kept[7]
+print valid_ns cold_start_ns pd_current_na hold_droop_mv vbo_coarse_v vbo_settle_mv preset_error_mv
 if flips = 1 and crossing gt 0
   let residual_mv = -1 + 0.1*crossing - 0.05
-  print valid_ns cold_start_ns pd_current_na hold_droop_mv residual_mv
+  print residual_mv
 else
-  print valid_ns cold_start_ns pd_current_na hold_droop_mv flips
+  print flips
 end
 .endc
 .end
