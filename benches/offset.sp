@@ -7,10 +7,9 @@ kutter-spark offset before and after compensation
 * tolerance and step cap
 * A decision 100 uV from balance needs reltol 1e-4. The default moved the raw offset by 1.5 mV
 * and the residual by 0.4 mV at typ, and running only COARSE at the default still moved the
-* residual by 0.1 mV. trtol 20
-* gave the raw offset of reltol 1e-5 within 10 uV in two thirds of the time, and trtol 50 made
-* the staircase cross three times. TMAX 1 ns is only felt over the idle start, because every
-* clock edge is a breakpoint.
+* residual by 0.1 mV. trtol 20 gave the raw offset of reltol 1e-5 within 10 uV in two thirds of
+* the time, and trtol 50 made the staircase cross three times. TMAX 1 ns is only felt over the
+* idle start, because every clock edge is a breakpoint.
 .options reltol=1e-4 trtol=20
 
 * clock held high until 58 ns, then rising at every multiple of tclk
