@@ -7,10 +7,11 @@ kutter-spark cold start, power-down and wake
 .param vdd=1.2 tclk=4n cdet=30f
 
 * tolerance and step cap
-* The default tolerance puts the residual one staircase step (0.1 mV) below a run at reltol 1e-4
-* from the wake on, which took 40 % longer. Every clock edge is a breakpoint, so TMAX 2 ns is felt
-* only over the power-down, where nothing but leakage moves and 2 ns still resolves the supply
-* currents that are averaged there.
+* The run goes to reltol 1e-4 at 10750 ns, in the power-down where nothing moves, because at the
+* default the residual after the wake came out one staircase step (0.1 mV) lower, and at xtrtol 2
+* two steps lower. That costs 40 % more time. Every clock edge is a breakpoint, so TMAX 2 ns is
+* felt only over the power-down, where nothing but leakage moves and 2 ns still resolves the
+* supply currents that are averaged there.
 .options reltol=1e-3
 
 * rst_n low for its 100 ns minimum, cold start at 108.5 ns, power-down from 800.5 ns, wake at 10800.5 ns
@@ -59,7 +60,11 @@ Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
 .control
 save v(en) v(valid) v(hit) v(coarse) v(vcal) v(xfix.xcore.vhold) v(xfix.xcore.vbo) i(Vdd) i(Vrst) i(Vcal) i(Vthr) i(Vibias)
+stop when time > 10750n
 run
+delete all
+option reltol=1e-4
+resume
 
 * cold start and wake, from en to valid
 meas tran tcold trig v(en) val=0.6 rise=1 targ v(valid) val=0.6 rise=1
