@@ -29,7 +29,7 @@ Rcoarse coarse_s coarse 1k
 
 * balance point before and after COARSE, by successive approximation of det's reset level
 * Bit k is decided at edge 16 + 2k (first search) or 120 + 2k (second search) and moves the
-* search node by 80 mV / 2^(k+1) while hit holds that decision.
+* search node by 80 mV / 2^(k+1), up when hit is high, while hit holds that decision.
 Vwin1 win1 0 PWL(0 0
 + 66.00n 0 66.05n 40m 67.75n 40m 67.80n 0
 + 74.00n 0 74.05n 20m 75.75n 20m 75.80n 0

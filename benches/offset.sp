@@ -33,7 +33,8 @@ Vcoarse coarse_s 0 PWL(0 0 152.3n 0 152.35n {vdd} 536.3n {vdd} 536.35n 0)
 Rcoarse coarse_s coarse 1k
 
 * raw offset: successive approximation of det's reset level, one bit every two cycles
-* Bit k is decided at edge 16 + 2k and moves acc by 80 mV / 2^(k+1) while hit holds that decision.
+* Bit k is decided at edge 16 + 2k and moves acc by 80 mV / 2^(k+1), up when hit is high, while hit
+* holds that decision.
 * The cycle in between resets det to the new level, so its own decision is not used.
 Vwin win 0 PWL(0 0
 + 66.00n 0 66.05n 40m 67.75n 40m 67.80n 0
