@@ -13,9 +13,10 @@ kutter-spark offset before and after compensation
 * KLU gave the same figures as the sparse solver in 13 % less time.
 .options reltol=1e-4 trtol=20 klu
 
-* clock held high until 58 ns, then rising at every multiple of tclk
-* The comparator decides once, the reset closes and the tail turns off, so the bias settles with det held.
-Vclk clk_s 0 PULSE({vdd} 0 {15*tclk-tclk/2} 30p 30p {tclk/2-30p} {tclk})
+* clock held high until 18 ns, then rising at every multiple of tclk
+* The comparator decides once and the reset closes while the supplies and the bias come up. Eleven
+* cycles then run before the search, so the bias reaches its clocked level first.
+Vclk clk_s 0 PULSE({vdd} 0 {5*tclk-tclk/2} 30p 30p {tclk/2-30p} {tclk})
 Xbclk clk clk_s vddb 0 sg13g2_buf_4
 
 * modes, in cycles of 4 ns
