@@ -5,23 +5,23 @@ kutter-spark hit stream
 .include ../cells/pixel.spice
 .param vdd=1.2 tclk=4n cdet=30f
 
-* clock through a kit buffer, rising at every multiple of tclk
-Vclk clk_s 0 PULSE(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
+* clock through a kit buffer, rising at multiples of tclk
+* The clock starts two cycles before rst_n rises, because every edge costs time steps
+* and nothing but the preset acts while rst_n is low.
+Vclk clk_s 0 PULSE(0 {vdd} {tclk*floor(100n/tclk-2)} 30p 30p {tclk/2-30p} {tclk})
 Xbclk clk clk_s vddb 0 sg13g2_buf_4
 
-* cold start: rst_n released at 40 ns, en a few cycles later
-Vrstn rst_n_s 0 PWL(0 0 40n 0 40.05n {vdd})
+* cold start: rst_n low for 100 ns, en 3 cycles later
+Vrstn rst_n_s 0 PWL(0 0 100n 0 100.05n {vdd})
 Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1
-Ven en_s 0 PWL(0 0 {12*tclk+0.5n} 0 {12*tclk+0.55n} {vdd})
+Ven en_s 0 PWL(0 0 {100n+3*tclk+0.5n} 0 {100n+3*tclk+0.55n} {vdd})
 Xben en en_s vddb 0 sg13g2_buf_1
 
-* trim code 8
-Vtrim1 trim_one 0 {vdd}
-Vtrim0 trim_zero 0 0
-Xbt3 trim3 trim_one vddb 0 sg13g2_buf_1
-Xbt2 trim2 trim_zero vddb 0 sg13g2_buf_1
-Xbt1 trim1 trim_zero vddb 0 sg13g2_buf_1
-Xbt0 trim0 trim_zero vddb 0 sg13g2_buf_1
+* trim code 8, static pins tied to the supply rails through 1 kohm
+Rtrim3 vdd trim3 1k
+Rtrim2 0 trim2 1k
+Rtrim1 0 trim1 1k
+Rtrim0 0 trim0 1k
 
 * hits of 1000 e in a pseudo-random pattern from cycle 140
 Ihit1 det 0 PULSE(0 1.60218e-07 {141*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
@@ -76,6 +76,30 @@ Ihit97 det 0 PULSE(0 1.60218e-07 {237*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65
 Ihit98 det 0 PULSE(0 1.60218e-07 {238*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 Ihit99 det 0 PULSE(0 1.60218e-07 {239*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 
+* charge meters for the power figures
+* The circuit's own integration formula keeps the charge exact, where a time average
+* of the current samples moved by 1 % with the step size.
+Fq_vdd 0 q_vdd Vdd 1
+Cq_vdd q_vdd 0 1n
+Fq_reset_pair 0 q_reset_pair v.xpixel.vreset_pair 1
+Cq_reset_pair q_reset_pair 0 1n
+Fq_threshold_step 0 q_threshold_step v.xpixel.vthreshold_step 1
+Cq_threshold_step q_threshold_step 0 1n
+Fq_core 0 q_core v.xpixel.vcore 1
+Cq_core q_core 0 1n
+Fq_output_latch 0 q_output_latch v.xpixel.voutput_latch 1
+Cq_output_latch q_output_latch 0 1n
+Fq_phase_gen 0 q_phase_gen v.xpixel.vphase_gen 1
+Cq_phase_gen q_phase_gen 0 1n
+Fq_sequencer_buffers 0 q_sequencer_buffers v.xpixel.vsequencer_buffers 1
+Cq_sequencer_buffers q_sequencer_buffers 0 1n
+Fq_vrst 0 q_vrst Vrst 1
+Cq_vrst q_vrst 0 1n
+Fq_vcal 0 q_vcal Vcal 1
+Cq_vcal q_vcal 0 1n
+Fq_vthr 0 q_vthr Vthr 1
+Cq_vthr q_vthr 0 1n
+
 Xpixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr ibias hit valid cal_timeout vdd 0 pixel
 
 * next-stage loads
@@ -83,26 +107,69 @@ Xlhit hit_l hit vddb 0 sg13g2_buf_1
 Xlvalid valid_l valid vddb 0 sg13g2_buf_1
 Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
-.tran 100p {243*tclk} uic
+* Cap the step at 1 ns: every edge sets its own fine steps, and a finer cap only adds
+* points to the quiet part of each cycle.
+.tran 100p {243*tclk} 0 1n uic
 
 .control
-save v(clk_s) v(vdd) v(hit) v(valid) i(Vdd) i(Vrst) i(Vcal) i(Vthr)
+save v(clk_s) v(hit) v(valid) v(vdd) v(q_vdd) v(q_reset_pair) v(q_threshold_step) v(q_core) v(q_output_latch) v(q_phase_gen) v(q_sequencer_buffers) v(q_vrst) v(q_vcal) v(q_vthr)
+
+* The sequencer's d_cosim instance makes ngspice cut trtol from 7 to 1 for the whole
+* circuit, which doubles the time points. Keep the default truncation tolerance.
+set xtrtol=7
 run
 
 * take the clock period from the run, so tclk needs no copy here
 meas tran tper trig v(clk_s) val=0.6 rise=10 targ v(clk_s) val=0.6 rise=11
 set period = "$&tper"
 
-* power over the stream, with the references and the bias current
+* power over the stream by block, with the references and the bias current
+* The sequencer's flip-flops run in d_cosim and draw no current, so only its buffers count.
 let from = 140*tper
 let to = 240*tper
-meas tran idd avg i(Vdd) from=$&from to=$&to
-meas tran irst avg i(Vrst) from=$&from to=$&to
-meas tran ical avg i(Vcal) from=$&from to=$&to
-meas tran ithr avg i(Vthr) from=$&from to=$&to
 meas tran vsupply avg v(vdd) from=$&from to=$&to
-let power = 1e6*(-idd*vsupply - irst*0.9 - ical*0.8 - ithr*1.0 + 2u*vsupply)
-set power_v = "$&power"
+meas tran q_vdd_from find v(q_vdd) at=$&from
+meas tran q_vdd_to find v(q_vdd) at=$&to
+meas tran q_reset_pair_from find v(q_reset_pair) at=$&from
+meas tran q_reset_pair_to find v(q_reset_pair) at=$&to
+meas tran q_threshold_step_from find v(q_threshold_step) at=$&from
+meas tran q_threshold_step_to find v(q_threshold_step) at=$&to
+meas tran q_core_from find v(q_core) at=$&from
+meas tran q_core_to find v(q_core) at=$&to
+meas tran q_output_latch_from find v(q_output_latch) at=$&from
+meas tran q_output_latch_to find v(q_output_latch) at=$&to
+meas tran q_phase_gen_from find v(q_phase_gen) at=$&from
+meas tran q_phase_gen_to find v(q_phase_gen) at=$&to
+meas tran q_sequencer_buffers_from find v(q_sequencer_buffers) at=$&from
+meas tran q_sequencer_buffers_to find v(q_sequencer_buffers) at=$&to
+meas tran q_vrst_from find v(q_vrst) at=$&from
+meas tran q_vrst_to find v(q_vrst) at=$&to
+meas tran q_vcal_from find v(q_vcal) at=$&from
+meas tran q_vcal_to find v(q_vcal) at=$&to
+meas tran q_vthr_from find v(q_vthr) at=$&from
+meas tran q_vthr_to find v(q_vthr) at=$&to
+let i_vdd = 1n*(q_vdd_to - q_vdd_from)/(to - from)
+let i_reset_pair = 1n*(q_reset_pair_to - q_reset_pair_from)/(to - from)
+let i_threshold_step = 1n*(q_threshold_step_to - q_threshold_step_from)/(to - from)
+let i_core = 1n*(q_core_to - q_core_from)/(to - from)
+let i_output_latch = 1n*(q_output_latch_to - q_output_latch_from)/(to - from)
+let i_phase_gen = 1n*(q_phase_gen_to - q_phase_gen_from)/(to - from)
+let i_sequencer_buffers = 1n*(q_sequencer_buffers_to - q_sequencer_buffers_from)/(to - from)
+let i_vrst = 1n*(q_vrst_to - q_vrst_from)/(to - from)
+let i_vcal = 1n*(q_vcal_to - q_vcal_from)/(to - from)
+let i_vthr = 1n*(q_vthr_to - q_vthr_from)/(to - from)
+let power_reset_pair_uw = 1e6*i_reset_pair*vsupply
+let power_threshold_step_uw = 1e6*i_threshold_step*vsupply
+let power_core_uw = 1e6*i_core*vsupply
+let power_output_latch_uw = 1e6*i_output_latch*vsupply
+let power_phase_gen_uw = 1e6*i_phase_gen*vsupply
+let power_sequencer_buffers_uw = 1e6*i_sequencer_buffers*vsupply
+let power_vrst_uw = -1e6*i_vrst*0.9
+let power_vcal_uw = -1e6*i_vcal*0.8
+let power_vthr_uw = -1e6*i_vthr*1.0
+let power_ibias_uw = 1e6*2u*vsupply
+let power_uw = -1e6*i_vdd*vsupply + power_vrst_uw + power_vcal_uw + power_vthr_uw + power_ibias_uw
+print power_reset_pair_uw power_threshold_step_uw power_core_uw power_output_latch_uw power_phase_gen_uw power_sequencer_buffers_uw power_vrst_uw power_vcal_uw power_vthr_uw power_ibias_uw power_uw
 
 linearize v(hit) v(valid)
 let step = time[1] - time[0]
@@ -133,7 +200,16 @@ while k lt 100
   end
   let k = k + 1
 end
-let power_uw = $power_v
-print correct missed false_hits invalid power_uw
+* cycle at which valid was first seen
+let valid_cycle = 240
+let k = 0
+while k lt 240
+  let at = floor(k*$period/step + 0.5)
+  if (v(valid)[at] gt 0.6) and (valid_cycle = 240)
+    let valid_cycle = k
+  end
+  let k = k + 1
+end
+print correct missed false_hits invalid valid_cycle
 .endc
 .end

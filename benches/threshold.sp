@@ -5,23 +5,23 @@ kutter-spark threshold
 .include ../cells/pixel.spice
 .param vdd=1.2 tclk=4n cdet=30f
 
-* clock through a kit buffer, rising at every multiple of tclk
-Vclk clk_s 0 PULSE(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
+* clock through a kit buffer, rising at multiples of tclk
+* The clock starts two cycles before rst_n rises, because every edge costs time steps
+* and nothing but the preset acts while rst_n is low.
+Vclk clk_s 0 PULSE(0 {vdd} {tclk*floor(100n/tclk-2)} 30p 30p {tclk/2-30p} {tclk})
 Xbclk clk clk_s vddb 0 sg13g2_buf_4
 
-* cold start: rst_n released at 40 ns, en a few cycles later
-Vrstn rst_n_s 0 PWL(0 0 40n 0 40.05n {vdd})
+* cold start: rst_n low for 100 ns, en 3 cycles later
+Vrstn rst_n_s 0 PWL(0 0 100n 0 100.05n {vdd})
 Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1
-Ven en_s 0 PWL(0 0 {12*tclk+0.5n} 0 {12*tclk+0.55n} {vdd})
+Ven en_s 0 PWL(0 0 {100n+3*tclk+0.5n} 0 {100n+3*tclk+0.55n} {vdd})
 Xben en en_s vddb 0 sg13g2_buf_1
 
-* trim code 8
-Vtrim1 trim_one 0 {vdd}
-Vtrim0 trim_zero 0 0
-Xbt3 trim3 trim_one vddb 0 sg13g2_buf_1
-Xbt2 trim2 trim_zero vddb 0 sg13g2_buf_1
-Xbt1 trim1 trim_zero vddb 0 sg13g2_buf_1
-Xbt0 trim0 trim_zero vddb 0 sg13g2_buf_1
+* trim code 8, static pins tied to the supply rails through 1 kohm
+Rtrim3 vdd trim3 1k
+Rtrim2 0 trim2 1k
+Rtrim1 0 trim1 1k
+Rtrim0 0 trim0 1k
 
 * staircase from cycle 140: empty, level, 1000 e, level, for each level
 Ilevel0a det 0 PULSE(0 4.80653e-08 {141*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
@@ -83,10 +83,16 @@ Xlhit hit_l hit vddb 0 sg13g2_buf_1
 Xlvalid valid_l valid vddb 0 sg13g2_buf_1
 Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
-.tran 100p {211*tclk} uic
+* Cap the step at 1 ns: every edge sets its own fine steps, and a finer cap only adds
+* points to the quiet part of each cycle.
+.tran 100p {211*tclk} 0 1n uic
 
 .control
-save v(clk_s) v(vdd) v(hit) v(valid) i(Vdd) i(Vrst) i(Vcal) i(Vthr)
+save v(clk_s) v(hit) v(valid)
+
+* The sequencer's d_cosim instance makes ngspice cut trtol from 7 to 1 for the whole
+* circuit, which doubles the time points. Keep the default truncation tolerance.
+set xtrtol=7
 run
 
 * take the clock period from the run, so tclk needs no copy here
@@ -127,6 +133,17 @@ while k lt 17
   let last_hit = seen
   let k = k + 1
 end
+* cycle at which valid was first seen
+let valid_cycle = 208
+let k = 0
+while k lt 208
+  let at = floor(k*$period/step + 0.5)
+  if (v(valid)[at] gt 0.6) and (valid_cycle = 208)
+    let valid_cycle = k
+  end
+  let k = k + 1
+end
+print valid_cycle
 
 * a staircase that never crosses, or crosses back, gives no threshold
 if invalid = 0 and flips_empty = 1 and flips_hit = 1

@@ -11,6 +11,15 @@ STREAM_CYCLES = 100
 STREAM_SEED = 0x5A
 JITTER_SEED = 0x33
 STAIR_LOW, STAIR_HIGH, STAIR_STEP = 300, 700, 25
+RESET_NS = 100
+ENABLE_CYCLES = 3
+BLOCKS = ["reset_pair", "threshold_step", "core", "output_latch", "phase_gen", "sequencer_buffers"]
+REFERENCES = [("vrst", "Vrst", 0.9), ("vcal", "Vcal", 0.8), ("vthr", "Vthr", 1.0)]
+METERS = [("vdd", "Vdd")] + [(block, f"v.xpixel.v{block}") for block in BLOCKS]
+METERS += [(name, source) for name, source, _ in REFERENCES]
+SAVED = ["v(clk_s)", "v(hit)", "v(valid)"]
+TMAX = "1n"
+SIMULATION = []
 
 
 def prbs7(seed, count):
@@ -44,7 +53,7 @@ def pulse(name, cycle, electrons, share):
     return f"I{name} det 0 PULSE(0 {amps:.6g} {{{start}}} 100p 100p 900p 1)"
 
 
-def pixel_bench(title, origin, sources, stop_cycle):
+def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED):
     return [
         title,
         f"* Written by benches/write_decks.py ({origin}); edit the writer, not this file.",
@@ -52,24 +61,25 @@ def pixel_bench(title, origin, sources, stop_cycle):
         ".include supplies.spice",
         ".include ../cells/pixel.spice",
         ".param vdd=1.2 tclk=4n cdet=30f",
+        *SIMULATION,
         "",
-        "* clock through a kit buffer, rising at every multiple of tclk",
-        "Vclk clk_s 0 PULSE(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})",
+        "* clock through a kit buffer, rising at multiples of tclk",
+        "* The clock starts two cycles before rst_n rises, because every edge costs time steps",
+        "* and nothing but the preset acts while rst_n is low.",
+        f"Vclk clk_s 0 PULSE(0 {{vdd}} {{tclk*floor({RESET_NS}n/tclk-2)}} 30p 30p {{tclk/2-30p}} {{tclk}})",
         "Xbclk clk clk_s vddb 0 sg13g2_buf_4",
         "",
-        "* cold start: rst_n released at 40 ns, en a few cycles later",
-        "Vrstn rst_n_s 0 PWL(0 0 40n 0 40.05n {vdd})",
+        f"* cold start: rst_n low for {RESET_NS} ns, en {ENABLE_CYCLES} cycles later",
+        f"Vrstn rst_n_s 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS}.05n {{vdd}})",
         "Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1",
-        "Ven en_s 0 PWL(0 0 {12*tclk+0.5n} 0 {12*tclk+0.55n} {vdd})",
+        f"Ven en_s 0 PWL(0 0 {{{RESET_NS}n+{ENABLE_CYCLES}*tclk+0.5n}} 0 {{{RESET_NS}n+{ENABLE_CYCLES}*tclk+0.55n}} {{vdd}})",
         "Xben en en_s vddb 0 sg13g2_buf_1",
         "",
-        "* trim code 8",
-        "Vtrim1 trim_one 0 {vdd}",
-        "Vtrim0 trim_zero 0 0",
-        "Xbt3 trim3 trim_one vddb 0 sg13g2_buf_1",
-        "Xbt2 trim2 trim_zero vddb 0 sg13g2_buf_1",
-        "Xbt1 trim1 trim_zero vddb 0 sg13g2_buf_1",
-        "Xbt0 trim0 trim_zero vddb 0 sg13g2_buf_1",
+        "* trim code 8, static pins tied to the supply rails through 1 kohm",
+        "Rtrim3 vdd trim3 1k",
+        "Rtrim2 0 trim2 1k",
+        "Rtrim1 0 trim1 1k",
+        "Rtrim0 0 trim0 1k",
         "",
         *sources,
         "",
@@ -80,16 +90,79 @@ def pixel_bench(title, origin, sources, stop_cycle):
         "Xlvalid valid_l valid vddb 0 sg13g2_buf_1",
         "Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1",
         "",
-        f".tran 100p {{{stop_cycle}*tclk}} uic",
+        "* Cap the step at 1 ns: every edge sets its own fine steps, and a finer cap only adds",
+        "* points to the quiet part of each cycle.",
+        f".tran 100p {{{stop_cycle}*tclk}} 0 {TMAX} uic",
         "",
         ".control",
-        "save v(clk_s) v(vdd) v(hit) v(valid) i(Vdd) i(Vrst) i(Vcal) i(Vthr)",
+        "save " + " ".join(saved),
+        "",
+        "* The sequencer's d_cosim instance makes ngspice cut trtol from 7 to 1 for the whole",
+        "* circuit, which doubles the time points. Keep the default truncation tolerance.",
+        "set xtrtol=7",
         "run",
         "",
         "* take the clock period from the run, so tclk needs no copy here",
         "meas tran tper trig v(clk_s) val=0.6 rise=10 targ v(clk_s) val=0.6 rise=11",
         "set period = \"$&tper\"",
         "",
+    ]
+
+
+def charge_meters():
+    """A capacitor that integrates the current of each metered source."""
+    lines = [
+        "* charge meters for the power figures",
+        "* The circuit's own integration formula keeps the charge exact, where a time average",
+        "* of the current samples moved by 1 % with the step size.",
+    ]
+    for name, source in METERS:
+        lines += [f"Fq_{name} 0 q_{name} {source} 1", f"Cq_{name} q_{name} 0 1n"]
+    return lines
+
+
+def power_lines(start, stop):
+    """Average power of each block and reference over the stream."""
+    lines = [
+        "* power over the stream by block, with the references and the bias current",
+        "* The sequencer's flip-flops run in d_cosim and draw no current, so only its buffers count.",
+        f"let from = {start}",
+        f"let to = {stop}",
+        "meas tran vsupply avg v(vdd) from=$&from to=$&to",
+    ]
+    for name, _ in METERS:
+        lines += [
+            f"meas tran q_{name}_from find v(q_{name}) at=$&from",
+            f"meas tran q_{name}_to find v(q_{name}) at=$&to",
+        ]
+    for name, _ in METERS:
+        lines.append(f"let i_{name} = 1n*(q_{name}_to - q_{name}_from)/(to - from)")
+    for block in BLOCKS:
+        lines.append(f"let power_{block}_uw = 1e6*i_{block}*vsupply")
+    for name, _, level in REFERENCES:
+        lines.append(f"let power_{name}_uw = -1e6*i_{name}*{level}")
+    lines += [
+        "let power_ibias_uw = 1e6*2u*vsupply",
+        "let power_uw = -1e6*i_vdd*vsupply + " + " + ".join(f"power_{name}_uw" for name, _, _ in REFERENCES) + " + power_ibias_uw",
+        "print " + " ".join(f"power_{name}_uw" for name in BLOCKS + [name for name, _, _ in REFERENCES] + ["ibias"]) + " power_uw",
+        "",
+    ]
+    return lines
+
+
+def first_valid(stop_cycle):
+    """First cycle whose rising edge finds valid high, or the stop cycle."""
+    return [
+        "* cycle at which valid was first seen",
+        f"let valid_cycle = {stop_cycle}",
+        "let k = 0",
+        f"while k lt {stop_cycle}",
+        "  let at = floor(k*$period/step + 0.5)",
+        "  if (v(valid)[at] gt 0.6) and (valid_cycle = " + str(stop_cycle) + ")",
+        "    let valid_cycle = k",
+        "  end",
+        "  let k = k + 1",
+        "end",
     ]
 
 
@@ -113,20 +186,12 @@ def stream_deck(first_bit, hold=None):
     if hold is not None:
         sources = [f"* hold node started at {hold}", f".ic v(xpixel.xcore.vhold)={hold}", ""] + sources
     sources += [pulse(f"hit{k}", RUN_CYCLE + k, 1000, share) for k, (bit, share) in enumerate(zip(bits, shares)) if bit]
+    sources += ["", *charge_meters()]
     origin = f"first bit {first_bit}" + (f", hold at {hold}" if hold is not None else "")
-    lines = pixel_bench("kutter-spark hit stream", origin, sources, RUN_CYCLE + STREAM_CYCLES + 3)
+    saved = SAVED + ["v(vdd)"] + [f"v(q_{name})" for name, _ in METERS]
+    lines = pixel_bench("kutter-spark hit stream", origin, sources, RUN_CYCLE + STREAM_CYCLES + 3, saved)
     lines += [
-        "* power over the stream, with the references and the bias current",
-        f"let from = {RUN_CYCLE}*tper",
-        f"let to = {RUN_CYCLE + STREAM_CYCLES}*tper",
-        "meas tran idd avg i(Vdd) from=$&from to=$&to",
-        "meas tran irst avg i(Vrst) from=$&from to=$&to",
-        "meas tran ical avg i(Vcal) from=$&from to=$&to",
-        "meas tran ithr avg i(Vthr) from=$&from to=$&to",
-        "meas tran vsupply avg v(vdd) from=$&from to=$&to",
-        "let power = 1e6*(-idd*vsupply - irst*0.9 - ical*0.8 - ithr*1.0 + 2u*vsupply)",
-        "set power_v = \"$&power\"",
-        "",
+        *power_lines(f"{RUN_CYCLE}*tper", f"{RUN_CYCLE + STREAM_CYCLES}*tper"),
         *sampled(),
         "* pair each hit sample with the window two edges earlier",
         "compose expect values " + " ".join(map(str, bits)),
@@ -152,8 +217,8 @@ def stream_deck(first_bit, hold=None):
         "  end",
         "  let k = k + 1",
         "end",
-        "let power_uw = $power_v",
-        "print correct missed false_hits invalid power_uw",
+        *first_valid(RUN_CYCLE + STREAM_CYCLES),
+        "print correct missed false_hits invalid valid_cycle",
         ".endc",
         ".end",
     ]
@@ -198,6 +263,8 @@ def threshold_deck():
         "  let last_hit = seen",
         "  let k = k + 1",
         "end",
+        *first_valid(RUN_CYCLE + 4 * len(levels)),
+        "print valid_cycle",
         "",
         "* a staircase that never crosses, or crosses back, gives no threshold",
         "if invalid = 0 and flips_empty = 1 and flips_hit = 1",

@@ -83,3 +83,51 @@ def test_stream_deck_can_start_the_hold():
     assert ".ic v(xpixel.xcore.vhold)=0" in low
     assert ".ic v(xpixel.xcore.vhold)={vdd}" in high
     assert not any(line.startswith(".ic v(xpixel") for line in write_decks.stream_deck(0))
+
+
+def test_rst_n_low_for_the_stated_minimum():
+    lines = write_decks.stream_deck(0)
+    reset = next(line for line in lines if line.startswith("Vrstn "))
+    assert "PWL(0 0 100n 0 100.05n {vdd})" in reset
+    enable = next(line for line in lines if line.startswith("Ven "))
+    assert "{100n+3*tclk+0.5n}" in enable
+
+
+def test_clock_starts_on_a_cycle_boundary_before_reset_ends():
+    clock = next(line for line in write_decks.stream_deck(0) if line.startswith("Vclk "))
+    assert "{tclk*floor(100n/tclk-2)}" in clock
+
+
+def test_every_block_ammeter_is_in_the_pixel():
+    pixel = (write_decks.HERE.parent / "cells" / "pixel.spice").read_text()
+    ammeters = re.findall(r"^V(\w+) vdd vdd_\w+ 0$", pixel, re.MULTILINE)
+    assert sorted(ammeters) == sorted(write_decks.BLOCKS)
+    lines = write_decks.stream_deck(0)
+    saved = next(line for line in lines if line.startswith("save "))
+    for block in write_decks.BLOCKS:
+        assert f"Fq_{block} 0 q_{block} v.xpixel.v{block} 1" in lines
+        assert f"v(q_{block})" in saved
+
+
+def test_power_adds_the_references_with_their_sign():
+    lines = write_decks.power_lines("140*tper", "240*tper")
+    assert "let i_core = 1n*(q_core_to - q_core_from)/(to - from)" in lines
+    assert "let power_vthr_uw = -1e6*i_vthr*1.0" in lines
+    assert "let power_core_uw = 1e6*i_core*vsupply" in lines
+    total = next(line for line in lines if line.startswith("let power_uw = "))
+    assert total.startswith("let power_uw = -1e6*i_vdd*vsupply + ")
+    assert all(f"power_{name}_uw" in total for name in ("vrst", "vcal", "vthr", "ibias"))
+
+
+def test_charge_meters_match_the_measures():
+    meters = write_decks.charge_meters()
+    measures = write_decks.power_lines("0", "1")
+    for name, _ in write_decks.METERS:
+        assert f"Cq_{name} q_{name} 0 1n" in meters
+        assert f"meas tran q_{name}_to find v(q_{name}) at=$&to" in measures
+
+
+def test_valid_cycle_defaults_to_the_stop():
+    lines = write_decks.first_valid(240)
+    assert lines[1] == "let valid_cycle = 240"
+    assert "while k lt 240" in lines
