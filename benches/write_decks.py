@@ -6,7 +6,7 @@ import pathlib
 
 HERE = pathlib.Path(__file__).parent
 ELECTRON = 1.602176634e-19
-RUN_CYCLE = 140
+RUN_CYCLE = 146
 STREAM_CYCLES = 100
 STREAM_SEED = 0x5A
 JITTER_SEED = 0x33
@@ -97,9 +97,9 @@ def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED):
         ".control",
         "save " + " ".join(saved),
         "",
-        "* The sequencer's d_cosim instance makes ngspice cut trtol from 7 to 1 for the whole",
-        "* circuit, which doubles the time points. Keep the default truncation tolerance.",
-        "set xtrtol=7",
+        "* The d_cosim sequencer makes ngspice cut trtol to 1 for the whole circuit. Leave it",
+        "* there: xtrtol=7 halved the run time but changed the stream at fast_hot and stopped",
+        "* the run at slow_hot with a time step too small.",
         "run",
         "",
         "* take the clock period from the run, so tclk needs no copy here",
@@ -211,9 +211,11 @@ def stream_deck(first_bit, hold=None):
         "  end",
         "  if want and (not (good and seen))",
         "    let missed = missed + 1",
+        "    echo \"missed hit in stream cycle $&k\"",
         "  end",
         "  if (not want) and good and seen",
         "    let false_hits = false_hits + 1",
+        "    echo \"false hit in stream cycle $&k\"",
         "  end",
         "  let k = k + 1",
         "end",
