@@ -244,8 +244,17 @@ print eval_imag"""
 
 def comparator_deck(path):
     """The comparator noise bench as it stands, on the netlist of this run."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    body = [line for line in lines[1:] if not re.match(r"\s*\.include\s+\S*cells/", line, re.IGNORECASE)]
+    path = pathlib.Path(path)
+    lines = path.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include and "cells/" in include[1]:
+            continue
+        if include:
+            # The deck runs in the run folder, so its own includes need their full path.
+            line = f".include {(path.parent / include[1]).resolve()}"
+        body.append(line)
     netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
     extra = kit_cells({name for name in used_subcircuits("\n".join(body)) if name.startswith("sg13g2_")}
                       - defined_subcircuits(netlist))

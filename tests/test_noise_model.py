@@ -90,13 +90,15 @@ def test_comparator_deck_keeps_the_corner_supply(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt core a b\n.ends core\n.subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
     bench = tmp_path / "bench.sp"
-    bench.write_text("title\n.include ../cells/core.spice\n.param vdd=1.2\nXb x a vdd 0 sg13g2_buf_1\n.end\n")
+    bench.write_text("title\n.include ../cells/core.spice\n.include supplies.spice\n.param vdd=1.2\n"
+                     "Xb x a vdd 0 sg13g2_buf_1\n.end\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     lines = noise_model.comparator_deck(bench).splitlines()
     assert lines[0] == "title"
     assert not any("cells/core.spice" in line for line in lines)
+    assert f".include {tmp_path / 'supplies.spice'}" in lines
     assert lines.index(".param vdd=1.08") > lines.index(".param vdd=1.2")
     assert lines[-1] == ".end"
 
