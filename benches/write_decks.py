@@ -19,7 +19,6 @@ METERS = [("vdd", "Vdd")] + [(block, f"v.xpixel.v{block}") for block in BLOCKS]
 METERS += [(name, source) for name, source, _ in REFERENCES]
 SAVED = ["v(clk_s)", "v(hit)", "v(valid)"]
 TMAX = "1n"
-SIMULATION = []
 
 
 def prbs7(seed, count):
@@ -61,7 +60,6 @@ def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED):
         ".include supplies.spice",
         ".include ../cells/pixel.spice",
         ".param vdd=1.2 tclk=4n cdet=30f",
-        *SIMULATION,
         "",
         "* clock through a kit buffer, rising at multiples of tclk",
         "* The clock starts two cycles before rst_n rises, because every edge costs time steps",
