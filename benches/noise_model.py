@@ -182,7 +182,7 @@ def deck(title, parameters, body, control):
 
 def reset_noise_deck():
     # Switches closed, comparator precharging, vstep at its tap.
-    control = f"""\
+    control = """\
 noise v(det) Vrst dec 20 1e3 1e12
 wrdata det_noise.txt noise1.onoise_spectrum
 noise v(ref) Vrst dec 20 1e3 1e12
