@@ -131,6 +131,8 @@ while k lt 17
   end
   let flips_hit = flips_hit + (seen ne last_hit)
   let last_hit = seen
+  let this_level = level[k]
+  echo "level $&this_level e reads $&last_empty after an empty window and $&last_hit after a hit"
   let k = k + 1
 end
 * cycle at which valid was first seen

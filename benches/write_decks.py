@@ -261,6 +261,8 @@ def threshold_deck():
         "  end",
         "  let flips_hit = flips_hit + (seen ne last_hit)",
         "  let last_hit = seen",
+        "  let this_level = level[k]",
+        "  echo \"level $&this_level e reads $&last_empty after an empty window and $&last_hit after a hit\"",
         "  let k = k + 1",
         "end",
         *first_valid(RUN_CYCLE + 4 * len(levels)),
