@@ -5,76 +5,100 @@ kutter-spark hit stream
 .include ../cells/pixel.spice
 .param vdd=1.2 tclk=4n cdet=30f
 
-* clock through a kit buffer, rising at every multiple of tclk
-Vclk clk_s 0 PULSE(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})
+* clock through a kit buffer, rising at multiples of tclk
+* The clock starts two cycles before rst_n rises, because every edge costs time steps
+* and nothing but the preset acts while rst_n is low.
+Vclk clk_s 0 PULSE(0 {vdd} {tclk*floor(100n/tclk-2)} 30p 30p {tclk/2-30p} {tclk})
 Xbclk clk clk_s vddb 0 sg13g2_buf_4
 
-* cold start: rst_n released at 40 ns, en a few cycles later
-Vrstn rst_n_s 0 PWL(0 0 40n 0 40.05n {vdd})
+* cold start: rst_n low for 100 ns, en 3 cycles later
+Vrstn rst_n_s 0 PWL(0 0 100n 0 100.05n {vdd})
 Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1
-Ven en_s 0 PWL(0 0 {12*tclk+0.5n} 0 {12*tclk+0.55n} {vdd})
+Ven en_s 0 PWL(0 0 {100n+3*tclk+0.5n} 0 {100n+3*tclk+0.55n} {vdd})
 Xben en en_s vddb 0 sg13g2_buf_1
 
-* trim code 8
-Vtrim1 trim_one 0 {vdd}
-Vtrim0 trim_zero 0 0
-Xbt3 trim3 trim_one vddb 0 sg13g2_buf_1
-Xbt2 trim2 trim_zero vddb 0 sg13g2_buf_1
-Xbt1 trim1 trim_zero vddb 0 sg13g2_buf_1
-Xbt0 trim0 trim_zero vddb 0 sg13g2_buf_1
+* trim code 8, static pins tied to the supply rails through 1 kohm
+Rtrim3 vdd trim3 1k
+Rtrim2 0 trim2 1k
+Rtrim1 0 trim1 1k
+Rtrim0 0 trim0 1k
 
-* hits of 1000 e in a pseudo-random pattern from cycle 140
-Ihit1 det 0 PULSE(0 1.60218e-07 {141*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit3 det 0 PULSE(0 1.60218e-07 {143*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit4 det 0 PULSE(0 1.60218e-07 {144*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit5 det 0 PULSE(0 1.60218e-07 {145*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit6 det 0 PULSE(0 1.60218e-07 {146*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit8 det 0 PULSE(0 1.60218e-07 {148*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit9 det 0 PULSE(0 1.60218e-07 {149*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit13 det 0 PULSE(0 1.60218e-07 {153*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit14 det 0 PULSE(0 1.60218e-07 {154*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit16 det 0 PULSE(0 1.60218e-07 {156*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit19 det 0 PULSE(0 1.60218e-07 {159*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit21 det 0 PULSE(0 1.60218e-07 {161*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit22 det 0 PULSE(0 1.60218e-07 {162*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit23 det 0 PULSE(0 1.60218e-07 {163*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit25 det 0 PULSE(0 1.60218e-07 {165*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit26 det 0 PULSE(0 1.60218e-07 {166*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit27 det 0 PULSE(0 1.60218e-07 {167*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit30 det 0 PULSE(0 1.60218e-07 {170*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit31 det 0 PULSE(0 1.60218e-07 {171*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit34 det 0 PULSE(0 1.60218e-07 {174*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit36 det 0 PULSE(0 1.60218e-07 {176*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit38 det 0 PULSE(0 1.60218e-07 {178*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit40 det 0 PULSE(0 1.60218e-07 {180*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit41 det 0 PULSE(0 1.60218e-07 {181*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit42 det 0 PULSE(0 1.60218e-07 {182*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit43 det 0 PULSE(0 1.60218e-07 {183*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit44 det 0 PULSE(0 1.60218e-07 {184*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit45 det 0 PULSE(0 1.60218e-07 {185*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit46 det 0 PULSE(0 1.60218e-07 {186*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit53 det 0 PULSE(0 1.60218e-07 {193*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit59 det 0 PULSE(0 1.60218e-07 {199*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit60 det 0 PULSE(0 1.60218e-07 {200*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit65 det 0 PULSE(0 1.60218e-07 {205*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit67 det 0 PULSE(0 1.60218e-07 {207*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit71 det 0 PULSE(0 1.60218e-07 {211*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit72 det 0 PULSE(0 1.60218e-07 {212*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit73 det 0 PULSE(0 1.60218e-07 {213*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit74 det 0 PULSE(0 1.60218e-07 {214*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit77 det 0 PULSE(0 1.60218e-07 {217*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit81 det 0 PULSE(0 1.60218e-07 {221*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit83 det 0 PULSE(0 1.60218e-07 {223*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit84 det 0 PULSE(0 1.60218e-07 {224*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit87 det 0 PULSE(0 1.60218e-07 {227*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit88 det 0 PULSE(0 1.60218e-07 {228*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit89 det 0 PULSE(0 1.60218e-07 {229*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit91 det 0 PULSE(0 1.60218e-07 {231*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit93 det 0 PULSE(0 1.60218e-07 {233*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit96 det 0 PULSE(0 1.60218e-07 {236*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit97 det 0 PULSE(0 1.60218e-07 {237*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit98 det 0 PULSE(0 1.60218e-07 {238*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit99 det 0 PULSE(0 1.60218e-07 {239*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+* hits of 1000 e in a pseudo-random pattern from cycle 146
+Ihit1 det 0 PULSE(0 1.60218e-07 {147*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit3 det 0 PULSE(0 1.60218e-07 {149*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit4 det 0 PULSE(0 1.60218e-07 {150*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit5 det 0 PULSE(0 1.60218e-07 {151*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit6 det 0 PULSE(0 1.60218e-07 {152*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit8 det 0 PULSE(0 1.60218e-07 {154*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit9 det 0 PULSE(0 1.60218e-07 {155*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit13 det 0 PULSE(0 1.60218e-07 {159*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit14 det 0 PULSE(0 1.60218e-07 {160*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit16 det 0 PULSE(0 1.60218e-07 {162*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit19 det 0 PULSE(0 1.60218e-07 {165*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit21 det 0 PULSE(0 1.60218e-07 {167*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit22 det 0 PULSE(0 1.60218e-07 {168*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit23 det 0 PULSE(0 1.60218e-07 {169*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit25 det 0 PULSE(0 1.60218e-07 {171*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit26 det 0 PULSE(0 1.60218e-07 {172*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit27 det 0 PULSE(0 1.60218e-07 {173*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit30 det 0 PULSE(0 1.60218e-07 {176*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit31 det 0 PULSE(0 1.60218e-07 {177*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit34 det 0 PULSE(0 1.60218e-07 {180*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit36 det 0 PULSE(0 1.60218e-07 {182*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit38 det 0 PULSE(0 1.60218e-07 {184*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit40 det 0 PULSE(0 1.60218e-07 {186*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit41 det 0 PULSE(0 1.60218e-07 {187*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit42 det 0 PULSE(0 1.60218e-07 {188*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit43 det 0 PULSE(0 1.60218e-07 {189*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit44 det 0 PULSE(0 1.60218e-07 {190*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit45 det 0 PULSE(0 1.60218e-07 {191*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit46 det 0 PULSE(0 1.60218e-07 {192*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit53 det 0 PULSE(0 1.60218e-07 {199*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit59 det 0 PULSE(0 1.60218e-07 {205*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit60 det 0 PULSE(0 1.60218e-07 {206*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit65 det 0 PULSE(0 1.60218e-07 {211*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit67 det 0 PULSE(0 1.60218e-07 {213*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit71 det 0 PULSE(0 1.60218e-07 {217*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit72 det 0 PULSE(0 1.60218e-07 {218*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit73 det 0 PULSE(0 1.60218e-07 {219*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit74 det 0 PULSE(0 1.60218e-07 {220*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit77 det 0 PULSE(0 1.60218e-07 {223*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit81 det 0 PULSE(0 1.60218e-07 {227*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit83 det 0 PULSE(0 1.60218e-07 {229*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit84 det 0 PULSE(0 1.60218e-07 {230*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit87 det 0 PULSE(0 1.60218e-07 {233*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit88 det 0 PULSE(0 1.60218e-07 {234*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit89 det 0 PULSE(0 1.60218e-07 {235*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit91 det 0 PULSE(0 1.60218e-07 {237*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit93 det 0 PULSE(0 1.60218e-07 {239*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit96 det 0 PULSE(0 1.60218e-07 {242*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit97 det 0 PULSE(0 1.60218e-07 {243*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit98 det 0 PULSE(0 1.60218e-07 {244*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit99 det 0 PULSE(0 1.60218e-07 {245*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+
+* charge meters for the power figures
+* The circuit's own integration formula keeps the charge exact, where a time average
+* of the current samples moved by 1 % with the step size.
+Fq_vdd 0 q_vdd Vdd 1
+Cq_vdd q_vdd 0 1n
+Fq_reset_pair 0 q_reset_pair v.xpixel.vreset_pair 1
+Cq_reset_pair q_reset_pair 0 1n
+Fq_threshold_step 0 q_threshold_step v.xpixel.vthreshold_step 1
+Cq_threshold_step q_threshold_step 0 1n
+Fq_core 0 q_core v.xpixel.vcore 1
+Cq_core q_core 0 1n
+Fq_output_latch 0 q_output_latch v.xpixel.voutput_latch 1
+Cq_output_latch q_output_latch 0 1n
+Fq_phase_gen 0 q_phase_gen v.xpixel.vphase_gen 1
+Cq_phase_gen q_phase_gen 0 1n
+Fq_sequencer_buffers 0 q_sequencer_buffers v.xpixel.vsequencer_buffers 1
+Cq_sequencer_buffers q_sequencer_buffers 0 1n
+Fq_vrst 0 q_vrst Vrst 1
+Cq_vrst q_vrst 0 1n
+Fq_vcal 0 q_vcal Vcal 1
+Cq_vcal q_vcal 0 1n
+Fq_vthr 0 q_vthr Vthr 1
+Cq_vthr q_vthr 0 1n
 
 Xpixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr ibias hit valid cal_timeout vdd 0 pixel
 
@@ -83,26 +107,69 @@ Xlhit hit_l hit vddb 0 sg13g2_buf_1
 Xlvalid valid_l valid vddb 0 sg13g2_buf_1
 Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
-.tran 100p {243*tclk} uic
+* Cap the step at 1 ns: every edge sets its own fine steps, and a finer cap only adds
+* points to the quiet part of each cycle.
+.tran 100p {249*tclk} 0 1n uic
 
 .control
-save v(clk_s) v(vdd) v(hit) v(valid) i(Vdd) i(Vrst) i(Vcal) i(Vthr)
+save v(clk_s) v(hit) v(valid) v(vdd) v(q_vdd) v(q_reset_pair) v(q_threshold_step) v(q_core) v(q_output_latch) v(q_phase_gen) v(q_sequencer_buffers) v(q_vrst) v(q_vcal) v(q_vthr)
+
+* The d_cosim sequencer makes ngspice cut trtol to 1 for the whole circuit. Leave it
+* there: xtrtol=7 halved the run time but changed the stream at fast_hot and stopped
+* the run at slow_hot with a time step too small.
 run
 
 * take the clock period from the run, so tclk needs no copy here
 meas tran tper trig v(clk_s) val=0.6 rise=10 targ v(clk_s) val=0.6 rise=11
 set period = "$&tper"
 
-* power over the stream, with the references and the bias current
-let from = 140*tper
-let to = 240*tper
-meas tran idd avg i(Vdd) from=$&from to=$&to
-meas tran irst avg i(Vrst) from=$&from to=$&to
-meas tran ical avg i(Vcal) from=$&from to=$&to
-meas tran ithr avg i(Vthr) from=$&from to=$&to
+* power over the stream by block, with the references and the bias current
+* The sequencer's flip-flops run in d_cosim and draw no current, so only its buffers count.
+let from = 146*tper
+let to = 246*tper
 meas tran vsupply avg v(vdd) from=$&from to=$&to
-let power = 1e6*(-idd*vsupply - irst*0.9 - ical*0.8 - ithr*1.0 + 2u*vsupply)
-set power_v = "$&power"
+meas tran q_vdd_from find v(q_vdd) at=$&from
+meas tran q_vdd_to find v(q_vdd) at=$&to
+meas tran q_reset_pair_from find v(q_reset_pair) at=$&from
+meas tran q_reset_pair_to find v(q_reset_pair) at=$&to
+meas tran q_threshold_step_from find v(q_threshold_step) at=$&from
+meas tran q_threshold_step_to find v(q_threshold_step) at=$&to
+meas tran q_core_from find v(q_core) at=$&from
+meas tran q_core_to find v(q_core) at=$&to
+meas tran q_output_latch_from find v(q_output_latch) at=$&from
+meas tran q_output_latch_to find v(q_output_latch) at=$&to
+meas tran q_phase_gen_from find v(q_phase_gen) at=$&from
+meas tran q_phase_gen_to find v(q_phase_gen) at=$&to
+meas tran q_sequencer_buffers_from find v(q_sequencer_buffers) at=$&from
+meas tran q_sequencer_buffers_to find v(q_sequencer_buffers) at=$&to
+meas tran q_vrst_from find v(q_vrst) at=$&from
+meas tran q_vrst_to find v(q_vrst) at=$&to
+meas tran q_vcal_from find v(q_vcal) at=$&from
+meas tran q_vcal_to find v(q_vcal) at=$&to
+meas tran q_vthr_from find v(q_vthr) at=$&from
+meas tran q_vthr_to find v(q_vthr) at=$&to
+let i_vdd = 1n*(q_vdd_to - q_vdd_from)/(to - from)
+let i_reset_pair = 1n*(q_reset_pair_to - q_reset_pair_from)/(to - from)
+let i_threshold_step = 1n*(q_threshold_step_to - q_threshold_step_from)/(to - from)
+let i_core = 1n*(q_core_to - q_core_from)/(to - from)
+let i_output_latch = 1n*(q_output_latch_to - q_output_latch_from)/(to - from)
+let i_phase_gen = 1n*(q_phase_gen_to - q_phase_gen_from)/(to - from)
+let i_sequencer_buffers = 1n*(q_sequencer_buffers_to - q_sequencer_buffers_from)/(to - from)
+let i_vrst = 1n*(q_vrst_to - q_vrst_from)/(to - from)
+let i_vcal = 1n*(q_vcal_to - q_vcal_from)/(to - from)
+let i_vthr = 1n*(q_vthr_to - q_vthr_from)/(to - from)
+let power_reset_pair_uw = 1e6*i_reset_pair*vsupply
+let power_threshold_step_uw = 1e6*i_threshold_step*vsupply
+let power_core_uw = 1e6*i_core*vsupply
+let power_output_latch_uw = 1e6*i_output_latch*vsupply
+let power_phase_gen_uw = 1e6*i_phase_gen*vsupply
+let power_sequencer_buffers_uw = 1e6*i_sequencer_buffers*vsupply
+let power_vrst_uw = -1e6*i_vrst*0.9
+let power_vcal_uw = -1e6*i_vcal*0.8
+let power_vthr_uw = -1e6*i_vthr*1.0
+let power_ibias_uw = 1e6*2u*vsupply
+let power_uw = -1e6*i_vdd*vsupply + power_vrst_uw + power_vcal_uw + power_vthr_uw + power_ibias_uw
+print power_reset_pair_uw power_threshold_step_uw power_core_uw power_output_latch_uw power_phase_gen_uw power_sequencer_buffers_uw power_vrst_uw power_vcal_uw power_vthr_uw power_ibias_uw power_uw
 
 linearize v(hit) v(valid)
 let step = time[1] - time[0]
@@ -115,7 +182,7 @@ let false_hits = 0
 let invalid = 0
 let k = 0
 while k lt 100
-  let at = floor((140+k+2)*$period/step + 0.5)
+  let at = floor((146+k+2)*$period/step + 0.5)
   let seen = v(hit)[at] gt 0.6
   let good = v(valid)[at] gt 0.6
   let want = expect[k]
@@ -127,13 +194,24 @@ while k lt 100
   end
   if want and (not (good and seen))
     let missed = missed + 1
+    echo "missed hit in stream cycle $&k"
   end
   if (not want) and good and seen
     let false_hits = false_hits + 1
+    echo "false hit in stream cycle $&k"
   end
   let k = k + 1
 end
-let power_uw = $power_v
-print correct missed false_hits invalid power_uw
+* cycle at which valid was first seen
+let valid_cycle = 246
+let k = 0
+while k lt 246
+  let at = floor(k*$period/step + 0.5)
+  if (v(valid)[at] gt 0.6) and (valid_cycle = 246)
+    let valid_cycle = k
+  end
+  let k = k + 1
+end
+print correct missed false_hits invalid valid_cycle
 .endc
 .end
