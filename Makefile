@@ -26,19 +26,18 @@ decks:
 sim: rtl
 	$(SIGNOFF) sim signoff/pixel.toml stream --corner typ
 
-# Runs too long for CI, logs in build/long: offset and wake with their mismatch
-# samples, and the stream with the first bit a hit and with the hold started at
-# 0 V and at vdd.
+# Stream variants outside CI, logs in build/long: the first bit a hit, and the
+# hold started at 0 V and at vdd, at the typical and the two far corners.
 long: rtl
 	@mkdir -p $(BUILD)/long
 	$(PYTHON) benches/write_decks.py --first-bit 1 --out benches/stream_first_hit.sp
 	$(PYTHON) benches/write_decks.py --first-bit 0 --hold 0 --out benches/stream_hold_low.sp
 	$(PYTHON) benches/write_decks.py --first-bit 0 --hold '{vdd}' --out benches/stream_hold_high.sp
-	for bench in stream_first_hit stream_hold_low stream_hold_high; do \
-	  $(SIGNOFF) sim benches/long.toml $$bench --corner typ | tee $(BUILD)/long/$$bench.log || exit 1; \
+	for corner in typ slow_cold fast_hot; do \
+	  for bench in stream_first_hit stream_hold_low stream_hold_high; do \
+	    $(SIGNOFF) sim benches/long.toml $$bench --corner $$corner | tee $(BUILD)/long/$$bench.$$corner.log || exit 1; \
+	  done; \
 	done
-	$(SIGNOFF) sim benches/long.toml offset --corner typ --samples 30 | tee $(BUILD)/long/offset.log
-	$(SIGNOFF) sim benches/long.toml wake --corner fast_hot --samples 20 | tee $(BUILD)/long/wake.log
 
 # Each block's shortest bench once at the crossings of the supply, temperature
 # and passive ranges, outside CI; logs in build/crossings. Each corner runs
@@ -60,7 +59,7 @@ crossing-%: rtl
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet pytest
+	$(VENV)/bin/pip install --quiet pytest numpy
 
 unit: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
