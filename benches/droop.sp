@@ -61,10 +61,12 @@ Bsar2 0 acc2 I=1p/1.75n*v(win2)*tanh((v(hit)-{vdd/2})/20m)
 Cacc2 acc2 0 1p
 Racc2 acc2 0 1T
 
-* det's reset level: each search result while it runs, vrst otherwise
+* det's reset level: each search result while it runs, 30 mV above vrst otherwise
+* COARSE then calibrates against a known 30 mV, so the hold moves far enough from
+* vcal for the second search to give the offset pair's gain, and RUN stays balanced.
 Vsaron1 saron1 0 PWL(0 1 148.3n 1 148.35n 0)
 Vsaron2 saron2 0 PWL(0 0 472.3n 0 472.35n 1 564.3n 1 564.35n 0)
-Bdet vrst_det vrst V=v(acc1)*v(saron1)+v(acc2)*v(saron2)
+Bdet vrst_det vrst V=v(acc1)*v(saron1)+v(acc2)*v(saron2)+30m*(1-v(saron1)-v(saron2))
 
 * hold starts at vcal, where the preset holds it, since the transient starts from zero
 * The kit capacitor takes its initial condition on its inner node.
@@ -84,7 +86,7 @@ meas tran balance_preset find v(acc1) at=148.2n
 meas tran balance_coarse find v(acc2) at=564.2n
 meas tran hold_search find v(xfix.xcore.vhold) at=480.3n
 meas tran vcal_search find v(vcal) at=480.3n
-let offset_gain = (balance_preset - balance_coarse)/(hold_search - vcal_search)
+let offset_gain = abs((balance_coarse - balance_preset)/(hold_search - vcal_search))
 set kept = ( "$&offset_gain" "$&hold_search" )
 
 * droop in RUN: least-squares slope of the hold, sampled 0.3 ns after edges 144 to 266

@@ -136,3 +136,227 @@ waveform check of the delay bench showed it. Both benches now start the hold
 at vcal by an initial condition on the hold capacitor's inner node. The delay
 at typ and slow_hot moved by less than 20 ps, and the fast corners and
 slow_cold still give no delay value, so that failure has another cause.
+
+Bias still charging at every wake
+---------------------------------
+
+In a delay run at typ with the first-cut core, vbo still moved 11.5 mV between
+34 and 92 ns after the wake. It carried about 0.4 pF (the 36/0.5 um offset
+tail, the pump mirrors and a 37.5 fF capacitor), charged from the 2 uA ibias
+diode, against a BIAS window of 32 ns. The offset pair's tail now mirrors the
+pre-amplifier's tail reference vbt, both decoupling capacitors are gone, and
+an enable edge, delayed by four inverters past the release of the grounding
+switches, couples vbt (96 fF) and vbo (54 fF) up near their levels. The delay
+bench now prints the bias drift from the end of BIAS to the measured compare:
+at most 0.04 mV on vbo and 0.23 mV on vbt at the five corners
+(``signoff sim`` delay, schematic).
+
+Reset not settled at slow_cold
+------------------------------
+
+The first run of the reworked delay bench at slow_cold found no edge at
+0.25 mV, with det 1 to 2 mV off at 2.0 ns. The decision came at 1.3 ns and the
+3 um Di precharge was still pulling on the input pair at the falling edge.
+The precharge devices are now 6 um, the output buffers are skewed for the
+decision edge, and the comparator clock has an inv_8 driver.
+
+Tail node memory
+----------------
+
+At fast_hot, three compares at the same 0.25 mV input decided differently.
+The tail node floated between compares at a level set by the previous
+decision, and its kick onto det at the next compare followed that history. A
+follower now lifts the tail to one threshold below vdd between compares.
+
+Delay bench instrument moved vrst
+---------------------------------
+
+At fast_cold the balance point drifted by more than 1 mV over 40 ns, because
+the input source's charging current flowed through vrst's 1 kohm and moved the
+reference of ref. The instrument now stands on the ideal side of vrst and
+vrst_det has its own initial condition. The same missing initial condition had
+put det near 0 V at the start of a slow_cold run.
+
+Delay bench tolerance
+---------------------
+
+At fast_hot with the default tolerance, compares 25 to 27 at one input decided
+lp, lp, ln. At reltol 1e-4 they agree, so the delay deck runs at reltol 1e-4
+(28 to 34 CPU seconds a corner).
+
+Comparator time-out leaning on the latch
+----------------------------------------
+
+The first in-comparator time-out drove its tip device from the bare NOR of
+the Di nodes, whose output rose to 0.4 to 0.5 V in ordinary compares at
+fast_hot and leaned on ln. A long stacked PMOS now sets a low NOR threshold,
+and a buffer keeps the tip device fully off until both Di nodes are low.
+
+Kick compensation spike
+-----------------------
+
+Compensation devices timed by the clock gave a balance of -1.2 and -2.7 mV at
+20 and 40 fF at typ, but det minus ref carried a 20 mV, 50 ps spike and the
+0.25 mV decisions flipped at fast_hot. Cascodes on the input pair, a
+kick-balance device on ref timed by the tail itself, and the tail follower
+replaced them. The balance is now +5.3, +0.6 and -1.9 mV at 20, 30 and 40 fF
+at typ (delay bench, schematic).
+
+Slow tail-off at slow_hot
+-------------------------
+
+At slow_hot the comparator clock fell 0.47 ns after the decision, and det was
+off by 1.4 to 6.4 mV when the reset opened. The clock gate now takes the
+decision directly, and the 0.25 mV compare passes there.
+
+Offset range after the kick was balanced
+----------------------------------------
+
+With the kick balanced, the offset pair (4/0.5 um on 30 uA) moved the balance
+by -40.0 and +40.0 mV at slow_cold for the hold at 0.95 and 0.65 V (delay
+bench with the preset off and the hold started at those levels). Six
+fixed-seed samples at slow_cold gave a raw offset sigma of about 26 mV, so the
+range was about 1.5 sigma. The offset tail is now 12 times the replica (about
+60 uA), which gave -76.5 and +73.8 mV in the same runs, and the delay at
+slow_hot fell from 1.078 to 1.035 ns. That is about 3 sigma, still short of 5.
+
+Co-simulation stopped at slow_cold
+----------------------------------
+
+With the default tolerance, the stream at slow_cold stopped at 368 ns with a
+time reversal in the Icarus shim. When the sequencer changes an output, the
+co-simulation forces the analog step to end one third of its output delay
+after the change, and with 10 ps that left too little room for a rejected
+step. The output delay is now 150 ps, about the clock-to-output time of the
+kit's flip-flops, and the same run went through.
+
+Hold preset too slow at slow_cold
+---------------------------------
+
+With the 2 um preset PMOS, the hold ended 100 ns of rst_n low 9.46 mV short of
+vcal from 0 V at slow_cold (preset deck, core in OFF with the bench's 1 kohm
+and 10 pF vcal source). The NMOS has only 0.28 V of gate drive there. 4, 5 and
+8 um gave -1.37, -0.87 and -0.43 mV. The PMOS is now 6/0.13 um with two
+fingers, which gives -0.64 mV at slow_cold and less elsewhere, so the minimum
+rst_n low time is 100 ns.
+
+Preset junction leakage sets the droop in RUN
+---------------------------------------------
+
+A DC check of the pump at fast_hot with the hold forced to 0.903 V found
+405 pA into the hold with the 8 um preset PMOS, 397 pA of it from that
+device's drain junction. Moving its well bias only reversed the sign. The
+PMOS was cut back to 6 um (305 pA), which gives the longest RUN time of
+11.5 us at fast_hot (droop bench, schematic), against 8.6 us with 8 um.
+
+Offset bench wrong at the default tolerance
+-------------------------------------------
+
+At typ the default tolerance gave a raw offset of 18.48 mV and a residual of
+0.45 mV, against 19.72 and 0.05 mV at reltol 1e-5. The Newton tolerance on the
+0.9 V nodes was larger than the input steps being resolved. The offset and
+droop decks run at reltol 1e-4 with trtol 20 and KLU, which gave 19.725 mV in
+168 CPU seconds.
+
+Hold sampled with a decision-dependent kick
+-------------------------------------------
+
+With the pump off, the hold moved 0.2 to 0.3 mV from cycle to cycle in an
+offset run at typ. The offset pair's tail floats after the decision and
+couples through the hold device's gate capacitance. The bench samples the
+hold 0.3 ns after each clock edge to read the pump steps.
+
+Figures lost after linearize
+----------------------------
+
+The first runs of the reworked offset and wake decks stopped with
+``RHS "kept[0]" invalid``, because vectors made before ``linearize`` are not
+visible in the plot it creates. The decks keep such values as ``set``
+strings.
+
+Tolerance changes in the wake run
+---------------------------------
+
+In the wake deck at fast_hot, the default tolerance gave a residual one
+staircase step (0.1 mV) below a reltol 1e-4 run, ``xtrtol=2`` two steps low,
+and ``xtrtol=7`` stopped with a time reversal in the Icarus shim. The deck runs
+at the default tolerance until 10.75 us, during the power-down, and at reltol
+1e-4 from there. Changing the tolerance during the offset run moved its
+residual, so that deck keeps one tolerance throughout.
+
+Loosened truncation error moved the stream
+------------------------------------------
+
+The co-simulated sequencer makes ngspice reduce trtol to 1 for the whole
+circuit. With ``xtrtol=7`` the stream at typ took 175 CPU seconds instead of
+373 (100 of 100, 294.73 uW), but slow_hot stopped with "timestep too small"
+and gave 69 of 100 with an earlier start, and fast_hot 93. ``xtrtol=4`` gave
+68 and 72 of 100 at those corners, and reltol 2e-3 stopped at typ. The stream
+keeps trtol at 1, and its run time is what the whole pixel costs at that
+setting.
+
+Power read from averaged current samples
+----------------------------------------
+
+The average of the supply current samples moved by 1.1 % with the step size
+(292.45 against 295.74 uW at typ). The stream now integrates each block's
+current into a charge meter, which gave 296.22 against 296.21 uW.
+
+Stream read before valid at 333 MHz
+-----------------------------------
+
+With the stream starting at cycle 140, valid rose at cycle 143 at typ and
+333 MHz, and the run gave 99 of 100. The stream now starts at cycle 146.
+
+Reset switch noise above kT/C
+-----------------------------
+
+The integrated .noise of each PMOS reset switch on its node is 1.9 times kT/C
+at 125 C (noise_model bench). A plain resistor in the same deck gives kT/C, so
+the excess comes from the kit's PMOS thermal noise factor (``fnto`` = 1.85),
+which does not hold for a switch with no current. The model takes each reset
+node's noise as kT/C, as thermodynamics requires, and prints the total with
+the simulated switch noise beside it.
+
+Comparator noise with the latch term
+------------------------------------
+
+Once the integration window ended where the latch nodes part and the latch's
+own noise was added, the estimate rose to 680 uV at typ and 581 to 1003 uV
+over the corners, against 250 uV (comparator_noise bench, schematic). The
+latch resolves where the pre-amplifier's gain is only 1.4 to 2.1, so the latch
+carries 84 to 91 % of the noise power, and the pair, at about 30 uA/um, has an
+effective gm/I near 2.6 /V. Attempts, each at typ and slow_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - typ
+     - slow_hot
+     - Delay
+   * - Latch input devices at 3 um
+     - 368 uV
+     - 545 uV
+     - 0.964 ns at typ, no 0.25 mV value at slow_hot
+   * - Latch input devices at 1.5 um, latch PMOS at 1 um
+     - 397 uV
+     - 599 uV
+     - 0.941 ns at typ, no value at slow_hot
+   * - No cascodes, latch input devices at 3 um
+     - 360 uV
+     - 472 uV
+     - 0.917 ns at typ, no value at slow_hot
+   * - Input pair and cascodes at 6 um
+     - 527 uV
+     - 729 uV
+     - 0.718 ns at typ, balance +18.8 mV
+   * - Offset tail doubled for range (kept)
+     - 712 uV
+     - 1049 uV
+     - 1.035 ns at slow_hot
+
+Every attempt that lowered the noise broke the delay at slow_hot. Meeting the
+row needs a lower current density in the pair and a longer integration before
+the latch is enabled, which the delay at the slow corners does not allow with
+this latch. The row stays open.
