@@ -6,32 +6,15 @@
 XPck clkcb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u
 XNck clkcb clkc vss vss sg13_lv_nmos w=1u l=0.13u
 
-* input pair with cascodes
-* 3/0.13 trades noise against the capacitance added to det. The cascodes hold
-* the pair's drains still while the Di nodes fall, so the fall does not kick
-* det through the gate-drain capacitance.
-XM1 dcp det tail vss sg13_lv_nmos w=3u l=0.13u
-XM2 dcn ref tail vss sg13_lv_nmos w=3u l=0.13u
-XMc1 dip vdd dcp vss sg13_lv_nmos w=3u l=0.13u
-XMc2 din vdd dcn vss sg13_lv_nmos w=3u l=0.13u
-
-* kick balance on ref
-* The opening reset pushes four times the det charge onto ref, and the falling
-* tail pulls one det charge from each input. XNrt pulls the rest from ref with
-* the tail's own timing, so each node keeps little net kick at any C_D.
-XNrt tail ref tail vss sg13_lv_nmos w=8.4u l=0.13u ng=4
+* input pair
+* 3/0.13 trades noise against the capacitance added to det.
+XM1 dip det tail vss sg13_lv_nmos w=3u l=0.13u
+XM2 din ref tail vss sg13_lv_nmos w=3u l=0.13u
 
 * clocked tail, 36 times the latch-enable replica in core
 * The switch is a quarter of the mirror's width to keep the clock load small.
 XMtsw tail clkc tailm vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
-
-* tail node reset
-* A floating tail charges through the pair for as long as the previous decision
-* left it, and its kick onto det at the next compare then depends on history.
-* A follower lifts it to one Vth below vdd between compares, where the pair is
-* just off, which halves the swing that kicks det and ref.
-XNtr vdd clkcb tail vss sg13_lv_nmos w=1u l=0.13u
 
 * offset pair with its own clocked tail
 * vhold above vcal speeds dip, as det above ref does

@@ -124,3 +124,157 @@ Findings of the second review
        once after a 1000 e hit, and the bench reports the one farther from
        500 e.
      - threshold bench; equal after an empty window and after a hit, within the 25 e step, at typ and the fast corners; no value at the slow corners
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut of the whole pixel was reviewed from its netlists, waveforms
+and bench runs. Figures in the fix column come from ``signoff sim`` runs of
+the schematic unless they name the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR14
+     - The core's bias was still charging when the short benches compared.
+       vbo carried about 0.4 pF from 2 uA, about 120 ns, against a BIAS
+       window of 32 ns.
+     - blocks delay, hides offset and wake faults
+     - The offset tail mirrors vbt, the decoupling capacitors are gone, and
+       an enable edge couples vbt and vbo up near their levels at every
+       wake. The delay bench settles the bias first and prints it.
+     - delay bench at five corners prints vbo_v, vbt_v and their drift
+       since the end of BIAS (at most 0.04 and 0.23 mV); wake bench prints
+       vbo at the first COARSE compare; met
+   * - DR15
+     - The hold preset was incomplete at slow_cold (0.612 V after 40 ns of
+       rst_n low), so COARSE ran about 170 cycles and valid rose late.
+     - blocks stream and threshold at the slow corners
+     - Preset PMOS 6/0.13 um; the minimum rst_n low time is 100 ns, used by
+       every bench.
+     - preset within 0.64 mV of vcal after 100 ns from 0 V at slow_cold;
+       wake bench prints preset_error_mv; stream at the slow corners; met
+   * - DR16
+     - Unequal kick per farad on det and ref put +19.6 to +29 mV of
+       systematic offset into a loop range of about 50 mV.
+     - erodes offset margin, blocks noise_total
+     - The offset tail is doubled for a range of about 75 mV at slow_cold
+       (about 3 sigma of the raw offset). A cascoded input pair with a
+       kick-balance device on ref brought the balance within 5 mV, but it
+       moved the balance between calibration and RUN and cost the stream
+       at typ, so it was taken out again.
+     - delay bench prints balance_mv at every corner; offset bench prints
+       the hold after COARSE and FINE; open: the range is short of 5 sigma
+   * - DR17
+     - The comparator's noise was over budget and underestimated, because
+       the integration ran past the point where the latch resolves.
+     - blocks comparator_noise and noise_total
+     - The bench ends the window where the latch nodes part and adds the
+       latch's own term.
+     - comparator_noise at five corners and noise_model; open, with five
+       recorded attempts in the design notes
+   * - DR18
+     - Power went to the clocking, and the sequencer's flip-flops drew no
+       current through the co-simulation.
+     - blocks power_active
+     - The sequencer's mode registers are clock-gated in RUN and HALT, and
+       the stream prints the power of each block. The comparator clock
+       driver and the reset driver were rebuilt.
+     - stream at typ with power by block; sequencer bench checks that the
+       gated clock is still in RUN and HALT; met without the sequencer's
+       flip-flops, which only the flow can count
+   * - DR19
+     - The clock path and reset loop were too slow at slow_cold, and the
+       fixed time-out cut small inputs at the fast corners.
+     - blocks delay
+     - One-stage reset driver from the clk pin, clock gate on the decision,
+       and a time-out inside the comparator that fires once both Di nodes
+       are low.
+     - delay at 1 mV and 0.25 mV at five corners, with the reset closing,
+       opening and width printed; met
+   * - DR20
+     - The benches spent their time on tolerance and idle steps, so offset
+       and wake could not join CI.
+     - blocks offset and wake rows in CI
+     - Each deck sets its own tolerance and step cap with a reason, the wake
+       clock stops at its source during power-down, and the offset and delay
+       searches run inside one transient.
+     - per-bench CPU table in the README from the CI run; open: the whole CI
+       run is above its CPU budget
+   * - DR10
+     - In RUN nothing corrects the hold, so its droop moves the threshold
+       over a scan line.
+     - blocks threshold over a scan line
+     - The droop bench measures the hold's slope in RUN at fast_hot, refers
+       it to the input through the offset pair's measured gain, and gives
+       the longest RUN time at 40 fF. The README states that time.
+     - run_droop row of the project's own configuration, at fast_hot
+
+Findings of the review of the changed plan
+------------------------------------------
+
+The changes above were described in a changed plan and reviewed by one
+reviewer who had only the specification and that plan, after the first cut
+of the changes had been simulated and before they were taken into the
+design. The reviewer worked by hand calculation and small single-device runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - The offset pair steers its whole tail within the hold's swing of
+       0.15 V, so the range was about 44 to 46 mV at slow_cold, 3.1 sigma
+       of a 14 mV raw offset against the 5 sigma planned.
+     - erodes offset_residual
+     - The offset tail is 12 times the replica (about 60 uA).
+     - balance moved by -76.5 and +73.8 mV for the hold at 0.95 and 0.65 V
+       at slow_cold (delay bench with the preset off); open: short of
+       5 sigma of the measured raw offset
+   * - R2
+     - A kick-balance device sized to match the kick per farad at one C_D
+       leaves a threshold error at other C_D.
+     - blocks threshold
+     - The device was removed together with the cascodes, because with them
+       the balance moved between calibration and RUN (stream at typ 87 of
+       100, at slow_hot 55).
+     - threshold bench at 20 and 40 fF; stream
+   * - R3
+     - The tail follower lifted the tail beyond the pair's off level, so the
+       kick followed vdd.
+     - blocks threshold
+     - The follower was removed.
+     - threshold bench; stream at every corner
+   * - R4
+     - The reviewer read the gated mode clock as unable to leave RUN or HALT
+       when en falls.
+     - none
+     - No change. The gate opens whenever the synchronised en is low, so
+       the mode registers see the edge that takes them to OFF.
+     - sequencer bench cases "en low from RUN" and "HALT, en low", met
+   * - R5
+     - With no tail current the Di nodes never fall, the in-comparator
+       time-out never fires, the reset never closes and hit keeps its last
+       value with valid high.
+     - fault case, no binding row fails in normal operation
+     - Not built: a reset and invalid flag from the falling clock when no
+       decision came is planned.
+     - none yet; listed as open
+   * - R6
+     - The noise budget leaves the comparator about 203 uV including the
+       offset pair and the latch.
+     - erodes noise_total
+     - The noise_model bench takes the comparator term from the same deck as
+       comparator_noise, which includes the offset pair and the latch.
+     - noise_model at five corners; open: the comparator is far above it
