@@ -61,12 +61,13 @@ Bsar2 0 acc2 I=1p/1.75n*v(win2)*tanh((v(hit)-{vdd/2})/20m)
 Cacc2 acc2 0 1p
 Racc2 acc2 0 1T
 
-* det's reset level: each search result while it runs, 30 mV above vrst otherwise
-* COARSE then calibrates against a known 30 mV, so the hold moves far enough from
-* vcal for the second search to give the offset pair's gain, and RUN stays balanced.
+* det's reset level: each search result while it runs, 30 mV below the first otherwise
+* COARSE then corrects a known 30 mV whatever the raw offset, so the hold moves far
+* enough from vcal for the second search to give the offset pair's gain, and RUN
+* stays balanced.
 Vsaron1 saron1 0 PWL(0 1 148.3n 1 148.35n 0)
 Vsaron2 saron2 0 PWL(0 0 472.3n 0 472.35n 1 564.3n 1 564.35n 0)
-Bdet vrst_det vrst V=v(acc1)*v(saron1)+v(acc2)*v(saron2)+30m*(1-v(saron1)-v(saron2))
+Bdet vrst_det vrst V=v(acc1)*v(saron1)+v(acc2)*v(saron2)+(v(acc1)-30m)*(1-v(saron1)-v(saron2))
 
 * hold starts at vcal, where the preset holds it, since the transient starts from zero
 * The kit capacitor takes its initial condition on its inner node.
