@@ -42,18 +42,22 @@ long: rtl
 # Each block's shortest bench once at the crossings of the supply, temperature
 # and passive ranges, outside CI; logs in build/crossings. Each corner runs
 # under its own configuration name, so make -j4 crossings keeps them apart.
+# Every bench runs even when an earlier one misses a row, and the target fails
+# if any run missed or broke.
 CROSSINGS := slow_cold_high fast_hot_low fast_wcs slow_bcs
 
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%: rtl
 	@mkdir -p $(BUILD)/crossings
-	for bench in delay comparator_noise; do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $* -D crossing=$* \
-	    | tee $(BUILD)/crossings/$$bench.$*.log || exit 1; \
-	done
-	$(SIGNOFF) sim benches/crossings.toml threshold --corner $* --at cdet=4e-14 -D crossing=$* \
-	  | tee $(BUILD)/crossings/threshold.$*.log
+	@status=0; \
+	for bench in delay comparator_noise threshold; do \
+	  at=$$( [ $$bench = threshold ] && echo "--at cdet=4e-14" ); \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $* $$at -D crossing=$* \
+	    > $(BUILD)/crossings/$$bench.$*.log 2>&1 || status=1; \
+	  grep '^row' $(BUILD)/crossings/$$bench.$*.log || echo "$$bench at $*: no row judged, see $(BUILD)/crossings/$$bench.$*.log"; \
+	done; \
+	exit $$status
 
 # ---- Tests -------------------------------------------------------------------
 

@@ -360,3 +360,60 @@ Every attempt that lowered the noise broke the delay at slow_hot. Meeting the
 row needs a lower current density in the pair and a longer integration before
 the latch is enabled, which the delay at the slow corners does not allow with
 this latch. The row stays open.
+
+Balance moved between calibration and RUN
+-----------------------------------------
+
+With the cascoded input pair, the kick-balance device on ref and the tail
+follower, the stream gave 87 of 100 at typ and 55 of 100 at slow_hot (45 false
+hits). A waveform run at slow_hot showed every FINE compare at det minus ref of
++1.39 mV, dithering, while in RUN an empty window at +3.47 mV and a hit at
+-0.64 mV both decided hit, so the balance had moved by more than 2 mV once the
+pump stopped and the step ran. Four variants of the comparator were run through
+the stream at typ (schematic, ``signoff sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Stream at typ
+     - 333 MHz
+     - Power
+   * - without the kick-balance device
+     - 67 of 100
+     - 70
+     - 259.1 uW
+   * - without the tail follower
+     - 73 of 100
+     - 63
+     - 260.8 uW
+   * - without both
+     - 76 of 100
+     - 60
+     - 260.0 uW
+   * - without both and without the cascodes
+     - 100 of 100
+     - 95
+     - 243.6 uW
+   * - the first cut
+     - 100 of 100
+     - 100
+     - 296.2 uW
+
+The last but one was taken. It gave 100 of 100 at all five corners, and the
+delay at 1 mV is at most 0.963 ns (slow_hot). The systematic offset is back at
++15 to +31 mV over the corners (delay bench), inside the doubled offset range.
+Adding the tail follower back alone made the offset run stop with "timestep
+too small" at typ, so it was not kept.
+
+Decision memory at the 0.2 mV level
+-----------------------------------
+
+With the comparator as taken, the threshold staircase reads 1, 0, 1, 1, 1, 0
+over 300 to 425 e after an empty window at typ with 20 fF, and the offset
+staircase of 100 uV steps crosses 11 times at typ. A decision therefore
+depends on the previous one by a few tenths of a millivolt, which the
+stream's margins of 2 to 3 mV hide. The first-cut comparator gave one
+crossing in the same offset deck. The source (the floating tail or offset
+tail, or the output buffers' kick through the latch) is not yet traced. The
+threshold, offset_residual and wake_offset rows stay open with it.

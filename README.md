@@ -34,28 +34,7 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet). *CI* is the
-`signoff run signoff/pixel.toml` of this revision on 8 cores; *outside CI*
-is one nominal `signoff sim benches/long.toml BENCH` run, with no mismatch.
-
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| Hit stream at typ | 100 of 100 | 100 | CI, typ |
-| Hit stream at every corner | 100 of 100 | 100 at typ, fast_cold and fast_hot; 75 at slow_hot; 0 at slow_cold | CI |
-| Hit stream at 333 MHz (stretch) | 100 of 100 | 96 | CI, typ |
-| Threshold, 20 and 40 fF | 400 to 600 e | 462.5 and 487.5 e at typ; 537.5 and 537.5 e at fast_cold; 487.5 and 512.5 e at fast_hot; no value at the slow corners | CI |
-| Clock-to-decision delay at 1 mV | at most 1.2 ns | 1.02 ns at typ; 1.47 ns at slow_hot; no value at slow_cold and the fast corners | CI |
-| Comparator noise | at most 250 uV | 224 uV at typ; 184 to 286 uV over the corners | CI |
-| Active power | at most 300 uW | 295.8 uW | CI, typ |
-| Residual offset, 30 samples | at most 0.25 mV sigma | 0.15 mV (nominal, no samples) | outside CI, typ |
-| Raw offset (reported) | none | 19.57 mV (nominal, the evaluation kickback) | outside CI, typ |
-| Wake time, wake offset, power-down current, cold start | see the specification | nominal run at fast_hot did not finish within 60 minutes | outside CI |
-| Total noise, model agreement | at most 110 e, 50 e | the model is not built yet | none |
-| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | CI |
-| Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
-
-Every row not met stands in `signoff/pending` with its figure, so the CI run
-ends with the pending list and not with a sign-off.
+RESULTS_PLACEHOLDER
 
 ## Set-up and use
 
@@ -69,10 +48,14 @@ OPEN` means that everything that failed is on the pending list.
     make test    # unit tests, sequencer tests and the whole sign-off run
 
 `make test` builds the sequencer from source, runs the tests and
-`signoff run signoff/pixel.toml`, and prints `signoff/pending`. A whole run
-took 31 minutes on 8 cores. `make long` runs the offset and wake benches with
-their mismatch samples, and the stream variants of the design review, outside
-CI. `.ci/run` calls `make test`.
+`signoff run signoff/pixel.toml`, and prints `signoff/pending`. `.ci/run`
+calls `make test`. `make long` runs the stream variants of the design review
+(first bit a hit, hold started at 0 V and at vdd) at typ, slow_cold and
+fast_hot, and `make -j4 crossings` runs each block's shortest bench at the
+crossings of the supply, temperature and passive ranges. Both stay outside
+CI.
+
+CPU_PLACEHOLDER
 
 ## Ports
 
@@ -81,7 +64,7 @@ CI. `.ci/run` calls `make test`.
 | `vdd`, `vss` | supply | 1.2 V | one supply, 1.08 to 1.32 V |
 | `det` | analog | about vrst | detector node (PIN cathode) |
 | `clk` | input | CMOS | 250 MHz, 50 % duty |
-| `rst_n` | input | CMOS | power-on reset of the sequencer; presets the hold capacitor to vcal while low |
+| `rst_n` | input | CMOS | power-on reset of the sequencer; presets the hold capacitor to vcal while low, for at least 100 ns |
 | `en` | input | CMOS | low powers the macro down |
 | `trim[3:0]` | input | CMOS, static | threshold trim; code 8 is the typical code, held at every corner |
 | `vrst` | analog | 0.90 V | reset level of det and ref |
@@ -97,25 +80,31 @@ so you must blank the beam for that time. Calibration takes det as empty, and
 a hit during COARSE or FINE ends the coarse search early and leaves a
 threshold error that valid does not show.
 
+The hold capacitor is not corrected in RUN, and its leakage moves the
+threshold. A RUN of at most 10 us keeps the threshold within 400 to 600 e at
+fast_hot with 40 fF (droop bench, 10.2 us). For a longer scan line, take en
+low and high again between lines, which recalibrates in about 250 ns.
+
 ## Operation
 
 Each 4 ns cycle has three phases. The comparator integrates from the rising
-clock edge and the output latch takes its decision. When the decision is
-done, or after a time-out, the reset switches close on det and ref, the
-comparator clock ends and the Di nodes precharge while det and ref are held.
-The switches open 0.15 ns after the falling clock edge. At least 0.15 ns
-later the threshold step rises, and the comparator compares at the next
+clock edge and the output latch takes its decision. The decision stops the
+comparator clock and closes the reset switches on det and ref, so the Di
+nodes precharge while det and ref are held. A comparator that has not decided
+once both Di nodes are low tips its own latch. The switches open shortly after
+the falling clock edge, driven by one stage from the clock pin. The threshold
+step follows through a kit delay cell, and the comparator compares at the next
 rising edge. A hit is read on `hit` two rising edges after the cycle in which
 its charge arrived.
 
-| Event | Time in a 4 ns cycle (typ) |
+| Event | Time in a 4 ns cycle |
 |---|---|
 | compare starts (clk rises) | 0 |
-| decision on hit | 1.02 ns from the clk pin (CI, typ) |
+| decision on hit, 1 mV input | 0.47 to 0.96 ns from the clk pin over the corners (delay bench) |
 | reset closes, comparator precharges | at the decision |
 | clk falls | 2.0 ns |
-| reset opens | 2.15 ns |
-| threshold step | about 2.4 ns |
+| reset opens | 0.06 to 0.13 ns after the falling edge |
+| threshold step | 0.16 to 0.41 ns after the reset opens |
 | hit pulses may start | 2.45 to 2.8 ns |
 
 After `en` rises, the sequencer runs BIAS (8 cycles), COARSE (until two sign
@@ -146,7 +135,7 @@ the tap ratios by up to 1.2 % over corners).
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `pixel.spice` is the top level |
 | `rtl/` | wake sequencer and its testbenches |
-| `benches/` | ngspice decks; `write_decks.py` writes `stream.sp` and `threshold.sp` |
+| `benches/` | ngspice decks and the noise_model command bench; `write_decks.py` writes `stream.sp` and `threshold.sp`; `crossings.toml` and `long.toml` hold the runs outside CI |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review table and design notes |
-| `tests/` | unit tests of the deck writer |
+| `tests/` | unit tests of the deck writer and the noise model; `faults/` holds the planted faults |
