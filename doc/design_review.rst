@@ -28,14 +28,14 @@ Findings of the first review
      - The tail is 36 times a latch-enable replica fed by (vdd - Vgs)/120 kohm,
        so the current follows the swing.
      - delay bench prints integration_ns beside the delay at every corner;
-       0.80 ns at typ and 1.08 ns at slow_hot, open: the delay row misses at the slow corners
+       0.21 to 0.38 ns of integration, delay met at every corner
    * - DR2
      - At vrst = 0.70 V the PMOS reset switch is too weak at slow_cold and
        leaves memory of a hit.
      - blocks threshold, stream, delay
      - vrst = 0.90 V; det switch 2/0.13 um.
      - stream pattern holds hit, hit, empty; threshold bench after a hit;
-       stream met at typ and the fast corners, open at the slow corners
+       stream met at all five corners; threshold open (decision memory)
    * - DR3
      - valid rose with the step enable, so the first valid decision had no
        step.
@@ -50,7 +50,7 @@ Findings of the first review
      - Hold preset to vcal while rst_n is low; COARSE time-out enters HALT
        with cal_timeout and valid low.
      - sequencer bench (HALT); stream with the hold started at 0 V and at
-       vdd; sequencer bench met; stream at typ with the hold started at 0 V and at vdd gave 100 of 100 each, outside CI, because the preset brings the hold to vcal; not run at slow_cold and fast_hot
+       vdd; sequencer bench met; stream at typ with the hold started at 0 V and at vdd gave 100 of 100 each on the first cut, outside CI; make long now runs them at typ, slow_cold and fast_hot, and that run is not yet made on the present design
    * - DR5
      - FINE ended on sign changes, which noise produces early.
      - erodes threshold margin
@@ -61,8 +61,8 @@ Findings of the first review
      - The noise target assumed gamma = 2/3 and left out the offset pair.
      - blocks noise
      - Offset pair on its own tail; the noise bench prints its share.
-     - comparator_noise at every corner with the shares; noise_model not
-       built; 184 to 286 uV over the corners with 19 to 31 % from the offset pair, open at slow_hot and fast_hot
+     - comparator_noise at every corner with the input, offset-pair and
+       latch shares; noise_model prints every term; open (DR17)
    * - DR7
      - The loop's numbers did not fit the kit (raw offset, hold range, pump
        feedthrough, leakage).
@@ -70,18 +70,24 @@ Findings of the first review
      - Hold capacitor 3 pF; current-steered pump whose switch kicks cancel;
        fine step about 40 uV at the input.
      - offset bench prints the hold voltage after COARSE and after FINE;
-       wake bench prints the droop; one nominal run at typ outside CI gave 0.855 V after COARSE and 0.853 V after FINE; the pump's up and down steps are not printed yet, and the wake run at fast_hot did not finish within 60 minutes, so the droop is not measured
+       it also prints the pump's up and down steps (1.63 and 1.65 mV coarse,
+       0.12 and 0.25 mV fine on the hold at typ); the wake bench gave a droop
+       of 1.06 mV on the hold over the 10 us power-down at fast_hot, about
+       0.3 mV at the input; open: the fine down step is twice the up step
    * - DR8
      - The Di precharge kick lands on det and ref while the reset opens.
      - erodes loop range
      - The comparator clock ends when the reset closes, so the precharge is
        absorbed by the closed reset.
-     - offset bench prints det minus ref after the reset opens; one nominal run at typ outside CI gave det minus ref of -3.0 mV after the reset opens; the 20 fF and fast_cold case is not run
+     - offset bench prints det minus ref after the reset opens (-2.9 mV at
+       typ); the fast_cold run with 20 fF gave +6.6 mV on the first-cut
+       comparator and is not yet repeated on the present one
    * - DR9
      - Bench time over the CI aim.
      - erodes CI time
      - Faults planted on short benches.
-     - per-bench times of the CI run; the CI run took 31 minutes on 8 cores for stream, threshold, delay and noise; the offset and wake benches run outside CI until the netlist is faster, and no fault is planted yet
+     - per-bench times of the CI run in the README; the Di capacitor fault
+       reruns only the delay row; open: the whole run is over its CPU budget
 
 Findings of the second review
 -----------------------------
@@ -101,14 +107,16 @@ Findings of the second review
        microsecond. The stream and the staircase are too short to see it.
      - blocks threshold over a scan line
      - A limit on the droop over the longest RUN time is needed.
-     - not built: no RUN droop measurement yet
+     - run_droop row (droop bench at fast_hot), 10.2 us against the 10 us
+       that the port table states; met
    * - DR11
      - The offset bench's staircase of plus or minus 0.2 mV cannot show a
        sigma above 0.2 mV, so a broken loop passes.
      - hides offset faults
      - The staircase spans plus or minus 1 mV in 50 uV steps, and a sample
        without a crossing inside it gives no figure, which fails the row.
-     - offset and wake benches; one nominal offset run at typ crossed at 0.15 mV; the 30-sample and wake runs are not done
+     - offset with 30 samples and wake with 20 samples in CI; samples whose
+       staircase crosses more than once give no figure and fail the row
    * - DR12
      - A hit during calibration ends COARSE early, and valid rises with the
        threshold far off.
@@ -123,7 +131,8 @@ Findings of the second review
      - Each staircase level is measured twice, once after an empty window and
        once after a 1000 e hit, and the bench reports the one farther from
        500 e.
-     - threshold bench; equal after an empty window and after a hit, within the 25 e step, at typ and the fast corners; no value at the slow corners
+     - threshold bench reports both readings; open: the staircase crosses
+       more than once (decision memory)
 
 Findings of the review of the first cut
 ---------------------------------------
@@ -214,7 +223,8 @@ the schematic unless they name the CI run.
      - The droop bench measures the hold's slope in RUN at fast_hot, refers
        it to the input through the offset pair's measured gain, and gives
        the longest RUN time at 40 fF. The README states that time.
-     - run_droop row of the project's own configuration, at fast_hot
+     - run_droop row of the project's own configuration, at fast_hot;
+       10.2 us against 10 us, met
 
 Findings of the review of the changed plan
 ------------------------------------------
