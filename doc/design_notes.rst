@@ -118,12 +118,12 @@ Slow corners and bench run time
 The first CI run met the stream at typ and the fast corners but not at the
 slow corners. There valid had not risen by the end of the stream (slow_cold)
 or rose 24 cycles into it (slow_hot), and the decision at 1 mV takes 1.5 ns
-or more. The cause of the late valid is not yet traced. These stay open
+or more. The late valid came from the incomplete hold preset (see below). These stay open
 with their figures. The offset and wake benches, with 30 and 20 mismatch
 samples, needed more time than CI allows at the present simulation speed (a
 nominal wake run at fast_hot had not finished after 60 minutes), so they run
-from ``make long`` outside CI, and their rows stay open until the netlist
-simulates faster.
+from ``make long`` outside CI at first. They now run in CI with their
+samples, and the CPU time that costs is in the README.
 
 Hold drifting in the short benches
 ----------------------------------
