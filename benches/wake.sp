@@ -62,6 +62,14 @@ Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 save v(en) v(valid) v(hit) v(coarse) v(vcal) v(xfix.xcore.vhold) v(xfix.xcore.vbo) i(Vdd) i(Vrst) i(Vcal) i(Vthr) i(Vibias)
 stop when time > 10750n
 run
+
+* stop here when the first part broke off, because resume would start the
+* co-simulated sequencer again and hang
+let reached = time[length(time) - 1]
+if reached lt 10740n
+  echo wake run broke off at $&reached s
+  quit 1
+end
 delete all
 option reltol=1e-4
 resume

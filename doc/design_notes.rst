@@ -417,3 +417,15 @@ stream's margins of 2 to 3 mV hide. The first-cut comparator gave one
 crossing in the same offset deck. The source (the floating tail or offset
 tail, or the output buffers' kick through the latch) is not yet traced. The
 threshold, offset_residual and wake_offset rows stay open with it.
+
+Wake sample hung after a broken run
+-----------------------------------
+
+In the CI run, wake sample 16 at fast_hot stopped with "timestep too small"
+at 500 ns. The deck's ``resume`` then started the transient again, the
+co-simulated sequencer came up with no ports ("mismatched XSPICE/co-simulator
+input counts: 4/0") and the run hung until it was stopped by hand after about
+17 minutes. The deck now checks that the first part reached 10.74 us and quits
+with a non-zero code if not, so such a sample fails at once. The abort itself
+is not yet mended: it also stopped one wake run at slow_cold (369 ns) and five
+offset samples at typ, so those give no figure and their rows stay open.

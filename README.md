@@ -34,7 +34,37 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below is from the schematic (no layout is drawn yet) and from
+the CI run of this revision (`signoff run signoff/pixel.toml` in a clean
+clone, 8 cores), unless the run column says otherwise.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| Hit stream at typ | 100 of 100 | 100 | CI, typ |
+| Hit stream at every corner | 100 of 100 | 100 at each of the five corners | CI |
+| Hit stream at 333 MHz (stretch) | 100 of 100 | 95 | CI, typ |
+| Threshold, 20 and 40 fF | 400 to 600 e | no value at 9 of 10 points (the staircase crosses more than once); 487.5 e at fast_cold with 40 fF | CI |
+| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.474 (fast_cold) to 0.963 ns (slow_hot); 1.059 ns at 0.25 mV at slow_hot | CI |
+| Residual offset, 30 samples | at most 0.25 mV sigma | 11 samples give no figure; 0.26 mV sigma over the other 19 | CI, typ |
+| Raw offset (reported) | none | 18.9 mV sigma over 25 samples, mean +22.0 mV | CI, typ |
+| Comparator noise | at most 250 uV | 598 (fast_cold) to 957 uV (fast_hot) | CI |
+| Total noise at 30 fF, 125 C | at most 110 e | 229.4 to 248.3 e | CI, noise_model |
+| Wake time after 10 us off | at most 400 ns | 251.7 ns | CI, fast_hot |
+| Wake offset, 20 samples | at most 0.25 mV sigma | 4 samples give no figure; 0.05 mV sigma over the other 16 | CI, fast_hot |
+| Power-down current (reported) | none | 6.9 nA at typ, 1243 nA at fast_hot; no figure at slow_cold | CI |
+| Cold start (reported) | none | 392 to 464 ns; no figure at slow_cold | CI |
+| Active power | at most 300 uW | 243.6 uW, without the sequencer's flip-flops | CI, typ |
+| Longest RUN time (own row) | at least 10 us | 10.2 us | CI, fast_hot, droop |
+| Model agreement | at most 50 e | the model is not built yet | none |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | CI |
+| Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
+
+The planted Di capacitor fault was caught by the delay row in the same run.
+Every row not met stands in `signoff/pending` with its figure, so the CI run
+ends with `SIGNOFF OPEN`, which is not a sign-off.
+
+Power by block at typ in the same run: core 129.7 uW, phase generator 92.2 uW,
+threshold step 5.3 uW, output latch 4.0 uW, vthr string 9.9 uW, ibias 2.4 uW.
 
 ## Set-up and use
 
@@ -55,7 +85,29 @@ fast_hot, and `make -j4 crossings` runs each block's shortest bench at the
 crossings of the supply, temperature and passive ranges. Both stay outside
 CI.
 
-CPU_PLACEHOLDER
+The CI run of this revision took 63 minutes on 8 cores and 419 CPU minutes
+(user time of `.ci/run`), which is over the budget of 200 CPU minutes and
+would not fit CI's two hours on a 2-core machine. The table sums the run
+time of each ngspice run of that CI run (one thread each).
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| stream | 6 | 32.1 |
+| threshold | 10 | 44.7 |
+| delay | 5 | 3.2 |
+| comparator_noise | 5 | 0.4 |
+| noise_model | 5 | under 1 |
+| offset | 30 | 115.8 |
+| wake | 25 | 220.0, of which about 17 in one sample that hung and was stopped |
+| droop | 1 | 3.2 |
+| fault (delay at five corners) | 5 | about 3 |
+| sequencer bench and reset test | 2 | under 1 |
+| total | | about 424 |
+
+The wake and offset decks need reltol 1e-4 for their residuals, and the
+co-simulated sequencer holds ngspice's truncation-error tolerance at 1, so a
+wake sample costs about 9 CPU minutes. The wake deck now stops at once when
+its first part breaks off, instead of hanging.
 
 ## Ports
 
