@@ -35,8 +35,8 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and from
-the CI run of this revision (`signoff run signoff/pixel.toml` in a clean
-clone, 8 cores), unless the run column says otherwise.
+a clean-clone CI run of the design as it stands (`signoff run signoff/pixel.toml`,
+8 cores), unless the run column says otherwise.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -85,7 +85,7 @@ fast_hot, and `make -j4 crossings` runs each block's shortest bench at the
 crossings of the supply, temperature and passive ranges. Both stay outside
 CI.
 
-The CI run of this revision took 63 minutes on 8 cores and 419 CPU minutes
+That CI run took 63 minutes on 8 cores and 419 CPU minutes
 (user time of `.ci/run`), which is over the budget of 200 CPU minutes and
 would not fit CI's two hours on a 2-core machine. The table sums the run
 time of each ngspice run of that CI run (one thread each).
