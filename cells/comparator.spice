@@ -21,7 +21,7 @@ XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
 * 4/0.5 on 60 uA gives about 75 mV of range over 0.15 V of hold at slow_cold
 XM5 dip vhold otail vss sg13_lv_nmos w=4u l=0.5u ng=2
 XM6 din vcal otail vss sg13_lv_nmos w=4u l=0.5u ng=2
-XMosw otail clkc otailm vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMosw otail clkc otailm vss sg13_lv_nmos w=4u l=0.13u ng=2  $ a third of the mirror, small drop at 60 uA
 XMotail otailm vbt vss vss sg13_lv_nmos w=12u l=0.26u ng=6  $ 12 times the replica, about 60 uA
 
 * Di precharge, from the decision while the reset is closed

@@ -28,8 +28,8 @@ XNbooff vbo bias_enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * The enable edge couples each bias up near its level, and the diode settles
 * the rest within a few ns. Charging the tail mirrors from 5 uA and the pump
 * mirrors from 2 uA alone would take longer than BIAS.
-XCkt kick vbt cap_cmim w=8u l=8u
-XCkb kick vbo cap_cmim w=6u l=6u
+XCkt kick vbt cap_cmim w=8u l=8u  $ 96 fF on about 0.2 pF of mirror gate, a 0.4 V lift
+XCkb kick vbo cap_cmim w=6u l=6u  $ 54 fF on about 0.11 pF of pump mirror gate, a 0.4 V lift
 
 Xcomp det ref vhold vcal clkc outp outn vbt vdd vss comparator
 Xpump vhold vcal hit pump coarse preset vbo vdd vss offset_pump
