@@ -33,7 +33,7 @@ Xq     q      sd_n rstb vdd vss sg13g2_nand2_1
 * reset switch driver, closed while q and clk are high, and while disabled
 * One stage from the clk pin opens the switches, so they open within 0.15 ns
 * of the falling edge at the slow corners.
-XPrc   rpu    clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ sets the opening edge on the ten switch gates
+XPrc   rpu    clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ sets the opening edge on the five switch gates
 XPrq   rpu    q vdd vdd sg13_lv_pmos w=1u l=0.13u
 XPre   rstb   en_b rpu vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ in series with XPrc, as wide
 XNrc   rstb   clk rpd vss sg13_lv_nmos w=3u l=0.13u ng=2  $ closing follows the decision, half the opening drive
