@@ -135,7 +135,10 @@ threshold error that valid does not show.
 The hold capacitor is not corrected in RUN, and its leakage moves the
 threshold. A RUN of at most 10 us keeps the threshold within 400 to 600 e at
 fast_hot with 40 fF (droop bench, 10.2 us). For a longer scan line, take en
-low and high again between lines, which recalibrates in about 250 ns.
+low and high again between lines, which recalibrates in about 250 ns. Note
+that the droop bench takes the threshold's own error there as 12 e, the
+threshold bench's figure on the first-cut comparator. The present threshold
+bench gives no value at fast_hot, so that margin is not confirmed.
 
 ## Operation
 
