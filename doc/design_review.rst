@@ -108,7 +108,7 @@ Findings of the second review
      - blocks threshold over a scan line
      - A limit on the droop over the longest RUN time is needed.
      - run_droop row (droop bench at fast_hot), 10.2 us against the 10 us
-       that the port table states;met, on a threshold margin of 88 e taken from
+       that the port table states; met, on a threshold margin of 88 e taken from
        the first-cut comparator and not yet confirmed
    * - DR11
      - The offset bench's staircase of plus or minus 0.2 mV cannot show a
@@ -225,7 +225,7 @@ the schematic unless they name the CI run.
        it to the input through the offset pair's measured gain, and gives
        the longest RUN time at 40 fF. The README states that time.
      - run_droop row of the project's own configuration, at fast_hot;
-       10.2 us against 10 us,met, on a threshold margin of 88 e taken from
+       10.2 us against 10 us; met, on a threshold margin of 88 e taken from
        the first-cut comparator and not yet confirmed
 
 Findings of the review of the changed plan
