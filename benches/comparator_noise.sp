@@ -30,6 +30,7 @@ Xbhit hit mode_lo vddb 0 sg13g2_buf_1
 
 * inputs at the reset level, the AC source on det
 Vref ref 0 0.9
+Vrst vrst 0 0.9
 Vdetb detb 0 0.9
 Vin det detb DC {vsig} AC {vac_det}
 
@@ -57,7 +58,7 @@ Hln senseln 0 Vfln 1k
 Rfh xcore.vhold forceh 1m noisy=0
 Vfh forceh 0 DC 0.8 AC {vac_hold}
 
-Xcore det ref vcal ibias clkc hit pump coarse preset bias_en outp outn vdd 0 core
+Xcore det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd 0 core
 Cload_p outp 0 2f
 Cload_n outn 0 2f
 

@@ -4,10 +4,11 @@ kutter-spark clock-to-decision delay
 .include fixture.spice
 .param vdd=1.2 tclk=4n cdet=30f
 
-* reltol=1e-4, because at the default tolerance three identical compares at
-* 0.25 mV from the balance decided differently at fast_hot. The step cap of
+* reltol=1e-4 and trtol=1, because at the default tolerance three identical
+* compares at 0.25 mV from the balance decided differently at fast_hot, and at
+* trtol 7 a compare at 0.25 mV went the wrong way at fast_cold. The step cap of
 * 50 ps keeps each 30 ps clock edge and the decision resolved.
-.options reltol=1e-4
+.options reltol=1e-4 trtol=1
 
 * clock through a kit buffer, rising at every multiple of tclk
 Vclk clk_s 0 PULSE(0 {vdd} 0 30p 30p {tclk/2-30p} {tclk})

@@ -5,9 +5,10 @@ kutter-spark hold droop in RUN
 .param vdd=1.2 tclk=4n cdet=30f
 
 * tolerance and step cap
-* reltol 1e-4, trtol 20 and KLU as in the offset bench, for the balance searches and the hold.
-* TMAX 1 ns is only felt over the idle start, because every clock edge is a breakpoint.
-.options reltol=1e-4 trtol=20 klu
+* reltol 1e-4 and trtol 1 for the balance searches and the hold, as in the offset bench's
+* staircase. With trtol 20 and KLU the run stopped at 472 ns with a time step too small at
+* fast_hot. TMAX 1 ns is only felt over the idle start, because every clock edge is a breakpoint.
+.options reltol=1e-4 trtol=1
 
 * clock held high until 58 ns, then rising at every multiple of tclk
 Vclk clk_s 0 PULSE({vdd} 0 {15*tclk-tclk/2} 30p 30p {tclk/2-30p} {tclk})

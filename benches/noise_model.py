@@ -152,7 +152,7 @@ Vtrim0 trim0 0 0
 
 Xreset det ref vrst rstb vdd 0 reset_pair
 Xstep det vthr trim3 trim2 trim1 trim0 step_hi bias_en vdd 0 threshold_step
-Xcore det ref vcal ibias clkc hit pump coarse preset bias_en outp outn vdd 0 core
+Xcore det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd 0 core
 
 * detector, wire loads of the pixel, output latch inputs
 Cdet det 0 {cdet}

@@ -5,13 +5,14 @@ kutter-spark offset before and after compensation
 .param vdd=1.2 tclk=4n cdet=30f
 
 * tolerance and step cap
-* A decision 100 uV from balance needs reltol 1e-4. The default moved the raw offset by 1.5 mV
-* and the residual by 0.4 mV at typ, and running only COARSE at the default still moved the
-* residual by 0.1 mV. trtol 20 gave the raw offset of reltol 1e-5 within 10 uV in two thirds of
-* the time, and trtol 50 made the staircase cross three times. TMAX 1 ns is only felt over the
-* idle start, because every clock edge is a breakpoint.
-* KLU gave the same figures as the sparse solver in 13 % less time.
-.options reltol=1e-4 trtol=20 klu
+* The search and the calibration run at the default reltol with trtol 1, because at
+* trtol 7 the run stopped at 201 ns with a time step too small on vrst. The staircase
+* runs at reltol 1e-4 from cycle 184, because a decision 100 uV from the balance needs
+* it. With trtol 20 or 7 the staircase read the same level both ways at typ, and
+* reltol 1e-5 gave the same crossing as trtol 1. KLU stalled in Newton iterations once
+* COARSE began, so the default solver is used. TMAX 1 ns is only felt over the idle
+* start, because every clock edge is a breakpoint.
+.options reltol=1e-3 trtol=1
 
 * clock held high until 18 ns, then rising at every multiple of tclk
 * The comparator decides once and the reset closes while the supplies and the bias come up. Eleven
@@ -53,15 +54,15 @@ Bsar 0 acc I=1p/1.75n*v(win)*tanh((v(hit)-{vdd/2})/20m)
 Cacc acc 0 1p
 Racc acc 0 1T
 
-* residual: staircase of 100 uV a cycle from -1 mV, from cycle 184
-Vstair stair 0 PWL(0 0 737.40n 0 737.45n -1.0m 741.40n -1.0m 741.45n -0.9m 745.40n -0.9m
-+ 745.45n -0.8m 749.40n -0.8m 749.45n -0.7m 753.40n -0.7m 753.45n -0.6m 757.40n -0.6m
-+ 757.45n -0.5m 761.40n -0.5m 761.45n -0.4m 765.40n -0.4m 765.45n -0.3m 769.40n -0.3m
-+ 769.45n -0.2m 773.40n -0.2m 773.45n -0.1m 777.40n -0.1m 777.45n 0.0m 781.40n 0.0m
-+ 781.45n 0.1m 785.40n 0.1m 785.45n 0.2m 789.40n 0.2m 789.45n 0.3m 793.40n 0.3m
-+ 793.45n 0.4m 797.40n 0.4m 797.45n 0.5m 801.40n 0.5m 801.45n 0.6m 805.40n 0.6m
-+ 805.45n 0.7m 809.40n 0.7m 809.45n 0.8m 813.40n 0.8m 813.45n 0.9m 817.40n 0.9m
-+ 817.45n 1.0m)
+* residual: staircase of 100 uV a cycle from -0.5 mV, from cycle 184
+Vstair stair 0 PWL(0 0 737.40n 0 737.45n -0.5m 741.40n -0.5m 741.45n -0.4m 745.40n -0.4m
++ 745.45n -0.3m 749.40n -0.3m 749.45n -0.2m 753.40n -0.2m 753.45n -0.1m 757.40n -0.1m
++ 757.45n 0.0m 761.40n 0.0m 761.45n 0.1m 765.40n 0.1m 765.45n 0.2m 769.40n 0.2m
++ 769.45n 0.3m 773.40n 0.3m 773.45n 0.4m 777.40n 0.4m 777.45n 0.5m 781.40n 0.5m
++ 781.45n 0.6m 785.40n 0.6m 785.45n 0.7m 789.40n 0.7m 789.45n 0.8m 793.40n 0.8m
++ 793.45n 0.9m 797.40n 0.9m 797.45n 1.0m 801.40n 1.0m 801.45n 1.1m 805.40n 1.1m
++ 805.45n 1.2m 809.40n 1.2m 809.45n 1.3m 813.40n 1.3m 813.45n 1.4m 817.40n 1.4m
++ 817.45n 1.5m)
 
 * det's reset level: the search result until cycle 37, then vrst and the staircase
 Vsaron saron 0 PWL(0 1 148.3n 1 148.35n 0)
@@ -78,7 +79,11 @@ Xlhit hit_l hit vddb 0 sg13g2_buf_1
 
 .control
 save v(hit) v(det) v(xfix.ref) v(xfix.xcore.vhold) v(vcal) v(acc) v(xfix.xcore.vbo)
+stop when time > 734n
 run
+delete all
+option reltol=1e-4
+resume
 
 * search result and the bias over the search
 meas tran acc_end find v(acc) at=148.2n
@@ -124,20 +129,27 @@ end
 * residual: hit at edge 186 + k holds the decision on staircase level k
 let flips = 0
 let last = 1
-let crossing = 0
+let ones = 0
 let k = 0
 while k lt 21
   let at = floor((186 + k)*4n/step + 0.5)
   let seen = v(hit)[at] gt 0.6
-  if seen ne last
-    let flips = flips + 1
-    let crossing = k
+  let flips = flips + (seen ne last)
+  let ones = ones + seen
+  if k = 0
+    let bottom = seen
+  end
+  if k = 20
+    let top = seen
   end
   let last = seen
   let k = k + 1
 end
 
-* print the figures; a staircase that never crosses, or crosses back, gives no residual
+* print the figures
+* The residual is the mean of the staircase's S-curve, from the count of levels
+* read as low, because near the balance a decision can scatter over a level or
+* two. The staircase must read high at its first level and low at its last.
 let raw_mv = $kept[1]
 let vbo_v = $kept[2]
 let vbo_drift_mv = $kept[3]
@@ -162,11 +174,10 @@ if counts[3] gt 0
   let pump_down_fine_mv = sums[3]/counts[3]
   print pump_down_fine_mv
 end
-if flips = 1 and crossing gt 0
-  let residual_mv = -1 + 0.1*crossing - 0.05
+print flips
+if bottom = 1 and top = 0
+  let residual_mv = -0.5 + 0.1*ones - 0.05
   print residual_mv
-else
-  print flips
 end
 .endc
 .end

@@ -93,7 +93,21 @@ save v(clk_s) v(hit) v(valid)
 * The d_cosim sequencer makes ngspice cut trtol to 1 for the whole circuit. Leave it
 * there: xtrtol=7 halved the run time but changed the stream at fast_hot and stopped
 * the run at slow_hot with a time step too small.
+* reltol 1e-4 from cycle 144 (at 4 ns), because at the default tolerance
+* decisions up to 1.6 mV from the balance went the wrong way at 40 fF
+stop when time > 576n
 run
+
+* stop when the run broke off, because resume would start the co-simulated
+* sequencer again and hang
+let reached = time[length(time) - 1]
+if reached lt 571n
+  echo run broke off at $&reached s
+  quit 1
+end
+delete all
+option reltol=1e-4
+resume
 
 * take the clock period from the run, so tclk needs no copy here
 meas tran tper trig v(clk_s) val=0.6 rise=10 targ v(clk_s) val=0.6 rise=11
@@ -102,10 +116,10 @@ set period = "$&tper"
 linearize v(hit) v(valid)
 let step = time[1] - time[0]
 
-* lowest level that reads as a hit, after an empty window and after a hit
+* count the levels that read no hit, after an empty window and after a hit
 compose level values 300 325 350 375 400 425 450 475 500 525 550 575 600 625 650 675 700
-let after_empty = 725
-let after_hit = 725
+let zeros_empty = 0
+let zeros_hit = 0
 let flips_empty = 0
 let flips_hit = 0
 let last_empty = 0
@@ -117,8 +131,9 @@ while k lt 17
   let seen = v(hit)[at] gt 0.6
   let good = v(valid)[at] gt 0.6
   let invalid = invalid + (good = 0)
-  if seen and (after_empty gt level[k])
-    let after_empty = level[k]
+  let zeros_empty = zeros_empty + (seen = 0)
+  if k = 0
+    let first_empty = seen
   end
   let flips_empty = flips_empty + (seen ne last_empty)
   let last_empty = seen
@@ -126,8 +141,9 @@ while k lt 17
   let seen = v(hit)[at] gt 0.6
   let good = v(valid)[at] gt 0.6
   let invalid = invalid + (good = 0)
-  if seen and (after_hit gt level[k])
-    let after_hit = level[k]
+  let zeros_hit = zeros_hit + (seen = 0)
+  if k = 0
+    let first_hit = seen
   end
   let flips_hit = flips_hit + (seen ne last_hit)
   let last_hit = seen
@@ -147,18 +163,20 @@ while k lt 214
 end
 print valid_cycle
 
-* a staircase that never crosses, or crosses back, gives no threshold
-if invalid = 0 and flips_empty = 1 and flips_hit = 1
-  let electrons_after_empty = after_empty - 12.5
-  let electrons_after_hit = after_hit - 12.5
+* 50 % point as the mean of the staircase's S-curve
+* Near the threshold a decision can scatter over a level or two, so the count
+* of levels below it is used, not the first crossing. Both ends of the staircase
+* must read as expected, or there is no threshold.
+print invalid flips_empty flips_hit
+if invalid = 0 and first_empty = 0 and first_hit = 0 and last_empty = 1 and last_hit = 1
+  let electrons_after_empty = 287.5 + 25*zeros_empty
+  let electrons_after_hit = 287.5 + 25*zeros_hit
   if abs(electrons_after_empty - 500) gt abs(electrons_after_hit - 500)
     let electrons = electrons_after_empty
   else
     let electrons = electrons_after_hit
   end
   print electrons electrons_after_empty electrons_after_hit
-else
-  print invalid flips_empty flips_hit
 end
 .endc
 .end

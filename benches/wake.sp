@@ -7,12 +7,14 @@ kutter-spark cold start, power-down and wake
 .param vdd=1.2 tclk=4n cdet=30f
 
 * tolerance and step cap
-* The run goes to reltol 1e-4 at 10750 ns, in the power-down where nothing moves, because at the
-* default the residual after the wake came out one staircase step (0.1 mV) lower, and at xtrtol 2
-* two steps lower. That costs 40 % more time. Every clock edge is a breakpoint, so TMAX 2 ns is
-* felt only over the power-down, where nothing but leakage moves and 2 ns still resolves the
-* supply currents that are averaged there.
-.options reltol=1e-3
+* The cold start, the power-down and the calibration after the wake run at the default
+* tolerance. The staircase runs at reltol 1e-4 from 11100 ns, because a decision 100 uV
+* from the balance needs it, and the co-simulated sequencer holds trtol at 1 throughout.
+* Every clock edge is a breakpoint, so TMAX 2 ns is felt only over the power-down, where
+* nothing but leakage moves and 2 ns still resolves the supply currents averaged there.
+* abstol 1e-11 moved a time step too small at 256 ns at fast_hot. Such stops fall where
+* an event of the co-simulation meets an analog edge, and they are not cured.
+.options reltol=1e-3 abstol=1e-11
 
 * rst_n low for its 100 ns minimum, cold start at 108.5 ns, power-down from 800.5 ns, wake at 10800.5 ns
 Vrstn rst_n_s 0 PWL(0 0 100n 0 100.05n {vdd})
@@ -30,15 +32,15 @@ Xbclk clk_pin clk_s vddb 0 sg13g2_buf_4
 * bias current into the pin, measured
 Vibias ibias ibias_pin 0
 
-* input: a staircase of 100 uV a cycle from -1 mV, from cycle 2776 (304 ns after the wake)
-Vstair vrst_det vrst PWL(0 0 11105.40n 0 11105.45n -1.0m 11109.40n -1.0m 11109.45n -0.9m 11113.40n -0.9m
-+ 11113.45n -0.8m 11117.40n -0.8m 11117.45n -0.7m 11121.40n -0.7m 11121.45n -0.6m 11125.40n -0.6m
-+ 11125.45n -0.5m 11129.40n -0.5m 11129.45n -0.4m 11133.40n -0.4m 11133.45n -0.3m 11137.40n -0.3m
-+ 11137.45n -0.2m 11141.40n -0.2m 11141.45n -0.1m 11145.40n -0.1m 11145.45n 0.0m 11149.40n 0.0m
-+ 11149.45n 0.1m 11153.40n 0.1m 11153.45n 0.2m 11157.40n 0.2m 11157.45n 0.3m 11161.40n 0.3m
-+ 11161.45n 0.4m 11165.40n 0.4m 11165.45n 0.5m 11169.40n 0.5m 11169.45n 0.6m 11173.40n 0.6m
-+ 11173.45n 0.7m 11177.40n 0.7m 11177.45n 0.8m 11181.40n 0.8m 11181.45n 0.9m 11185.40n 0.9m
-+ 11185.45n 1.0m)
+* input: a staircase of 100 uV a cycle from -0.5 mV, from cycle 2776 (304 ns after the wake)
+Vstair vrst_det vrst PWL(0 0 11105.40n 0 11105.45n -0.5m 11109.40n -0.5m 11109.45n -0.4m 11113.40n -0.4m
++ 11113.45n -0.3m 11117.40n -0.3m 11117.45n -0.2m 11121.40n -0.2m 11121.45n -0.1m 11125.40n -0.1m
++ 11125.45n 0.0m 11129.40n 0.0m 11129.45n 0.1m 11133.40n 0.1m 11133.45n 0.2m 11137.40n 0.2m
++ 11137.45n 0.3m 11141.40n 0.3m 11141.45n 0.4m 11145.40n 0.4m 11145.45n 0.5m 11149.40n 0.5m
++ 11149.45n 0.6m 11153.40n 0.6m 11153.45n 0.7m 11157.40n 0.7m 11157.45n 0.8m 11161.40n 0.8m
++ 11161.45n 0.9m 11165.40n 0.9m 11165.45n 1.0m 11169.40n 1.0m 11169.45n 1.1m 11173.40n 1.1m
++ 11173.45n 1.2m 11177.40n 1.2m 11177.45n 1.3m 11181.40n 1.3m 11181.45n 1.4m 11185.40n 1.4m
++ 11185.45n 1.5m)
 Xfix det vrst_det vrst vcal ibias_pin clk_pin clk_en bias_en preset step_en pump_en coarse hit step_hi vdd 0 fixture
 Xseq clk_pin rst_n en hit bias_en clk_en pump_en coarse step_en valid cal_timeout preset vdd 0 sequencer
 
@@ -60,13 +62,13 @@ Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
 .control
 save v(en) v(valid) v(hit) v(coarse) v(vcal) v(xfix.xcore.vhold) v(xfix.xcore.vbo) i(Vdd) i(Vrst) i(Vcal) i(Vthr) i(Vibias)
-stop when time > 10750n
+stop when time > 11100n
 run
 
-* stop here when the first part broke off, because resume would start the
+* stop here when the run broke off, because resume would start the
 * co-simulated sequencer again and hang
 let reached = time[length(time) - 1]
-if reached lt 10740n
+if reached lt 11090n
   echo wake run broke off at $&reached s
   quit 1
 end
@@ -108,20 +110,27 @@ linearize v(hit)
 let step = time[1] - time[0]
 let flips = 0
 let last = 1
-let crossing = 0
+let ones = 0
 let k = 0
 while k lt 21
   let at = floor((2778 + k)*4n/step + 0.5)
   let seen = v(hit)[at] gt 0.6
-  if seen ne last
-    let flips = flips + 1
-    let crossing = k
+  let flips = flips + (seen ne last)
+  let ones = ones + seen
+  if k = 0
+    let bottom = seen
+  end
+  if k = 20
+    let top = seen
   end
   let last = seen
   let k = k + 1
 end
 
-* print the figures; a staircase that never crosses, or crosses back, gives no residual
+* print the figures
+* The residual is the mean of the staircase's S-curve, from the count of levels
+* read as low, because near the balance a decision can scatter over a level or
+* two. The staircase must read high at its first level and low at its last.
 let valid_ns = $kept[1]
 let cold_start_ns = $kept[2]
 let pd_current_na = $kept[3]
@@ -130,11 +139,10 @@ let vbo_coarse_v = $kept[5]
 let vbo_settle_mv = $kept[6]
 let preset_error_mv = $kept[7]
 print valid_ns cold_start_ns pd_current_na hold_droop_mv vbo_coarse_v vbo_settle_mv preset_error_mv
-if flips = 1 and crossing gt 0
-  let residual_mv = -1 + 0.1*crossing - 0.05
+print flips
+if bottom = 1 and top = 0
+  let residual_mv = -0.5 + 0.1*ones - 0.05
   print residual_mv
-else
-  print flips
 end
 .endc
 .end

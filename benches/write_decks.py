@@ -52,8 +52,8 @@ def pulse(name, cycle, electrons, share):
     return f"I{name} det 0 PULSE(0 {amps:.6g} {{{start}}} 100p 100p 900p 1)"
 
 
-def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED):
-    return [
+def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, precise_cycle=None):
+    lines = [
         title,
         f"* Written by benches/write_decks.py ({origin}); edit the writer, not this file.",
         "",
@@ -98,8 +98,30 @@ def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED):
         "* The d_cosim sequencer makes ngspice cut trtol to 1 for the whole circuit. Leave it",
         "* there: xtrtol=7 halved the run time but changed the stream at fast_hot and stopped",
         "* the run at slow_hot with a time step too small.",
-        "run",
-        "",
+    ]
+    if precise_cycle is None:
+        lines += ["run", ""]
+    else:
+        at = f"{4 * precise_cycle}n"
+        lines += [
+            f"* reltol 1e-4 from cycle {precise_cycle} (at 4 ns), because at the default tolerance",
+            "* decisions up to 1.6 mV from the balance went the wrong way at 40 fF",
+            f"stop when time > {at}",
+            "run",
+            "",
+            "* stop when the run broke off, because resume would start the co-simulated",
+            "* sequencer again and hang",
+            "let reached = time[length(time) - 1]",
+            f"if reached lt {4 * precise_cycle - 5}n",
+            "  echo run broke off at $&reached s",
+            "  quit 1",
+            "end",
+            "delete all",
+            "option reltol=1e-4",
+            "resume",
+            "",
+        ]
+    return lines + [
         "* take the clock period from the run, so tclk needs no copy here",
         "meas tran tper trig v(clk_s) val=0.6 rise=10 targ v(clk_s) val=0.6 rise=11",
         "set period = \"$&tper\"",
@@ -233,13 +255,14 @@ def threshold_deck():
         sources.append(pulse(f"level{k}a", base + 1, electrons, 0.5))
         sources.append(pulse(f"prior{k}", base + 2, 1000, 0.5))
         sources.append(pulse(f"level{k}b", base + 3, electrons, 0.5))
-    lines = pixel_bench("kutter-spark threshold", "charge staircase", sources, RUN_CYCLE + 4 * len(levels) + 3)
+    lines = pixel_bench("kutter-spark threshold", "charge staircase", sources, RUN_CYCLE + 4 * len(levels) + 3,
+                        precise_cycle=RUN_CYCLE - 2)
     lines += [
         *sampled(),
-        "* lowest level that reads as a hit, after an empty window and after a hit",
+        "* count the levels that read no hit, after an empty window and after a hit",
         "compose level values " + " ".join(map(str, levels)),
-        f"let after_empty = {STAIR_HIGH + STAIR_STEP}",
-        f"let after_hit = {STAIR_HIGH + STAIR_STEP}",
+        "let zeros_empty = 0",
+        "let zeros_hit = 0",
         "let flips_empty = 0",
         "let flips_hit = 0",
         "let last_empty = 0",
@@ -249,15 +272,17 @@ def threshold_deck():
         f"while k lt {len(levels)}",
         *sample_at(f"{RUN_CYCLE}+4*k+1"),
         "  let invalid = invalid + (good = 0)",
-        "  if seen and (after_empty gt level[k])",
-        "    let after_empty = level[k]",
+        "  let zeros_empty = zeros_empty + (seen = 0)",
+        "  if k = 0",
+        "    let first_empty = seen",
         "  end",
         "  let flips_empty = flips_empty + (seen ne last_empty)",
         "  let last_empty = seen",
         *sample_at(f"{RUN_CYCLE}+4*k+3"),
         "  let invalid = invalid + (good = 0)",
-        "  if seen and (after_hit gt level[k])",
-        "    let after_hit = level[k]",
+        "  let zeros_hit = zeros_hit + (seen = 0)",
+        "  if k = 0",
+        "    let first_hit = seen",
         "  end",
         "  let flips_hit = flips_hit + (seen ne last_hit)",
         "  let last_hit = seen",
@@ -268,18 +293,20 @@ def threshold_deck():
         *first_valid(RUN_CYCLE + 4 * len(levels)),
         "print valid_cycle",
         "",
-        "* a staircase that never crosses, or crosses back, gives no threshold",
-        "if invalid = 0 and flips_empty = 1 and flips_hit = 1",
-        f"  let electrons_after_empty = after_empty - {STAIR_STEP / 2}",
-        f"  let electrons_after_hit = after_hit - {STAIR_STEP / 2}",
+        "* 50 % point as the mean of the staircase's S-curve",
+        "* Near the threshold a decision can scatter over a level or two, so the count",
+        "* of levels below it is used, not the first crossing. Both ends of the staircase",
+        "* must read as expected, or there is no threshold.",
+        "print invalid flips_empty flips_hit",
+        "if invalid = 0 and first_empty = 0 and first_hit = 0 and last_empty = 1 and last_hit = 1",
+        f"  let electrons_after_empty = {STAIR_LOW - STAIR_STEP / 2} + {STAIR_STEP}*zeros_empty",
+        f"  let electrons_after_hit = {STAIR_LOW - STAIR_STEP / 2} + {STAIR_STEP}*zeros_hit",
         "  if abs(electrons_after_empty - 500) gt abs(electrons_after_hit - 500)",
         "    let electrons = electrons_after_empty",
         "  else",
         "    let electrons = electrons_after_hit",
         "  end",
         "  print electrons electrons_after_empty electrons_after_hit",
-        "else",
-        "  print invalid flips_empty flips_hit",
         "end",
         ".endc",
         ".end",

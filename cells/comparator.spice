@@ -1,6 +1,6 @@
 * Double-tail dynamic comparator
 
-.subckt comparator det ref vhold vcal clkc outp outn vbt vdd vss
+.subckt comparator det ref vhold vcal vrst clkc outp outn vbt vdd vss
 
 * clock inverter for the latch tail, 2:1 for equal edges into its 4 um gate
 XPck clkcb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -16,6 +16,12 @@ XM2 din ref tail vss sg13_lv_nmos w=3u l=0.13u
 XMtsw tail clkc tailm vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
 
+* tails held at vrst in the reset
+* A floating tail is charged through the pair in weak inversion for the whole
+* reset, which draws about 40 nA from det and ref and leaves a drift that
+* depends on the last decision.
+XPtp tail clkc vrst vdd sg13_lv_pmos w=1u l=0.13u
+
 * offset pair with its own clocked tail
 * vhold above vcal speeds dip, as det above ref does
 * 4/0.5 on 60 uA gives about 75 mV of range over 0.15 V of hold at slow_cold
@@ -23,6 +29,7 @@ XM5 dip vhold otail vss sg13_lv_nmos w=4u l=0.5u ng=2
 XM6 din vcal otail vss sg13_lv_nmos w=4u l=0.5u ng=2
 XMosw otail clkc otailm vss sg13_lv_nmos w=4u l=0.13u ng=2  $ a third of the mirror, small drop at 60 uA
 XMotail otailm vbt vss vss sg13_lv_nmos w=12u l=0.26u ng=6  $ 12 times the replica, about 60 uA
+XPotp otail clkc vrst vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * Di precharge, from the decision while the reset is closed
 XM3 dip clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
@@ -31,6 +38,12 @@ XM4 din clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 * integration capacitance on Di, 120 fF, sets the integration time with the tail
 XCip dip vss cap_cmim w=9u l=9u
 XCin din vss cap_cmim w=9u l=9u
+
+* kick match on ref, 120 fF against about 32 fF on det
+* The tail's fall at each compare couples the same charge into det and ref
+* through the pair, so det moved four times as far. 7 fF from the tail gives
+* ref about four times that charge, for no systematic offset at 30 fF.
+XCkt ref tail cap_cmim w=2.2u l=2.2u
 
 * latch, held low by the Di nodes until they fall
 * Minimum length throughout for regeneration speed, PMOS twice the NMOS.

@@ -24,7 +24,7 @@ Xseq clk rst_n en hit bias_en clk_en pump_en coarse step_en valid cal_timeout pr
 Xphase clk clk_en outp outn step_en pump_en clkc rstb step_hi pump vdd_phase_gen vss phase_gen
 Xreset det ref vrst rstb vdd_reset_pair vss reset_pair
 Xstep det vthr trim3 trim2 trim1 trim0 step_hi bias_en vdd_threshold_step vss threshold_step
-Xcore det ref vcal ibias clkc hit pump coarse preset bias_en outp outn vdd_core vss core
+Xcore det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd_core vss core
 Xlatch outp outn hit vdd_output_latch vss output_latch
 
 * estimated wire loads

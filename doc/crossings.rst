@@ -6,8 +6,9 @@ the high supply. The runs below take each block's shortest bench once at the
 crossings that the specified ranges also allow: slow devices at the cold end
 with the high supply, fast devices at the hot end with the low supply, and
 the passives against the transistors. They were made by ``make -j4
-crossings`` (``benches/crossings.toml``) on the schematic, with the
-comparator as it now stands, once each and outside CI. The delay and
+crossings`` (``benches/crossings.toml``) on the schematic, once each and
+outside CI, with the comparator before its tails were held at vrst and matched
+on ref. They have not been run again since that change. The delay and
 comparator_noise benches cover the core, the reset pair, the output latch and
 the phase generator, and the threshold bench at 40 fF covers the threshold
 step in the whole pixel.

@@ -413,10 +413,76 @@ With the comparator as taken, the threshold staircase reads 1, 0, 1, 1, 1, 0
 over 300 to 425 e after an empty window at typ with 20 fF, and the offset
 staircase of 100 uV steps crosses 11 times at typ. A decision therefore
 depends on the previous one by a few tenths of a millivolt, which the
-stream's margins of 2 to 3 mV hide. The first-cut comparator gave one
-crossing in the same offset deck. The source (the floating tail or offset
-tail, or the output buffers' kick through the latch) is not yet traced. The
-threshold, offset_residual and wake_offset rows stay open with it.
+stream's margins of 2 to 3 mV hide.
+
+The offset deck was run at typ with det, ref, vrst and vbt read once a cycle
+over the staircase. While the reset was still closed, det minus ref ended
+96 to 226 uV away from the staircase level, following the history. Once the
+reset opened, det rose by 1.2 mV/ns and ref by 0.3 mV/ns, which is the same
+40 nA into 32 and 122 fF. The source is the tail node. It floats between
+compares and is charged through the input pair in weak inversion for the
+whole reset, so the pair draws gate current from det and ref, and the level
+it starts from is set by the last decision. A follower on the tail, tried
+earlier, has the same weak-inversion tail-off.
+
+Both tails are now held at vrst while clkc is low, which keeps the pairs off
+(switches 1/0.13 and 0.5/0.13 um). After this change det minus ref at the
+compare spread over 30 uV across the staircase, against 455 uV before.
+Holding the tails at vdd did the same for det and ref, but the tails then
+fall 0.7 V at each compare, and the systematic offset rose from 26 to 45 mV.
+It also left the staircase crossing four times. vcal worked as well as vrst
+in one run, but vcal is the offset pair's reference, and vrst is only
+sampled while the reset is closed, so its ripple is common to det and ref.
+
+The scatter that remained was numerical. With the bias line held by an ideal
+source, the staircase still read some levels both ways at reltol 1e-4 with
+trtol 20. It crossed exactly once at trtol 1 and at reltol 1e-5, and at
+trtol 1 it also crossed once with the bias line free. At the default
+tolerance with trtol 1, isolated decisions up to 0.7 mV from the balance
+still went the wrong way. The offset, wake, threshold and delay decks
+therefore compare near the balance at reltol 1e-4 and trtol 1 (the
+co-simulated sequencer holds trtol at 1 where it runs). The offset, wake and threshold decks take the
+50 % point as the mean of the staircase's S-curve, from the count of levels
+read low, and print the number of crossings beside it.
+
+Kick per farad on det and ref
+-----------------------------
+
+The fall of the tail at each compare couples about the same charge into det
+(32 fF with its wiring) and ref (122 fF) through the pair, so det moved about
+four times as far and the pair saw +26 to +33 mV of systematic offset at typ
+with 30 fF. A cap_cmim of 7 fF from the tail to ref now gives ref four times
+that charge. The raw offset at typ with 30 fF went from 33.5 to -3.5 mV
+(offset deck up to the end of the search), and the first valid of the stream
+at typ from cycle 157 to cycle 92 or 93. 6 fF gave +0.2 mV and 12 fF gave
+-27.9 mV, so the match rests on the ratio of this capacitor to the pair's own
+coupling, and at 20 and 40 fF the offset is no longer zero.
+
+A second capacitor, 13.5 fF from din to ref with a matching one on dip, was
+tried first for the Di fall. It moved the raw offset by only 6 mV, and it fed
+din's fall back onto ref, which slowed the compare. It was taken out again.
+
+Solver stalled in the offset deck
+---------------------------------
+
+With the tails held at vrst, the offset deck took 20 minutes at typ instead
+of 4. From the start of COARSE, KLU needed 15 to 35 Newton iterations a time
+point, where the default sparse solver needed 4 in the same window. The deck
+no longer asks for KLU.
+
+Threshold bench wrong at the default tolerance
+----------------------------------------------
+
+With the tail held and matched, the threshold deck at typ read no hit up to
+700 e at 40 fF, and at 20 fF some levels far above the threshold read no hit.
+At 40 fF det minus ref before the compare was -10.17 mV at the balance in
+FINE, -8.42 mV in empty RUN cycles (the step), and -11.77 mV in the 1000 e
+cycles, which still read no hit. The hold stayed within 0.01 mV, and the Di
+nodes of the 1000 e cycle parted no further than those of an empty one. The
+same deck at reltol 1e-4 gave one crossing at 512.5 e. The decisions were
+wrong in the simulation, not in the circuit. The threshold deck now runs its
+staircase at reltol 1e-4 from cycle 144. The stream keeps the default
+tolerance, because its inputs lie 2 to 5 mV from the balance.
 
 Wake sample hung after a broken run
 -----------------------------------
@@ -429,3 +495,11 @@ input counts: 4/0") and the run hung until it was stopped by hand after about
 with a non-zero code if not, so such a sample fails at once. The abort itself
 is not yet mended: it also stopped one wake run at slow_cold (369 ns) and five
 offset samples at typ, so those give no figure and their rows stay open.
+
+With the present comparator the nominal wake run at fast_hot stopped at
+256 ns with no node named. abstol 1e-11, a co-simulation delay of 140 ps and
+input thresholds with hysteresis on the sequencer's bridge each let the run
+pass that point, so the stop comes from where an event of the co-simulation
+meets an analog edge. The wake deck now sets abstol 1e-11. The bridge was left
+as it was, because a level between its thresholds reaches Icarus as x, and a
+0-to-x change is a clock edge there.

@@ -35,36 +35,39 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and from
-a clean-clone CI run of the design as it stands (`signoff run signoff/pixel.toml`,
-8 cores), unless the run column says otherwise.
+one whole sign-off run of the design as it stands (`signoff run
+signoff/pixel.toml` in the working tree, 8 cores), unless the run column says
+otherwise. That run ended with `SIGNOFF FAIL`, because the pending list did
+not yet match it. The list was then set from it, and no clean-clone CI run
+has been made of this state.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Hit stream at typ | 100 of 100 | 100 | CI, typ |
-| Hit stream at every corner | 100 of 100 | 100 at each of the five corners | CI |
-| Hit stream at 333 MHz (stretch) | 100 of 100 | 95 | CI, typ |
-| Threshold, 20 and 40 fF | 400 to 600 e | no value at 9 of 10 points (the staircase crosses more than once); 487.5 e at fast_cold with 40 fF | CI |
-| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.474 (fast_cold) to 0.963 ns (slow_hot); 1.059 ns at 0.25 mV at slow_hot | CI |
-| Residual offset, 30 samples | at most 0.25 mV sigma | 11 samples give no figure; 0.26 mV sigma over the other 19 | CI, typ |
-| Raw offset (reported) | none | 18.9 mV sigma over 25 samples, mean +22.0 mV | CI, typ |
-| Comparator noise | at most 250 uV | 598 (fast_cold) to 957 uV (fast_hot) | CI |
-| Total noise at 30 fF, 125 C | at most 110 e | 229.4 to 248.3 e | CI, noise_model |
-| Wake time after 10 us off | at most 400 ns | 251.7 ns | CI, fast_hot |
-| Wake offset, 20 samples | at most 0.25 mV sigma | 4 samples give no figure; 0.05 mV sigma over the other 16 | CI, fast_hot |
-| Power-down current (reported) | none | 6.9 nA at typ, 1243 nA at fast_hot; no figure at slow_cold | CI |
-| Cold start (reported) | none | 392 to 464 ns; no figure at slow_cold | CI |
-| Active power | at most 300 uW | 243.6 uW, without the sequencer's flip-flops | CI, typ |
-| Longest RUN time (own row) | at least 10 us | 10.2 us | CI, fast_hot, droop |
+| Hit stream at typ | 100 of 100 | 100 | sign-off run, typ |
+| Hit stream at every corner | 100 of 100 | 100 at four corners; the slow_hot run stops with timestep too small at 361 ns | sign-off run |
+| Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | sign-off run, typ |
+| Threshold, 20 and 40 fF | 400 to 600 e | 312.5 to 612.5 e at seven points; no value at typ (20 and 40 fF) and fast_cold (40 fF) | sign-off run |
+| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.506 (fast_cold) to 1.022 ns (slow_hot) | sign-off run |
+| Residual offset, 30 samples | at most 0.25 mV sigma | 5 samples give no figure; 0.47 mV sigma, mean +0.44 mV, over the other 25 | sign-off run, typ |
+| Comparator noise | at most 250 uV | 594 to 953 uV (fast_hot) | sign-off run |
+| Total noise at 30 fF, 125 C | at most 110 e | 228.2 to 247.4 e | sign-off run, noise_model |
+| Wake time after 10 us off | at most 400 ns | 255.7 ns | sign-off run, fast_hot |
+| Wake offset, 20 samples | at most 0.25 mV sigma | 7 samples give no figure; 0.55 mV sigma over the other 13 | sign-off run, fast_hot |
+| Power-down current (reported) | none | 6.9 nA at typ, 1239 nA at fast_hot | sign-off run |
+| Cold start (reported) | none | 252 to 316 ns | sign-off run |
+| Active power | at most 300 uW | 248.3 uW, without the sequencer's flip-flops | sign-off run, typ |
+| Longest RUN time (own row) | at least 10 us | 9.81 us | sign-off run, fast_hot, droop |
 | Model agreement | at most 50 e | the model is not built yet | none |
-| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | CI |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | sign-off run |
 | Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
 
-The planted Di capacitor fault was caught by the delay row in the same run.
-Every row not met stands in `signoff/pending` with its figure, so the CI run
-ends with `SIGNOFF OPEN`, which is not a sign-off.
+Both planted faults (Di capacitors too large, tail mirror width per finger)
+were caught by the delay row in the same run. Every row not met stands in
+`signoff/pending` with its figure.
 
-Power by block at typ in the same run: core 129.7 uW, phase generator 92.2 uW,
-threshold step 5.3 uW, output latch 4.0 uW, vthr string 9.9 uW, ibias 2.4 uW.
+Power by block at typ in the same run: core 129.2 uW, phase generator 93.6 uW,
+vthr string 9.9 uW, threshold step 5.3 uW, output latch 4.0 uW, vrst 3.8 uW,
+ibias 2.4 uW.
 
 ## Set-up and use
 
@@ -85,29 +88,26 @@ fast_hot, and `make -j4 crossings` runs each block's shortest bench at the
 crossings of the supply, temperature and passive ranges. Both stay outside
 CI.
 
-That CI run took 63 minutes on 8 cores and 419 CPU minutes
-(user time of `.ci/run`), which is over the budget of 200 CPU minutes and
-would not fit CI's two hours on a 2-core machine. The table sums the run
-time of each ngspice run of that CI run (one thread each).
+That sign-off run took about 395 CPU minutes, which is over the budget of 200
+CPU minutes and would not fit CI's two hours on a 2-core machine. The table
+sums the run time of each ngspice run of it (one thread each).
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| stream | 6 | 32.1 |
-| threshold | 10 | 44.7 |
-| delay | 5 | 3.2 |
-| comparator_noise | 5 | 0.4 |
-| noise_model | 5 | under 1 |
-| offset | 30 | 115.8 |
-| wake | 25 | 220.0, of which about 17 in one sample that hung and was stopped |
-| droop | 1 | 3.2 |
-| fault (delay at five corners) | 5 | about 3 |
-| sequencer bench and reset test | 2 | under 1 |
-| total | | about 424 |
+| stream | 6 | 29.7 |
+| threshold | 10 | 63.1 |
+| delay | 5 | 5.0 |
+| comparator_noise | 5 | 0.3 |
+| offset | 30 | 103.2 |
+| wake | 25 | 172.1 |
+| droop | 1 | 7.7 |
+| faults (delay at five corners, with its clean run) | 12 | 13.4 |
+| noise_model, sequencer bench and reset test | 7 | under 1 each |
+| total | | about 395 |
 
-The wake and offset decks need reltol 1e-4 for their residuals, and the
-co-simulated sequencer holds ngspice's truncation-error tolerance at 1, so a
-wake sample costs about 9 CPU minutes. The wake deck now stops at once when
-its first part breaks off, instead of hanging.
+The offset, wake and threshold decks compare near the balance at reltol 1e-4,
+and the co-simulated sequencer holds ngspice's truncation-error tolerance at 1,
+so a wake sample costs about 7 CPU minutes.
 
 ## Ports
 
@@ -119,7 +119,7 @@ its first part breaks off, instead of hanging.
 | `rst_n` | input | CMOS | power-on reset of the sequencer; presets the hold capacitor to vcal while low, for at least 100 ns |
 | `en` | input | CMOS | low powers the macro down |
 | `trim[3:0]` | input | CMOS, static | threshold trim; code 8 is the typical code, held at every corner |
-| `vrst` | analog | 0.90 V | reset level of det and ref |
+| `vrst` | analog | 0.90 V | reset level of det and ref, and level of the comparator's tails between compares; about 4 uA at typ |
 | `vcal` | analog | 0.80 V | reference gate of the offset pair and preset level of the hold capacitor |
 | `vthr` | analog | 1.00 V | top of the threshold string, about 9 uA |
 | `ibias` | analog | 2 uA sink | bias current |
@@ -134,18 +134,18 @@ threshold error that valid does not show.
 
 The hold capacitor is not corrected in RUN, and its leakage moves the
 threshold. A RUN of at most 10 us keeps the threshold within 400 to 600 e at
-fast_hot with 40 fF (droop bench, 10.2 us). For a longer scan line, take en
+fast_hot with 40 fF only for 9.8 us (droop bench), short of the 10 us stated here. For a longer scan line, take en
 low and high again between lines, which recalibrates in about 250 ns. Note
 that the droop bench takes the threshold's own error there as 12 e, the
 threshold bench's figure on the first-cut comparator. The present threshold
-bench gives no value at fast_hot, so that margin is not confirmed.
+bench gives 312.5 e at fast_hot with 40 fF, so that margin does not hold.
 
 ## Operation
 
 Each 4 ns cycle has three phases. The comparator integrates from the rising
 clock edge and the output latch takes its decision. The decision stops the
 comparator clock and closes the reset switches on det and ref, so the Di
-nodes precharge while det and ref are held. A comparator that has not decided
+nodes precharge and the tails return to vrst while det and ref are held. A comparator that has not decided
 once both Di nodes are low tips its own latch. The switches open shortly after
 the falling clock edge, driven by one stage from the clock pin. The threshold
 step follows through a kit delay cell, and the comparator compares at the next
@@ -155,7 +155,7 @@ its charge arrived.
 | Event | Time in a 4 ns cycle |
 |---|---|
 | compare starts (clk rises) | 0 |
-| decision on hit, 1 mV input | 0.47 to 0.96 ns from the clk pin over the corners (delay bench) |
+| decision on hit, 1 mV input | 0.51 to 1.02 ns from the clk pin over the corners (delay bench) |
 | reset closes, comparator precharges | at the decision |
 | clk falls | 2.0 ns |
 | reset opens | 0.06 to 0.13 ns after the falling edge |
