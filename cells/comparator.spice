@@ -20,7 +20,7 @@ XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
 * A floating tail is charged through the pair in weak inversion for the whole
 * reset, which draws about 40 nA from det and ref and leaves a drift that
 * depends on the last decision.
-XPtp tail clkc vrst vdd sg13_lv_pmos w=1u l=0.13u
+XPtp tail clkc vrst vdd sg13_lv_pmos w=1u l=0.13u  $ small, since it only has to close the tail to vrst within the reset
 
 * offset pair with its own clocked tail
 * vhold above vcal speeds dip, as det above ref does
@@ -29,7 +29,7 @@ XM5 dip vhold otail vss sg13_lv_nmos w=4u l=0.5u ng=2
 XM6 din vcal otail vss sg13_lv_nmos w=4u l=0.5u ng=2
 XMosw otail clkc otailm vss sg13_lv_nmos w=4u l=0.13u ng=2  $ a third of the mirror, small drop at 60 uA
 XMotail otailm vbt vss vss sg13_lv_nmos w=12u l=0.26u ng=6  $ 12 times the replica, about 60 uA
-XPotp otail clkc vrst vdd sg13_lv_pmos w=0.5u l=0.13u
+XPotp otail clkc vrst vdd sg13_lv_pmos w=0.5u l=0.13u  $ half of XPtp for the smaller offset tail
 
 * Di precharge, from the decision while the reset is closed
 XM3 dip clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
