@@ -35,30 +35,28 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and from
-one whole sign-off run of the design as it stands (`signoff run
-signoff/pixel.toml` in the working tree, 8 cores), unless the run column says
-otherwise. That run ended with `SIGNOFF FAIL`, because the pending list did
-not yet match it. The list was then set from it, and no clean-clone CI run
-has been made of this state.
+a clean-clone CI run of commit 14c3cf7 (`.ci/run` with an empty HOME, 8 cores,
+51 minutes, `SIGNOFF OPEN`), unless the run column says otherwise. A sign-off
+run in the working tree just before gave the same figures.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Hit stream at typ | 100 of 100 | 100 | sign-off run, typ |
-| Hit stream at every corner | 100 of 100 | 100 at four corners; the slow_hot run stops with timestep too small at 361 ns | sign-off run |
-| Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | sign-off run, typ |
-| Threshold, 20 and 40 fF | 400 to 600 e | 312.5 to 612.5 e at seven points; no value at typ (20 and 40 fF) and fast_cold (40 fF) | sign-off run |
-| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.506 (fast_cold) to 1.022 ns (slow_hot) | sign-off run |
-| Residual offset, 30 samples | at most 0.25 mV sigma | 5 samples give no figure; 0.47 mV sigma, mean +0.44 mV, over the other 25 | sign-off run, typ |
-| Comparator noise | at most 250 uV | 594 to 953 uV (fast_hot) | sign-off run |
-| Total noise at 30 fF, 125 C | at most 110 e | 228.2 to 247.4 e | sign-off run, noise_model |
-| Wake time after 10 us off | at most 400 ns | 255.7 ns | sign-off run, fast_hot |
-| Wake offset, 20 samples | at most 0.25 mV sigma | 7 samples give no figure; 0.55 mV sigma over the other 13 | sign-off run, fast_hot |
-| Power-down current (reported) | none | 6.9 nA at typ, 1239 nA at fast_hot | sign-off run |
-| Cold start (reported) | none | 252 to 316 ns | sign-off run |
-| Active power | at most 300 uW | 248.3 uW, without the sequencer's flip-flops | sign-off run, typ |
-| Longest RUN time (own row) | at least 10 us | 9.81 us | sign-off run, fast_hot, droop |
+| Hit stream at typ | 100 of 100 | 100 | CI, typ |
+| Hit stream at every corner | 100 of 100 | 100 at four corners; the slow_hot run stops with timestep too small at 361 ns | CI |
+| Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | CI, typ |
+| Threshold, 20 and 40 fF | 400 to 600 e | 312.5 to 612.5 e at seven points; no value at typ (20 and 40 fF) and fast_cold (40 fF) | CI |
+| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.506 (fast_cold) to 1.022 ns (slow_hot) | CI |
+| Residual offset, 30 samples | at most 0.25 mV sigma | 5 samples give no figure; 0.47 mV sigma, mean +0.44 mV, over the other 25 | CI, typ |
+| Comparator noise | at most 250 uV | 594 to 953 uV (fast_hot) | CI |
+| Total noise at 30 fF, 125 C | at most 110 e | 228.2 to 247.4 e | CI, noise_model |
+| Wake time after 10 us off | at most 400 ns | 255.7 ns | CI, fast_hot |
+| Wake offset, 20 samples | at most 0.25 mV sigma | 7 samples give no figure; 0.55 mV sigma over the other 13 | CI, fast_hot |
+| Power-down current (reported) | none | 6.9 nA at typ, 1239 nA at fast_hot | CI |
+| Cold start (reported) | none | 252 to 316 ns | CI |
+| Active power | at most 300 uW | 248.3 uW, without the sequencer's flip-flops | CI, typ |
+| Longest RUN time (own row) | at least 10 us | 9.81 us | CI, fast_hot, droop |
 | Model agreement | at most 50 e | the model is not built yet | none |
-| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | sign-off run |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | CI |
 | Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
 
 Both planted faults (Di capacitors too large, tail mirror width per finger)
@@ -88,26 +86,26 @@ fast_hot, and `make -j4 crossings` runs each block's shortest bench at the
 crossings of the supply, temperature and passive ranges. Both stay outside
 CI.
 
-That sign-off run took about 395 CPU minutes, which is over the budget of 200
-CPU minutes and would not fit CI's two hours on a 2-core machine. The table
-sums the run time of each ngspice run of it (one thread each).
+That CI run took about 354 CPU minutes, which is over the budget of 200 CPU
+minutes and would not fit CI's two hours on a 2-core machine. The table sums
+the run time of each ngspice run of it (one thread each).
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| stream | 6 | 29.7 |
-| threshold | 10 | 63.1 |
-| delay | 5 | 5.0 |
+| stream | 6 | 23.9 |
+| threshold | 10 | 55.6 |
+| delay | 5 | 4.4 |
 | comparator_noise | 5 | 0.3 |
-| offset | 30 | 103.2 |
-| wake | 25 | 172.1 |
-| droop | 1 | 7.7 |
-| faults (delay at five corners, with its clean run) | 12 | 13.4 |
+| offset | 30 | 99.9 |
+| wake | 25 | 152.2 |
+| droop | 1 | 6.3 |
+| faults (delay at five corners, with its clean run) | 12 | 11.3 |
 | noise_model, sequencer bench and reset test | 7 | under 1 each |
-| total | | about 395 |
+| total | | about 354 |
 
 The offset, wake and threshold decks compare near the balance at reltol 1e-4,
 and the co-simulated sequencer holds ngspice's truncation-error tolerance at 1,
-so a wake sample costs about 7 CPU minutes.
+so a wake sample costs about 6 CPU minutes.
 
 ## Ports
 
