@@ -92,7 +92,7 @@ let offset_gain = abs((balance_coarse - balance_preset)/(hold_search - vcal_sear
 set kept = ( "$&offset_gain" "$&hold_search" )
 
 * droop in RUN: least-squares slope of the hold, sampled 0.3 ns after edges 144 to 266
-* The sample comes before the offset pair's tail floats, so the decision does not kick it.
+* The sample comes before the decision, so it carries no kick that depends on the decision.
 linearize v(xfix.xcore.vhold)
 let step = time[1] - time[0]
 let hold = v(xfix.xcore.vhold)
@@ -115,8 +115,8 @@ end
 let hold_slope_mv_per_us = (count*sum_tv - sum_t*sum_v)/(count*sum_tt - sum_t*sum_t)
 
 * input-referred droop, and the RUN time before the threshold leaves its 100 e window
-* The threshold bench gave 512 e at fast_hot with 40 fF, so the nearer limit is 600 e, 88 e away.
-let threshold_e = 512
+* The threshold bench gave 537.5 e at fast_hot with 40 fF, so the nearer limit is 600 e, 62.5 e away.
+let threshold_e = 537.5
 let cworst = 40e-15
 let offset_gain = $kept[1]
 let hold_cal_v = $kept[2]

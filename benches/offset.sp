@@ -5,13 +5,14 @@ kutter-spark offset before and after compensation
 .param vdd=1.2 tclk=4n cdet=30f
 
 * tolerance and step cap
-* The search and the calibration run at the default reltol with trtol 1, because at
-* trtol 7 the run stopped at 201 ns with a time step too small on vrst. The staircase
-* runs at reltol 1e-4 from cycle 184, because a decision 100 uV from the balance needs
-* it. With trtol 20 or 7 the staircase read the same level both ways at typ, and
-* reltol 1e-5 gave the same crossing as trtol 1. KLU stalled in Newton iterations once
-* COARSE began, so the default solver is used. TMAX 1 ns is only felt over the idle
-* start, because every clock edge is a breakpoint.
+* The search and COARSE run at the default reltol with trtol 1, because at trtol 7 the
+* run stopped at 201 ns with a time step too small on vrst. FINE and the staircase run
+* at reltol 1e-4 from cycle 133, because every FINE decision and every read of the
+* staircase lies within 100 uV of the balance. With FINE at the default tolerance the
+* hold settled 1.4 mV low at typ, and the staircase read +0.55 mV where it reads -0.05
+* mV now. KLU stalled in Newton iterations once COARSE began, so the default solver is
+* used. TMAX 1 ns is only felt over the idle start, because every clock edge is a
+* breakpoint.
 .options reltol=1e-3 trtol=1
 
 * clock held high until 18 ns, then rising at every multiple of tclk
@@ -23,6 +24,8 @@ Xbclk clk clk_s vddb 0 sg13g2_buf_4
 * modes, in cycles of 4 ns
 * Preset holds the hold at vcal up to the end of the search (cycle 37). The pump runs COARSE from
 * cycle 38 to 133 and FINE to 181, each level changing just after a rising edge as the sequencer does.
+* COARSE's 96 steps of about 1.7 mV reach 0.16 V of hold either way. With 64 steps, samples
+* whose raw offset was near -40 mV ran out of COARSE, and at -49.5 mV one still does.
 * The mode lines come from bench sources through 1 kohm, since a kit buffer on each adds a tenth of the devices.
 Rclken vddb clk_en 1k
 Rbias vddb bias_en 1k
@@ -54,15 +57,15 @@ Bsar 0 acc I=1p/1.75n*v(win)*tanh((v(hit)-{vdd/2})/20m)
 Cacc acc 0 1p
 Racc acc 0 1T
 
-* residual: staircase of 100 uV a cycle from -0.5 mV, from cycle 184
-Vstair stair 0 PWL(0 0 737.40n 0 737.45n -0.5m 741.40n -0.5m 741.45n -0.4m 745.40n -0.4m
-+ 745.45n -0.3m 749.40n -0.3m 749.45n -0.2m 753.40n -0.2m 753.45n -0.1m 757.40n -0.1m
-+ 757.45n 0.0m 761.40n 0.0m 761.45n 0.1m 765.40n 0.1m 765.45n 0.2m 769.40n 0.2m
-+ 769.45n 0.3m 773.40n 0.3m 773.45n 0.4m 777.40n 0.4m 777.45n 0.5m 781.40n 0.5m
-+ 781.45n 0.6m 785.40n 0.6m 785.45n 0.7m 789.40n 0.7m 789.45n 0.8m 793.40n 0.8m
-+ 793.45n 0.9m 797.40n 0.9m 797.45n 1.0m 801.40n 1.0m 801.45n 1.1m 805.40n 1.1m
-+ 805.45n 1.2m 809.40n 1.2m 809.45n 1.3m 813.40n 1.3m 813.45n 1.4m 817.40n 1.4m
-+ 817.45n 1.5m)
+* residual: staircase of 100 uV a cycle from -1.0 mV, from cycle 184
+Vstair stair 0 PWL(0 0 737.40n 0 737.45n -1.0m 741.40n -1.0m 741.45n -0.9m 745.40n -0.9m
++ 745.45n -0.8m 749.40n -0.8m 749.45n -0.7m 753.40n -0.7m 753.45n -0.6m 757.40n -0.6m
++ 757.45n -0.5m 761.40n -0.5m 761.45n -0.4m 765.40n -0.4m 765.45n -0.3m 769.40n -0.3m
++ 769.45n -0.2m 773.40n -0.2m 773.45n -0.1m 777.40n -0.1m 777.45n 0.0m 781.40n 0.0m
++ 781.45n 0.1m 785.40n 0.1m 785.45n 0.2m 789.40n 0.2m 789.45n 0.3m 793.40n 0.3m
++ 793.45n 0.4m 797.40n 0.4m 797.45n 0.5m 801.40n 0.5m 801.45n 0.6m 805.40n 0.6m
++ 805.45n 0.7m 809.40n 0.7m 809.45n 0.8m 813.40n 0.8m 813.45n 0.9m 817.40n 0.9m
++ 817.45n 1.0m)
 
 * det's reset level: the search result until cycle 37, then vrst and the staircase
 Vsaron saron 0 PWL(0 1 148.3n 1 148.35n 0)
@@ -79,8 +82,15 @@ Xlhit hit_l hit vddb 0 sg13g2_buf_1
 
 .control
 save v(hit) v(det) v(xfix.ref) v(xfix.xcore.vhold) v(vcal) v(acc) v(xfix.xcore.vbo)
-stop when time > 734n
+stop when time > 534n
 run
+
+* stop when the run broke off, because resume would start it again
+let reached = time[length(time) - 1]
+if reached lt 533n
+  echo run broke off at $&reached s
+  quit 1
+end
 delete all
 option reltol=1e-4
 resume
@@ -103,7 +113,7 @@ let det_ref_mv = 1e3*(det_open - ref_open)
 set kept = ( "$&raw_mv" "$&vbo_first" "$&vbo_drift_mv" "$&hold_coarse" "$&hold_fine" "$&hold_shift_mv" "$&det_ref_mv" )
 
 * pump steps: hold sampled 0.3 ns after each edge, one pump pulse between samples
-* Later in the cycle the offset pair's floating tail kicks the hold by up to 0.3 mV after the decision.
+* Later in the cycle the offset pair's tail kicks the hold by up to 0.3 mV after the decision.
 linearize v(hit) v(xfix.xcore.vhold)
 let step = time[1] - time[0]
 let hold = v(xfix.xcore.vhold)
@@ -176,7 +186,7 @@ if counts[3] gt 0
 end
 print flips
 if bottom = 1 and top = 0
-  let residual_mv = -0.5 + 0.1*ones - 0.05
+  let residual_mv = -1.0 + 0.1*ones - 0.05
   print residual_mv
 end
 .endc

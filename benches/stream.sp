@@ -23,58 +23,63 @@ Rtrim2 0 trim2 1k
 Rtrim1 0 trim1 1k
 Rtrim0 0 trim0 1k
 
-* hits of 1000 e in a pseudo-random pattern from cycle 146
-Ihit1 det 0 PULSE(0 1.60218e-07 {147*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit3 det 0 PULSE(0 1.60218e-07 {149*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit4 det 0 PULSE(0 1.60218e-07 {150*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit5 det 0 PULSE(0 1.60218e-07 {151*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit6 det 0 PULSE(0 1.60218e-07 {152*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit8 det 0 PULSE(0 1.60218e-07 {154*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit9 det 0 PULSE(0 1.60218e-07 {155*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit13 det 0 PULSE(0 1.60218e-07 {159*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit14 det 0 PULSE(0 1.60218e-07 {160*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit16 det 0 PULSE(0 1.60218e-07 {162*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit19 det 0 PULSE(0 1.60218e-07 {165*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit21 det 0 PULSE(0 1.60218e-07 {167*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit22 det 0 PULSE(0 1.60218e-07 {168*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit23 det 0 PULSE(0 1.60218e-07 {169*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit25 det 0 PULSE(0 1.60218e-07 {171*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit26 det 0 PULSE(0 1.60218e-07 {172*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit27 det 0 PULSE(0 1.60218e-07 {173*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit30 det 0 PULSE(0 1.60218e-07 {176*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit31 det 0 PULSE(0 1.60218e-07 {177*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit34 det 0 PULSE(0 1.60218e-07 {180*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit36 det 0 PULSE(0 1.60218e-07 {182*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit38 det 0 PULSE(0 1.60218e-07 {184*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit40 det 0 PULSE(0 1.60218e-07 {186*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit41 det 0 PULSE(0 1.60218e-07 {187*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit42 det 0 PULSE(0 1.60218e-07 {188*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit43 det 0 PULSE(0 1.60218e-07 {189*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit44 det 0 PULSE(0 1.60218e-07 {190*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit45 det 0 PULSE(0 1.60218e-07 {191*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit46 det 0 PULSE(0 1.60218e-07 {192*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit53 det 0 PULSE(0 1.60218e-07 {199*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit59 det 0 PULSE(0 1.60218e-07 {205*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit60 det 0 PULSE(0 1.60218e-07 {206*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit65 det 0 PULSE(0 1.60218e-07 {211*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit67 det 0 PULSE(0 1.60218e-07 {213*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit71 det 0 PULSE(0 1.60218e-07 {217*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit72 det 0 PULSE(0 1.60218e-07 {218*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit73 det 0 PULSE(0 1.60218e-07 {219*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit74 det 0 PULSE(0 1.60218e-07 {220*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit77 det 0 PULSE(0 1.60218e-07 {223*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit81 det 0 PULSE(0 1.60218e-07 {227*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit83 det 0 PULSE(0 1.60218e-07 {229*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit84 det 0 PULSE(0 1.60218e-07 {230*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit87 det 0 PULSE(0 1.60218e-07 {233*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit88 det 0 PULSE(0 1.60218e-07 {234*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit89 det 0 PULSE(0 1.60218e-07 {235*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit91 det 0 PULSE(0 1.60218e-07 {237*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit93 det 0 PULSE(0 1.60218e-07 {239*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit96 det 0 PULSE(0 1.60218e-07 {242*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit97 det 0 PULSE(0 1.60218e-07 {243*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit98 det 0 PULSE(0 1.60218e-07 {244*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit99 det 0 PULSE(0 1.60218e-07 {245*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+* abstol 1e-11 lets the slow_hot run past 361 ns, where it stopped with a time step too
+* small at the default. Such stops fall where an event of the co-simulation meets an
+* analog edge, and a co-simulation delay of 140 ps or reltol 8e-4 also moved it.
+.options abstol=1e-11
+
+* hits of 1000 e in a pseudo-random pattern from cycle 126
+Ihit1 det 0 PULSE(0 1.60218e-07 {127*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit3 det 0 PULSE(0 1.60218e-07 {129*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit4 det 0 PULSE(0 1.60218e-07 {130*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit5 det 0 PULSE(0 1.60218e-07 {131*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit6 det 0 PULSE(0 1.60218e-07 {132*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit8 det 0 PULSE(0 1.60218e-07 {134*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit9 det 0 PULSE(0 1.60218e-07 {135*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit13 det 0 PULSE(0 1.60218e-07 {139*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit14 det 0 PULSE(0 1.60218e-07 {140*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit16 det 0 PULSE(0 1.60218e-07 {142*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit19 det 0 PULSE(0 1.60218e-07 {145*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit21 det 0 PULSE(0 1.60218e-07 {147*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit22 det 0 PULSE(0 1.60218e-07 {148*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit23 det 0 PULSE(0 1.60218e-07 {149*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit25 det 0 PULSE(0 1.60218e-07 {151*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit26 det 0 PULSE(0 1.60218e-07 {152*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit27 det 0 PULSE(0 1.60218e-07 {153*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit30 det 0 PULSE(0 1.60218e-07 {156*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit31 det 0 PULSE(0 1.60218e-07 {157*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit34 det 0 PULSE(0 1.60218e-07 {160*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit36 det 0 PULSE(0 1.60218e-07 {162*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit38 det 0 PULSE(0 1.60218e-07 {164*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit40 det 0 PULSE(0 1.60218e-07 {166*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit41 det 0 PULSE(0 1.60218e-07 {167*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit42 det 0 PULSE(0 1.60218e-07 {168*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit43 det 0 PULSE(0 1.60218e-07 {169*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit44 det 0 PULSE(0 1.60218e-07 {170*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit45 det 0 PULSE(0 1.60218e-07 {171*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit46 det 0 PULSE(0 1.60218e-07 {172*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit53 det 0 PULSE(0 1.60218e-07 {179*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit59 det 0 PULSE(0 1.60218e-07 {185*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit60 det 0 PULSE(0 1.60218e-07 {186*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit65 det 0 PULSE(0 1.60218e-07 {191*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit67 det 0 PULSE(0 1.60218e-07 {193*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit71 det 0 PULSE(0 1.60218e-07 {197*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit72 det 0 PULSE(0 1.60218e-07 {198*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit73 det 0 PULSE(0 1.60218e-07 {199*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit74 det 0 PULSE(0 1.60218e-07 {200*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit77 det 0 PULSE(0 1.60218e-07 {203*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit81 det 0 PULSE(0 1.60218e-07 {207*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit83 det 0 PULSE(0 1.60218e-07 {209*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit84 det 0 PULSE(0 1.60218e-07 {210*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit87 det 0 PULSE(0 1.60218e-07 {213*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit88 det 0 PULSE(0 1.60218e-07 {214*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit89 det 0 PULSE(0 1.60218e-07 {215*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit91 det 0 PULSE(0 1.60218e-07 {217*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit93 det 0 PULSE(0 1.60218e-07 {219*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit96 det 0 PULSE(0 1.60218e-07 {222*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit97 det 0 PULSE(0 1.60218e-07 {223*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit98 det 0 PULSE(0 1.60218e-07 {224*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit99 det 0 PULSE(0 1.60218e-07 {225*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 
 * charge meters for the power figures
 * The circuit's own integration formula keeps the charge exact, where a time average
@@ -109,7 +114,7 @@ Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
 * Cap the step at 1 ns: every edge sets its own fine steps, and a finer cap only adds
 * points to the quiet part of each cycle.
-.tran 100p {249*tclk} 0 1n uic
+.tran 100p {229*tclk} 0 1n uic
 
 .control
 save v(clk_s) v(hit) v(valid) v(vdd) v(q_vdd) v(q_reset_pair) v(q_threshold_step) v(q_core) v(q_output_latch) v(q_phase_gen) v(q_sequencer_buffers) v(q_vrst) v(q_vcal) v(q_vthr)
@@ -117,7 +122,22 @@ save v(clk_s) v(hit) v(valid) v(vdd) v(q_vdd) v(q_reset_pair) v(q_threshold_step
 * The d_cosim sequencer makes ngspice cut trtol to 1 for the whole circuit. Leave it
 * there: xtrtol=7 halved the run time but changed the stream at fast_hot and stopped
 * the run at slow_hot with a time step too small.
+* reltol 1e-4 from 496n (cycle 124 at 4 ns), because
+* at the default tolerance one hit of the stream at typ went the wrong way, 2 mV from
+* the balance. At 333 MHz the stream's first 39 cycles still run at the default.
+stop when time > 496n
 run
+
+* stop when the run broke off, because resume would start the co-simulated
+* sequencer again and hang
+let reached = time[length(time) - 1]
+if reached lt 491n
+  echo run broke off at $&reached s
+  quit 1
+end
+delete all
+option reltol=1e-4
+resume
 
 * take the clock period from the run, so tclk needs no copy here
 meas tran tper trig v(clk_s) val=0.6 rise=10 targ v(clk_s) val=0.6 rise=11
@@ -125,8 +145,8 @@ set period = "$&tper"
 
 * power over the stream by block, with the references and the bias current
 * The sequencer's flip-flops run in d_cosim and draw no current, so only its buffers count.
-let from = 146*tper
-let to = 246*tper
+let from = 126*tper
+let to = 226*tper
 meas tran vsupply avg v(vdd) from=$&from to=$&to
 meas tran q_vdd_from find v(q_vdd) at=$&from
 meas tran q_vdd_to find v(q_vdd) at=$&to
@@ -182,7 +202,7 @@ let false_hits = 0
 let invalid = 0
 let k = 0
 while k lt 100
-  let at = floor((146+k+2)*$period/step + 0.5)
+  let at = floor((126+k+2)*$period/step + 0.5)
   let seen = v(hit)[at] gt 0.6
   let good = v(valid)[at] gt 0.6
   let want = expect[k]
@@ -203,11 +223,11 @@ while k lt 100
   let k = k + 1
 end
 * cycle at which valid was first seen
-let valid_cycle = 246
+let valid_cycle = 226
 let k = 0
-while k lt 246
+while k lt 226
   let at = floor(k*$period/step + 0.5)
-  if (v(valid)[at] gt 0.6) and (valid_cycle = 246)
+  if (v(valid)[at] gt 0.6) and (valid_cycle = 226)
     let valid_cycle = k
   end
   let k = k + 1

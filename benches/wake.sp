@@ -7,9 +7,11 @@ kutter-spark cold start, power-down and wake
 .param vdd=1.2 tclk=4n cdet=30f
 
 * tolerance and step cap
-* The cold start, the power-down and the calibration after the wake run at the default
-* tolerance. The staircase runs at reltol 1e-4 from 11100 ns, because a decision 100 uV
-* from the balance needs it, and the co-simulated sequencer holds trtol at 1 throughout.
+* The cold start, the power-down and BIAS after the wake run at the default tolerance.
+* From 10840 ns, before the earliest FINE after the wake, the run goes on at reltol 1e-4,
+* because FINE's decisions and the staircase's lie near the balance and FINE at the
+* default tolerance settled the hold 1.4 mV off in the offset deck at typ. The
+* co-simulated sequencer holds trtol at 1 throughout.
 * Every clock edge is a breakpoint, so TMAX 2 ns is felt only over the power-down, where
 * nothing but leakage moves and 2 ns still resolves the supply currents averaged there.
 * abstol 1e-11 moved a time step too small at 256 ns at fast_hot. Such stops fall where
@@ -17,6 +19,9 @@ kutter-spark cold start, power-down and wake
 .options reltol=1e-3 abstol=1e-11
 
 * rst_n low for its 100 ns minimum, cold start at 108.5 ns, power-down from 800.5 ns, wake at 10800.5 ns
+* en falls 692 ns after it rose, which leaves a sample's COARSE about 110 cycles. A
+* fall at 560.5 ns cut the cold start of samples whose raw offset is near 40 mV. The bench
+* quits if valid is still low when en falls.
 Vrstn rst_n_s 0 PWL(0 0 100n 0 100.05n {vdd})
 Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1
 Ven en_s 0 PWL(0 0 108.5n 0 108.55n {vdd} 800.5n {vdd} 800.55n 0 10800.5n 0 10800.55n {vdd})
@@ -32,15 +37,15 @@ Xbclk clk_pin clk_s vddb 0 sg13g2_buf_4
 * bias current into the pin, measured
 Vibias ibias ibias_pin 0
 
-* input: a staircase of 100 uV a cycle from -0.5 mV, from cycle 2776 (304 ns after the wake)
-Vstair vrst_det vrst PWL(0 0 11105.40n 0 11105.45n -0.5m 11109.40n -0.5m 11109.45n -0.4m 11113.40n -0.4m
-+ 11113.45n -0.3m 11117.40n -0.3m 11117.45n -0.2m 11121.40n -0.2m 11121.45n -0.1m 11125.40n -0.1m
-+ 11125.45n 0.0m 11129.40n 0.0m 11129.45n 0.1m 11133.40n 0.1m 11133.45n 0.2m 11137.40n 0.2m
-+ 11137.45n 0.3m 11141.40n 0.3m 11141.45n 0.4m 11145.40n 0.4m 11145.45n 0.5m 11149.40n 0.5m
-+ 11149.45n 0.6m 11153.40n 0.6m 11153.45n 0.7m 11157.40n 0.7m 11157.45n 0.8m 11161.40n 0.8m
-+ 11161.45n 0.9m 11165.40n 0.9m 11165.45n 1.0m 11169.40n 1.0m 11169.45n 1.1m 11173.40n 1.1m
-+ 11173.45n 1.2m 11177.40n 1.2m 11177.45n 1.3m 11181.40n 1.3m 11181.45n 1.4m 11185.40n 1.4m
-+ 11185.45n 1.5m)
+* input: a staircase of 100 uV a cycle from -1.0 mV, from cycle 2776 (304 ns after the wake)
+Vstair vrst_det vrst PWL(0 0 11105.40n 0 11105.45n -1.0m 11109.40n -1.0m 11109.45n -0.9m 11113.40n -0.9m
++ 11113.45n -0.8m 11117.40n -0.8m 11117.45n -0.7m 11121.40n -0.7m 11121.45n -0.6m 11125.40n -0.6m
++ 11125.45n -0.5m 11129.40n -0.5m 11129.45n -0.4m 11133.40n -0.4m 11133.45n -0.3m 11137.40n -0.3m
++ 11137.45n -0.2m 11141.40n -0.2m 11141.45n -0.1m 11145.40n -0.1m 11145.45n 0.0m 11149.40n 0.0m
++ 11149.45n 0.1m 11153.40n 0.1m 11153.45n 0.2m 11157.40n 0.2m 11157.45n 0.3m 11161.40n 0.3m
++ 11161.45n 0.4m 11165.40n 0.4m 11165.45n 0.5m 11169.40n 0.5m 11169.45n 0.6m 11173.40n 0.6m
++ 11173.45n 0.7m 11177.40n 0.7m 11177.45n 0.8m 11181.40n 0.8m 11181.45n 0.9m 11185.40n 0.9m
++ 11185.45n 1.0m)
 Xfix det vrst_det vrst vcal ibias_pin clk_pin clk_en bias_en preset step_en pump_en coarse hit step_hi vdd 0 fixture
 Xseq clk_pin rst_n en hit bias_en clk_en pump_en coarse step_en valid cal_timeout preset vdd 0 sequencer
 
@@ -62,13 +67,13 @@ Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
 .control
 save v(en) v(valid) v(hit) v(coarse) v(vcal) v(xfix.xcore.vhold) v(xfix.xcore.vbo) i(Vdd) i(Vrst) i(Vcal) i(Vthr) i(Vibias)
-stop when time > 11100n
+stop when time > 10840n
 run
 
 * stop here when the run broke off, because resume would start the
 * co-simulated sequencer again and hang
 let reached = time[length(time) - 1]
-if reached lt 11090n
+if reached lt 10830n
   echo wake run broke off at $&reached s
   quit 1
 end
@@ -80,6 +85,13 @@ resume
 meas tran tcold trig v(en) val=0.6 rise=1 targ v(valid) val=0.6 rise=1
 meas tran twake trig v(en) val=0.6 rise=2 targ v(valid) val=0.6 rise=1 td=10800n
 let cold_start_ns = 1e9*tcold
+
+* the power-down must find the pixel calibrated and in RUN
+meas tran valid_down find v(valid) at=800n
+if valid_down lt 0.6
+  echo valid was low when en fell, so the cold start had not ended
+  quit 1
+end
 let valid_ns = 1e9*twake
 
 * bias at the first COARSE compare after the wake, and settled in RUN
@@ -141,7 +153,7 @@ let preset_error_mv = $kept[7]
 print valid_ns cold_start_ns pd_current_na hold_droop_mv vbo_coarse_v vbo_settle_mv preset_error_mv
 print flips
 if bottom = 1 and top = 0
-  let residual_mv = -0.5 + 0.1*ones - 0.05
+  let residual_mv = -1.0 + 0.1*ones - 0.05
   print residual_mv
 end
 .endc

@@ -6,13 +6,14 @@ import pathlib
 
 HERE = pathlib.Path(__file__).parent
 ELECTRON = 1.602176634e-19
-RUN_CYCLE = 146
+RUN_CYCLE = 126
 STREAM_CYCLES = 100
 STREAM_SEED = 0x5A
 JITTER_SEED = 0x33
 STAIR_LOW, STAIR_HIGH, STAIR_STEP = 300, 700, 25
 RESET_NS = 100
 ENABLE_CYCLES = 3
+FINE_FIRST_CYCLE = 40  # en at cycle 28, then synchroniser, eight BIAS and two COARSE cycles
 BLOCKS = ["reset_pair", "threshold_step", "core", "output_latch", "phase_gen", "sequencer_buffers"]
 REFERENCES = [("vrst", "Vrst", 0.9), ("vcal", "Vcal", 0.8), ("vthr", "Vthr", 1.0)]
 METERS = [("vdd", "Vdd")] + [(block, f"v.xpixel.v{block}") for block in BLOCKS]
@@ -52,7 +53,7 @@ def pulse(name, cycle, electrons, share):
     return f"I{name} det 0 PULSE(0 {amps:.6g} {{{start}}} 100p 100p 900p 1)"
 
 
-def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, precise_cycle=None):
+def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, precise_cycle=None, precise_reason=()):
     lines = [
         title,
         f"* Written by benches/write_decks.py ({origin}); edit the writer, not this file.",
@@ -104,8 +105,8 @@ def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, precise_cycle=N
     else:
         at = f"{4 * precise_cycle}n"
         lines += [
-            f"* reltol 1e-4 from cycle {precise_cycle} (at 4 ns), because at the default tolerance",
-            "* decisions up to 1.6 mV from the balance went the wrong way at 40 fF",
+            f"* reltol 1e-4 from {at} (cycle {precise_cycle} at 4 ns), because",
+            *precise_reason,
             f"stop when time > {at}",
             "run",
             "",
@@ -202,14 +203,26 @@ def sample_at(cycle_expression):
 
 def stream_deck(first_bit, hold=None):
     bits, shares = stream_pattern(first_bit), jitter(STREAM_CYCLES)
-    sources = [f"* hits of 1000 e in a pseudo-random pattern from cycle {RUN_CYCLE}"]
+    sources = [
+        "* abstol 1e-11 lets the slow_hot run past 361 ns, where it stopped with a time step too",
+        "* small at the default. Such stops fall where an event of the co-simulation meets an",
+        "* analog edge, and a co-simulation delay of 140 ps or reltol 8e-4 also moved it.",
+        ".options abstol=1e-11",
+        "",
+        f"* hits of 1000 e in a pseudo-random pattern from cycle {RUN_CYCLE}",
+    ]
     if hold is not None:
         sources = [f"* hold node started at {hold}", f".ic v(xpixel.xcore.vhold)={hold}", ""] + sources
     sources += [pulse(f"hit{k}", RUN_CYCLE + k, 1000, share) for k, (bit, share) in enumerate(zip(bits, shares)) if bit]
     sources += ["", *charge_meters()]
     origin = f"first bit {first_bit}" + (f", hold at {hold}" if hold is not None else "")
     saved = SAVED + ["v(vdd)"] + [f"v(q_{name})" for name, _ in METERS]
-    lines = pixel_bench("kutter-spark hit stream", origin, sources, RUN_CYCLE + STREAM_CYCLES + 3, saved)
+    reason = [
+        "* at the default tolerance one hit of the stream at typ went the wrong way, 2 mV from",
+        "* the balance. At 333 MHz the stream's first 39 cycles still run at the default.",
+    ]
+    lines = pixel_bench("kutter-spark hit stream", origin, sources, RUN_CYCLE + STREAM_CYCLES + 3, saved,
+                        precise_cycle=RUN_CYCLE - 2, precise_reason=reason)
     lines += [
         *power_lines(f"{RUN_CYCLE}*tper", f"{RUN_CYCLE + STREAM_CYCLES}*tper"),
         *sampled(),
@@ -256,7 +269,11 @@ def threshold_deck():
         sources.append(pulse(f"prior{k}", base + 2, 1000, 0.5))
         sources.append(pulse(f"level{k}b", base + 3, electrons, 0.5))
     lines = pixel_bench("kutter-spark threshold", "charge staircase", sources, RUN_CYCLE + 4 * len(levels) + 3,
-                        precise_cycle=RUN_CYCLE - 2)
+                        precise_cycle=FINE_FIRST_CYCLE, precise_reason=[
+                            "* FINE's decisions and the staircase's lie near the balance. At the default",
+                            "* tolerance FINE settled the hold 1.4 mV off at typ, and decisions up to 1.6 mV",
+                            "* from the balance went the wrong way at 40 fF. The earliest FINE is after this.",
+                        ])
     lines += [
         *sampled(),
         "* count the levels that read no hit, after an empty window and after a hit",

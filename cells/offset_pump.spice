@@ -33,10 +33,11 @@ XSdd vcal dnb dns vss sg13_lv_nmos w=0.3u l=0.13u
 
 * preset to vcal while rst_n is low
 * The PMOS does the work near vcal, where the NMOS has no overdrive at slow_cold and 1.08 V.
-* 6 um settles 3 pF from 0 V to within 0.7 mV of vcal in 100 ns at every corner. Keep it no wider,
-* because its drain junction leaks about 50 pA a micron into the hold at fast_hot.
+* 6 um settles 3 pF from 0 V to within 0.7 mV of vcal in 100 ns at every corner.
+* Its well sits at vcal, so its drain junction has little bias across it in RUN. With the well
+* at vdd that junction leaked about 50 pA a micron into the hold at fast_hot.
 XSpn vhold preset vcal vss sg13_lv_nmos w=1u l=0.13u
-XSpp vhold presetb vcal vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XSpp vhold presetb vcal vcal sg13_lv_pmos w=6u l=0.13u ng=2
 
 * hold capacitor, 3 pF
 XChold vhold vss cap_cmim w=44.7u l=44.7u

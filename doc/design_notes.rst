@@ -249,6 +249,14 @@ device's drain junction. Moving its well bias only reversed the sign. The
 PMOS was cut back to 6 um (305 pA), which gives the longest RUN time of
 11.5 us at fast_hot (droop bench, schematic), against 8.6 us with 8 um.
 
+With the tail held and matched, the same bench gave 9.81 us, a hold slope of
++0.119 mV/us. The preset PMOS's well now sits at vcal instead of vdd, so its
+drain junction has almost no bias across it while the hold is near vcal. As
+with the earlier well move the sign reversed, but the slope fell to
+-0.073 mV/us, set by the NMOS junctions, and the longest RUN time rose to
+15.9 us (droop bench at fast_hot, ``signoff sim``, schematic). The switch also
+loses its body effect, which only makes the preset faster.
+
 Offset bench wrong at the default tolerance
 -------------------------------------------
 
@@ -360,6 +368,49 @@ Every attempt that lowered the noise broke the delay at slow_hot. Meeting the
 row needs a lower current density in the pair and a longer integration before
 the latch is enabled, which the delay at the slow corners does not allow with
 this latch. The row stays open.
+
+A later sizing study on the comparator with held tails went further, screening
+each step at typ and slow_hot with the comparator_noise and delay benches
+(``signoff sim``, schematic). Its best variant has the input pair at 6/0.13 um,
+the latch input devices at 6 um and the rest of the latch twice as wide, the
+offset pair at 8/0.5 um, 63 fF on each Di node, 14 fF of kick match and the
+tail hold switches scaled with the pairs. The latch then holds until the Di
+nodes are about 0.5 V down, and the pre-amplifier's gain where the latch nodes
+part rises to 2.2 to 2.8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise
+     - Pre-amplifier, latch
+     - Delay at 1 mV
+   * - typ
+     - 282.9 uV
+     - 234, 159 uV
+     - 0.749 ns
+   * - slow_hot
+     - 370.6 uV
+     - 267, 257 uV
+     - 1.090 ns
+   * - slow_cold
+     - 305.8 uV
+     - 196, 234 uV
+     - 1.083 ns
+   * - fast_cold
+     - 265.9 uV
+     - 210, 163 uV
+     - 0.536 ns
+   * - fast_hot
+     - 373.9 uV
+     - 284, 243 uV
+     - 0.568 ns
+
+It halves the noise but still misses 250 uV at every corner, and the
+pre-amplifier's own term alone is 284 uV at fast_hot, where the integration
+lasts only 0.28 ns. The stream, threshold, offset, wake and power were not run
+with it, so it is not taken into the design yet. A tail bias that varies less
+over the corners, so that the fast corners integrate longer, is the next step.
 
 Balance moved between calibration and RUN
 -----------------------------------------
@@ -484,17 +535,69 @@ wrong in the simulation, not in the circuit. The threshold deck now runs its
 staircase at reltol 1e-4 from cycle 144. The stream keeps the default
 tolerance, because its inputs lie 2 to 5 mV from the balance.
 
+FINE settled off at the default tolerance
+-----------------------------------------
+
+With the comparator as taken, the offset residual over 25 samples had a mean
+of +0.44 mV, and at typ with no mismatch the staircase read +0.55 mV. The
+hold was flat over the staircase, and a staircase with a forced decision of
+each sign before every level moved the balance by only 0.2 mV, so neither the
+hold nor the previous decision explained it. Runs of the offset deck at typ
+(``signoff sim``, no mismatch) gave these residuals:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Residual
+   * - none (FINE at the default tolerance)
+     - +0.55 mV
+   * - vcal fed through 1 ohm instead of 1 kohm
+     - -0.05 mV
+   * - vcal with 100 pF instead of 10 pF
+     - +0.55 mV
+   * - 2 pF on vcal inside the comparator
+     - +0.25 mV
+   * - FINE at reltol 1e-4
+     - +0.05 mV
+
+Small changes that moved no figure by design moved the residual, so the FINE
+decisions were wrong in the simulation. At the default tolerance FINE settled
+the hold 1.4 mV low. It is the fault noted above for the first offset deck,
+which came back when the calibration was moved to the default tolerance to
+save time. The offset, wake and threshold decks now run FINE at reltol 1e-4.
+With this, the offset deck at typ read -0.05 mV, the wake deck at fast_hot
+-0.05 mV where its staircase found no crossing before, and the threshold deck
+at typ 512.5 e at 20 and 40 fF with one crossing each, where it found none
+before (``signoff sim`` runs). In the sign-off run that followed, the 28 offset
+samples with a figure have a sigma of 0.12 mV (0.47 mV before), the 17 wake
+samples with a figure 0.095 mV (0.55 mV before), and the threshold lies
+within 437.5 to 562.5 e at all ten points with one crossing each. It costs
+about 15 % more time in the offset deck and 30 % in the threshold deck.
+
+Hit missed at typ at the default tolerance
+------------------------------------------
+
+Once the preset switch's well was moved to vcal, the stream at typ missed the
+1000 e hit of stream cycle 65, whose pulse ends 0.15 ns before the compare.
+The same deck gave 100 of 100 with the well at vdd, and also with the well at
+vcal once the stream ran at reltol 1e-4 from cycle 124 (``signoff sim`` at
+typ). The input at that compare was about 2 mV from the balance, within the
+error seen at the default tolerance before. The stream deck now runs its
+stream at reltol 1e-4.
+
 Wake sample hung after a broken run
 -----------------------------------
 
 In the CI run, wake sample 16 at fast_hot stopped with "timestep too small"
 at 500 ns. The deck's ``resume`` then started the transient again, the
 co-simulated sequencer came up with no ports ("mismatched XSPICE/co-simulator
-input counts: 4/0") and the run hung until it was stopped by hand after about
-17 minutes. The deck now checks that the first part reached 10.74 us and quits
+input counts: 4/0") and the run hung for about 17 minutes until it was
+stopped. The deck now checks that the first part reached its stop and quits
 with a non-zero code if not, so such a sample fails at once. The abort itself
-is not yet mended: it also stopped one wake run at slow_cold (369 ns) and five
-offset samples at typ, so those give no figure and their rows stay open.
+is not mended. In the CI run that reported it, it also stopped one wake run
+at slow_cold (369 ns) and five offset samples at typ. In the present run it
+stops offset sample 24 at 137 ns, which gives no figure.
 
 With the present comparator the nominal wake run at fast_hot stopped at
 256 ns with no node named. abstol 1e-11, a co-simulation delay of 140 ps and
@@ -503,3 +606,59 @@ pass that point, so the stop comes from where an event of the co-simulation
 meets an analog edge. The wake deck now sets abstol 1e-11. The bridge was left
 as it was, because a level between its thresholds reaches Icarus as x, and a
 0-to-x change is a clock edge there.
+
+The stream at slow_hot stopped the same way at 361 ns. abstol 1e-11, a
+co-simulation delay of 140 ps and reltol 8e-4 each let it run through with
+100 of 100 (ngspice on a copy of that corner's run folder). The stream deck now sets
+abstol 1e-11 like the wake deck.
+
+CPU time of the whole run
+-------------------------
+
+The CI run of the comparator with held tails took about 354 CPU minutes,
+against 200. At typ the offset deck spends 178 of its 192 seconds loading
+the devices (the kit's PSP model through OSDI), at 0.84 ms a Newton
+iteration for 818 equations, with 40,666 accepted and 17,185 rejected time
+points over 206 cycles. The time therefore follows the number of cycles and
+the time points a cycle needs, and the mismatch samples (30 offset, 20 wake)
+hold most of it. Attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - trtol 7 and 3 in the offset deck
+     - stopped at 69 and 325 ns with a time step too small on vrst
+   * - chgtol 1e-13 in the offset deck
+     - half the iterations, but the raw offset moved from -3.0 to +3.3 mV
+   * - maxord 3
+     - the same iterations and time points
+   * - TMAX 10 ns over the wake's power-down
+     - stopped at 10.6 us, where the clock starts again
+   * - power-down at 560 ns instead of 800 ns in the wake deck
+     - 5.3 instead of 6.6 minutes at fast_hot with the same figures, but 7 of
+       the first 15 mismatch samples at fast_hot had not finished their cold
+       start when en fell (taken back)
+   * - stream and threshold from cycle 126 instead of 146
+     - valid at cycle 110 at slow_cold, the latest corner (kept)
+   * - COARSE of 64 cycles instead of 96 in the offset deck
+     - the same residual at typ, but three samples with raw offsets of -40
+       to -50 mV ran out of COARSE and two near +36 mV ended outside the
+       staircase (taken back)
+
+The mismatch samples also need more cycles than the nominal runs. The raw
+offset has a sigma of about 25 mV at typ, and with 96 cycles of COARSE one
+sample (-49.5 mV) ran out of COARSE in the offset deck. With 128 cycles and
+abstol 1e-11, that sample and the one that stopped at 137 ns with a time step
+too small gave -0.05 and +0.05 mV (ngspice on copies of their run folders),
+but abstol 1e-11 moved such a stop to sample 12, so the deck keeps 96 cycles
+and the default abstol. At fast_hot two wake samples still had valid low when
+en fell at 800.5 ns, 692 ns after it rose, so their cold starts need more than
+about 110 cycles of COARSE. A wake deck that takes en low a fixed time after
+valid rises is the next step.
+
+FINE at reltol 1e-4, which the figures need, cost more than the kept cuts
+saved. The budget cannot be met with 50 whole-pixel mismatch runs of some
+200 cycles each at this cost a time point, and the row stays open.
+

@@ -35,36 +35,44 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and from
-a clean-clone CI run of commit 14c3cf7 (`.ci/run` with an empty HOME, 8 cores,
-51 minutes, `SIGNOFF OPEN`), unless the run column says otherwise. A sign-off
-run in the working tree just before gave the same figures.
+the sign-off run in the working tree before this commit (`signoff run
+signoff/pixel.toml`, 8 cores), unless the run column says otherwise. The
+longest RUN time follows from that run's droop slope with the threshold
+bench's figure at fast_hot and 40 fF.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Hit stream at typ | 100 of 100 | 100 | CI, typ |
-| Hit stream at every corner | 100 of 100 | 100 at four corners; the slow_hot run stops with timestep too small at 361 ns | CI |
-| Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | CI, typ |
-| Threshold, 20 and 40 fF | 400 to 600 e | 312.5 to 612.5 e at seven points; no value at typ (20 and 40 fF) and fast_cold (40 fF) | CI |
-| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.506 (fast_cold) to 1.022 ns (slow_hot) | CI |
-| Residual offset, 30 samples | at most 0.25 mV sigma | 5 samples give no figure; 0.47 mV sigma, mean +0.44 mV, over the other 25 | CI, typ |
-| Comparator noise | at most 250 uV | 594 to 953 uV (fast_hot) | CI |
-| Total noise at 30 fF, 125 C | at most 110 e | 228.2 to 247.4 e | CI, noise_model |
-| Wake time after 10 us off | at most 400 ns | 255.7 ns | CI, fast_hot |
-| Wake offset, 20 samples | at most 0.25 mV sigma | 7 samples give no figure; 0.55 mV sigma over the other 13 | CI, fast_hot |
-| Power-down current (reported) | none | 6.9 nA at typ, 1239 nA at fast_hot | CI |
-| Cold start (reported) | none | 252 to 316 ns | CI |
-| Active power | at most 300 uW | 248.3 uW, without the sequencer's flip-flops | CI, typ |
-| Longest RUN time (own row) | at least 10 us | 9.81 us | CI, fast_hot, droop |
+| Hit stream at typ | 100 of 100 | 100 | sign-off, typ |
+| Hit stream at every corner | 100 of 100 | 100 at all five corners | sign-off |
+| Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | sign-off, typ |
+| Threshold, 20 and 40 fF | 400 to 600 e | 437.5 (slow_hot, 40 fF) to 562.5 e (fast_cold, 20 fF) | sign-off |
+| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.507 (fast_cold) to 1.022 ns (slow_hot) | sign-off |
+| Residual offset, 30 samples | at most 0.25 mV sigma | 2 samples give no figure; 0.12 mV sigma, mean +0.05 mV, over the other 28 | sign-off, typ |
+| Raw offset (reported) | none | 25 mV sigma over 29 samples, -49.5 to +36.6 mV | sign-off, typ |
+| Comparator noise | at most 250 uV | 594 to 953 uV (fast_hot) | sign-off |
+| Total noise at 30 fF, 125 C | at most 110 e | 228.2 to 247.3 e | sign-off, noise_model |
+| Wake time after 10 us off | at most 400 ns | 251.7 ns | sign-off, fast_hot |
+| Wake offset, 20 samples | at most 0.25 mV sigma | 3 samples give no figure; 0.095 mV sigma, mean +0.03 mV, over the other 17 | sign-off, fast_hot |
+| Power-down current (reported) | none | 6.9 nA at typ, 0.45 (slow_cold) to 1238 nA (fast_hot) | sign-off |
+| Cold start (reported) | none | 251.7 (fast_cold) to 319.8 ns (slow_cold) | sign-off |
+| Active power | at most 300 uW | 250.5 uW, without the sequencer's flip-flops | sign-off, typ |
+| Longest RUN time (own row) | at least 10 us | 11.3 us | sign-off, fast_hot, droop |
 | Model agreement | at most 50 e | the model is not built yet | none |
-| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | CI |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | sign-off |
 | Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
+
+The two offset samples without a figure are sample 23, whose raw offset of
+-49.5 mV needs more than the offset deck's 96 cycles of COARSE, and sample 24,
+whose run stopped at 137 ns with a time step too small. The three wake samples without a
+figure (6, 10 and 20) had not ended their cold start when the deck took en
+low at 800.5 ns, 692 ns after it rose. The other 17 took up to 684 ns.
 
 Both planted faults (Di capacitors too large, tail mirror width per finger)
 were caught by the delay row in the same run. Every row not met stands in
 `signoff/pending` with its figure.
 
-Power by block at typ in the same run: core 129.2 uW, phase generator 93.6 uW,
-vthr string 9.9 uW, threshold step 5.3 uW, output latch 4.0 uW, vrst 3.8 uW,
+Power by block at typ in the same run: core 131.5 uW, phase generator 93.5 uW,
+vthr string 9.9 uW, threshold step 5.3 uW, output latch 4.0 uW, vrst 3.9 uW,
 ibias 2.4 uW.
 
 ## Set-up and use
@@ -118,7 +126,7 @@ so a wake sample costs about 6 CPU minutes.
 | `en` | input | CMOS | low powers the macro down |
 | `trim[3:0]` | input | CMOS, static | threshold trim; code 8 is the typical code, held at every corner |
 | `vrst` | analog | 0.90 V | reset level of det and ref, and level of the comparator's tails between compares; about 4 uA at typ |
-| `vcal` | analog | 0.80 V | reference gate of the offset pair and preset level of the hold capacitor |
+| `vcal` | analog | 0.80 V | reference gate of the offset pair, preset level of the hold capacitor and well of the preset switch |
 | `vthr` | analog | 1.00 V | top of the threshold string, about 9 uA |
 | `ibias` | analog | 2 uA sink | bias current |
 | `hit` | output | CMOS | decision on the last integration window, held for one cycle |
@@ -131,12 +139,11 @@ a hit during COARSE or FINE ends the coarse search early and leaves a
 threshold error that valid does not show.
 
 The hold capacitor is not corrected in RUN, and its leakage moves the
-threshold. A RUN of at most 10 us keeps the threshold within 400 to 600 e at
-fast_hot with 40 fF only for 9.8 us (droop bench), short of the 10 us stated here. For a longer scan line, take en
-low and high again between lines, which recalibrates in about 250 ns. Note
-that the droop bench takes the threshold's own error there as 12 e, the
-threshold bench's figure on the first-cut comparator. The present threshold
-bench gives 312.5 e at fast_hot with 40 fF, so that margin does not hold.
+threshold. A RUN may last at most 10 us. At fast_hot with 40 fF, where the
+leakage is largest, the hold droops by 0.073 mV/us (0.022 mV/us at the
+input) and the threshold starts at 537.5 e, which leaves 11.3 us before it
+reaches 600 e (droop bench). For a longer scan line, take en low and high
+again between lines, which recalibrates in about 250 ns.
 
 ## Operation
 
