@@ -314,7 +314,9 @@ Stream read before valid at 333 MHz
 -----------------------------------
 
 With the stream starting at cycle 140, valid rose at cycle 143 at typ and
-333 MHz, and the run gave 99 of 100. The stream now starts at cycle 146.
+333 MHz, and the run gave 99 of 100. The stream then moved to cycle 146. It
+now starts at cycle 126, where valid has risen by cycle 104 at typ and 333 MHz
+and by cycle 111 at slow_hot (sign-off run).
 
 Reset switch noise above kT/C
 -----------------------------
@@ -531,9 +533,9 @@ FINE, -8.42 mV in empty RUN cycles (the step), and -11.77 mV in the 1000 e
 cycles, which still read no hit. The hold stayed within 0.01 mV, and the Di
 nodes of the 1000 e cycle parted no further than those of an empty one. The
 same deck at reltol 1e-4 gave one crossing at 512.5 e. The decisions were
-wrong in the simulation, not in the circuit. The threshold deck now runs its
-staircase at reltol 1e-4 from cycle 144. The stream keeps the default
-tolerance, because its inputs lie 2 to 5 mV from the balance.
+wrong in the simulation, not in the circuit. The threshold deck then ran its
+staircase at reltol 1e-4 from cycle 144, and the stream kept the default
+tolerance. Both have since moved further, as the two notes below say.
 
 FINE settled off at the default tolerance
 -----------------------------------------
@@ -641,7 +643,7 @@ hold most of it. Attempts:
        the first 15 mismatch samples at fast_hot had not finished their cold
        start when en fell (taken back)
    * - stream and threshold from cycle 126 instead of 146
-     - valid at cycle 110 at slow_cold, the latest corner (kept)
+     - valid at cycle 111 at slow_hot, the latest corner (kept)
    * - COARSE of 64 cycles instead of 96 in the offset deck
      - the same residual at typ, but three samples with raw offsets of -40
        to -50 mV ran out of COARSE and two near +36 mV ended outside the
@@ -659,6 +661,7 @@ about 110 cycles of COARSE. A wake deck that takes en low a fixed time after
 valid rises is the next step.
 
 FINE at reltol 1e-4, which the figures need, cost more than the kept cuts
-saved. The budget cannot be met with 50 whole-pixel mismatch runs of some
+saved, and with the stream at reltol 1e-4 as well the CI run of 7d46b35 took
+about 534 CPU minutes (wake 232, offset 128, threshold 98). The budget cannot be met with 50 whole-pixel mismatch runs of some
 200 cycles each at this cost a time point, and the row stays open.
 

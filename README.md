@@ -35,30 +35,30 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and from
-the sign-off run in the working tree before this commit (`signoff run
-signoff/pixel.toml`, 8 cores), unless the run column says otherwise. The
-longest RUN time follows from that run's droop slope with the threshold
-bench's figure at fast_hot and 40 fF.
+a clean-clone CI run of commit 7d46b35 (`.ci/run` with an empty HOME, 8 cores,
+73 minutes, `SIGNOFF OPEN`), unless the run column says otherwise. A sign-off
+run in the working tree just before gave the same figures, except the longest
+RUN time, whose threshold figure was updated before the CI run.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Hit stream at typ | 100 of 100 | 100 | sign-off, typ |
-| Hit stream at every corner | 100 of 100 | 100 at all five corners | sign-off |
-| Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | sign-off, typ |
-| Threshold, 20 and 40 fF | 400 to 600 e | 437.5 (slow_hot, 40 fF) to 562.5 e (fast_cold, 20 fF) | sign-off |
-| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.507 (fast_cold) to 1.022 ns (slow_hot) | sign-off |
-| Residual offset, 30 samples | at most 0.25 mV sigma | 2 samples give no figure; 0.12 mV sigma, mean +0.05 mV, over the other 28 | sign-off, typ |
-| Raw offset (reported) | none | 25 mV sigma over 29 samples, -49.5 to +36.6 mV | sign-off, typ |
-| Comparator noise | at most 250 uV | 594 to 953 uV (fast_hot) | sign-off |
-| Total noise at 30 fF, 125 C | at most 110 e | 228.2 to 247.3 e | sign-off, noise_model |
-| Wake time after 10 us off | at most 400 ns | 251.7 ns | sign-off, fast_hot |
-| Wake offset, 20 samples | at most 0.25 mV sigma | 3 samples give no figure; 0.095 mV sigma, mean +0.03 mV, over the other 17 | sign-off, fast_hot |
-| Power-down current (reported) | none | 6.9 nA at typ, 0.45 (slow_cold) to 1238 nA (fast_hot) | sign-off |
-| Cold start (reported) | none | 251.7 (fast_cold) to 319.8 ns (slow_cold) | sign-off |
-| Active power | at most 300 uW | 250.5 uW, without the sequencer's flip-flops | sign-off, typ |
-| Longest RUN time (own row) | at least 10 us | 11.3 us | sign-off, fast_hot, droop |
+| Hit stream at typ | 100 of 100 | 100 | CI, typ |
+| Hit stream at every corner | 100 of 100 | 100 at all five corners | CI |
+| Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | CI, typ |
+| Threshold, 20 and 40 fF | 400 to 600 e | 437.5 (slow_hot, 40 fF) to 562.5 e (fast_cold, 20 fF) | CI |
+| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.507 (fast_cold) to 1.022 ns (slow_hot) | CI |
+| Residual offset, 30 samples | at most 0.25 mV sigma | 2 samples give no figure; 0.12 mV sigma, mean +0.05 mV, over the other 28 | CI, typ |
+| Raw offset (reported) | none | 25 mV sigma over 29 samples, -49.5 to +36.6 mV | CI, typ |
+| Comparator noise | at most 250 uV | 594 to 953 uV (fast_hot) | CI |
+| Total noise at 30 fF, 125 C | at most 110 e | 228.2 to 247.3 e | CI, noise_model |
+| Wake time after 10 us off | at most 400 ns | 251.7 ns | CI, fast_hot |
+| Wake offset, 20 samples | at most 0.25 mV sigma | 3 samples give no figure; 0.095 mV sigma, mean +0.03 mV, over the other 17 | CI, fast_hot |
+| Power-down current (reported) | none | 6.9 nA at typ, 0.45 (slow_cold) to 1238 nA (fast_hot) | CI |
+| Cold start (reported) | none | 251.7 (fast_cold) to 319.8 ns (slow_cold) | CI |
+| Active power | at most 300 uW | 250.5 uW, without the sequencer's flip-flops | CI, typ |
+| Longest RUN time (own row) | at least 10 us | 11.3 us | CI, fast_hot, droop |
 | Model agreement | at most 50 e | the model is not built yet | none |
-| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | sign-off |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | CI |
 | Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
 
 The two offset samples without a figure are sample 23, whose raw offset of
@@ -94,26 +94,26 @@ fast_hot, and `make -j4 crossings` runs each block's shortest bench at the
 crossings of the supply, temperature and passive ranges. Both stay outside
 CI.
 
-That CI run took about 354 CPU minutes, which is over the budget of 200 CPU
-minutes and would not fit CI's two hours on a 2-core machine. The table sums
-the run time of each ngspice run of it (one thread each).
+That CI run took about 534 CPU minutes, which is far over the budget of 200
+CPU minutes and would not fit CI's two hours on a 2-core machine. The table
+sums the run time of each ngspice run of it (one thread each).
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| stream | 6 | 23.9 |
-| threshold | 10 | 55.6 |
-| delay | 5 | 4.4 |
+| stream | 6 | 45.4 |
+| threshold | 10 | 97.9 |
+| delay | 5 | 5.7 |
 | comparator_noise | 5 | 0.3 |
-| offset | 30 | 99.9 |
-| wake | 25 | 152.2 |
-| droop | 1 | 6.3 |
-| faults (delay at five corners, with its clean run) | 12 | 11.3 |
+| offset | 30 | 128.2 |
+| wake | 25 | 232.3 |
+| droop | 1 | 7.5 |
+| faults (delay at five corners, with its clean run) | 12 | 16.2 |
 | noise_model, sequencer bench and reset test | 7 | under 1 each |
-| total | | about 354 |
+| total | | about 534 |
 
-The offset, wake and threshold decks compare near the balance at reltol 1e-4,
+FINE, the staircases and the stream compare near the balance at reltol 1e-4,
 and the co-simulated sequencer holds ngspice's truncation-error tolerance at 1,
-so a wake sample costs about 6 CPU minutes.
+so a wake sample costs about 9 CPU minutes.
 
 ## Ports
 
