@@ -5,7 +5,16 @@ kutter-spark comparator noise, estimated from .noise of the frozen comparator
 * of one compare, whose timing and gain come from transients of the same deck:
 * the pre-amplifier halfway through its integration, band-limited by a boxcar
 * of the integration time, and the latch where its nodes part, referred to the
-* Di nodes and divided by the pre-amplifier's gain there.
+* Di nodes and divided by the pre-amplifier's gain there. The Di precharge
+* leaves kT/C on each Di node, which the same gain refers to det. The
+* pre-amplifier's run keeps each device's noise, which splits the input pair
+* and the offset pair from the rest.
+
+* The default tolerance is kept, and the step is capped at 5 ps. At typ and
+* fast_hot the figures stay within 0.5 % of a run capped at 1 ps (10 ps gave
+* 1.7 %), and reltol=1e-4 with trtol=1 moved none by more than 0.1 % at typ.
+* The .noise grid of 10 points a decade up to 100 GHz integrates a boxcar of
+* 0.1 to 1 ns within 1.5 %.
 
 .include ../cells/core.spice
 .param vdd=1.2 vsig=1m vmid=0.9 vlatch=0.3 rforce=1e12 rlatch=1e12
@@ -58,23 +67,28 @@ Hln senseln 0 Vfln 1k
 Rfh xcore.vhold forceh 1m noisy=0
 Vfh forceh 0 DC 0.8 AC {vac_hold}
 
+* temperature for the kT/C term
+Bcelsius celsius 0 V=temper
+
 Xcore det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd 0 core
 Cload_p outp 0 2f
 Cload_n outn 0 2f
 
 .control
-save v(clkc) v(xcore.xcomp.dip) v(xcore.xcomp.din) v(xcore.xcomp.lp) v(xcore.xcomp.ln) v(vdd)
+save v(clkc) v(xcore.xcomp.dip) v(xcore.xcomp.din) v(xcore.xcomp.lp) v(xcore.xcomp.ln) v(vdd) v(celsius) i(Vfp)
 
 * compare at minus the signal, for the gain
 alterparam vsig = -1m
 reset
 tran 5p 5n
 meas tran vsupply find v(vdd) at=2n
+meas tran celsius find v(celsius) at=2n
 let half = vsupply/2
 let quarter = vsupply/4
 set supply_v = "$&vsupply"
 set half_v = "$&half"
 set quarter_v = "$&quarter"
+set celsius_v = "$&celsius"
 meas tran tclk when v(clkc)=$&half rise=1 td=2.5n
 set tclk_v = "$&tclk"
 let lmax = (v(xcore.xcomp.lp) + v(xcore.xcomp.ln) + abs(v(xcore.xcomp.lp) - v(xcore.xcomp.ln)))/2
@@ -114,37 +128,58 @@ set gain_v = "$&gain"
 set vpart_v = "$&vpart"
 set vlatch_v = "$&vlatch_part"
 
-* pre-amplifier halfway through the integration, input-referred to det
+* pre-amplifier halfway through the integration, each device's noise kept
 alterparam vsig = 0
 alterparam vmid = $&vmid_half
 alterparam rforce = 1m
 reset
-noise v(sensep,sensen) Vin dec 10 1e3 1e11
+noise v(sensep,sensen) Vin dec 10 1e3 1e11 1
 setplot previous
-let f = frequency
-let x = pi*f*$tint_v
-let y = inoise_spectrum^2*(sin(x)/x)^2
-let total = 0
+set preamp_plot = $curplot
+
+* trapezoid weights of the frequency grid
+let trapezoid = 0*frequency
 let k = 1
-while k lt length(f)
-  let total = total + 0.5*(y[k] + y[k-1])*(f[k] - f[k-1])
+while k lt length(frequency)
+  let step = (frequency[k] - frequency[k-1])/2
+  let trapezoid[k] = trapezoid[k] + step
+  let trapezoid[k-1] = trapezoid[k-1] + step
   let k = k + 1
 end
-set preamp_v = "$&total"
+
+* boxcar of the integration time
+let x = pi*frequency*$tint_v
+let window = trapezoid*(sin(x)/x)^2
+
+* split the input pair and the offset pair from the rest, referred to det
+* Each device's output density is divided by the gain from det at its own
+* frequency. The rest (tails, switches, the bench's vcal source) is kept.
+let gain_sq = (onoise_spectrum/inoise_spectrum)^2
+let pair_density = (onoise_n.xcore.xcomp.xm1.nsg13_lv_nmos^2 + onoise_n.xcore.xcomp.xm2.nsg13_lv_nmos^2)/gain_sq
+let offset_density = (onoise_n.xcore.xcomp.xm5.nsg13_lv_nmos^2 + onoise_n.xcore.xcomp.xm6.nsg13_lv_nmos^2)/gain_sq
+let other_density = inoise_spectrum^2 - pair_density - offset_density
+let pair_sq = mean(pair_density*window)*length(window)
+let offset_sq = mean(offset_density*window)*length(window)
+let other_sq = mean(other_density*window)*length(window)
+if other_sq < 0
+  echo Error: the input and offset pairs make more noise than the whole pre-amplifier
+end
+set pair_sq_v = "$&pair_sq"
+set offset_sq_v = "$&offset_sq"
+set other_sq_v = "$&other_sq"
 let density_det = inoise_spectrum[60]
 set density_v = "$&density_det"
 
-* offset pair's transconductance against the input pair's
+* offset pair's transconductance over the input pair's, at 1 GHz
 alterparam vac_det = 0
 alterparam vac_hold = 1
 reset
 noise v(sensep,sensen) Vfh dec 10 1e3 1e11
 setplot previous
-let ratio = inoise_spectrum[60]/$density_v
+let ratio = $density_v/inoise_spectrum[60]
 set ratio_v = "$&ratio"
 
-* latch where its nodes part, referred to the Di nodes through a boxcar of the
-* regeneration time, then to det through the gain
+* latch where its nodes part, referred to the Di nodes
 alterparam vac_hold = 0
 alterparam vac_di = 1
 alterparam vmid = $vpart_v
@@ -153,29 +188,49 @@ alterparam rlatch = 1m
 reset
 noise v(senselp,senseln) Vfp dec 10 1e3 1e11
 setplot previous
-let f = frequency
-let x = pi*f*$tregen_v
-let y = inoise_spectrum^2*(sin(x)/x)^2
-let total = 0
-let k = 1
-while k lt length(f)
-  let total = total + 0.5*(y[k] + y[k-1])*(f[k] - f[k-1])
-  let k = k + 1
-end
-let latch_sq = total/($gain_v)^2
-let preamp_sq = $preamp_v
-let all_sq = preamp_sq + latch_sq
+
+* boxcar of the regeneration time
+let x = pi*frequency*$tregen_v
+let window = {$preamp_plot}.trapezoid*(sin(x)/x)^2
+let latch_di_sq = mean(inoise_spectrum^2*window)*length(window)
+set latch_di_sq_v = "$&latch_di_sq"
+
+* Di capacitance at the parting point, from Vfp's current at 10 MHz
+ac lin 1 1e7 1e7
+let di_cap = -imag(i(Vfp))/(2*pi*1e7)
+set di_cap_v = "$&di_cap"
+
+* Di precharge kT/C on both nodes, referred to det
+let di_precharge_sq = 2*1.380649e-23*($celsius_v + 273.15)/$di_cap_v/($gain_v)^2
+
+* terms and their shares
+let preamp_sq = $pair_sq_v
+let offset_sq = $offset_sq_v
+let other_sq = $other_sq_v
+let latch_sq = $latch_di_sq_v/($gain_v)^2
+let all_sq = preamp_sq + offset_sq + other_sq + latch_sq + di_precharge_sq
 let input_uv = 1e6*sqrt(all_sq)
 let preamp_uv = 1e6*sqrt(preamp_sq)
+let offset_uv = 1e6*sqrt(offset_sq)
+let other_uv = 1e6*sqrt(other_sq)
 let latch_uv = 1e6*sqrt(latch_sq)
-let offset_share_pct = 100*(preamp_sq/all_sq)/(1 + $ratio_v)
+let di_precharge_uv = 1e6*sqrt(di_precharge_sq)
+let preamp_share_pct = 100*preamp_sq/all_sq
+let offset_share_pct = 100*offset_sq/all_sq
+let other_share_pct = 100*other_sq/all_sq
 let latch_share_pct = 100*latch_sq/all_sq
-let input_share_pct = 100 - offset_share_pct - latch_share_pct
+let di_precharge_share_pct = 100*di_precharge_sq/all_sq
+let offset_gm_ratio = $ratio_v
+let offset_pair_share_pct = 100*offset_sq/(preamp_sq + offset_sq)
+let offset_gm_share_pct = 100*offset_gm_ratio/(1 + offset_gm_ratio)
 let integration_ns = 1e9*$tint_v
 let regeneration_ns = 1e9*$tregen_v
 let gain_at_part = $gain_v
 let di_swing_v = $supply_v - $vpart_v
-print input_uv preamp_uv latch_uv integration_ns regeneration_ns gain_at_part di_swing_v
-print input_share_pct offset_share_pct latch_share_pct
+let di_cap_ff = 1e15*$di_cap_v
+print input_uv preamp_uv offset_uv other_uv latch_uv di_precharge_uv
+print preamp_share_pct offset_share_pct other_share_pct latch_share_pct di_precharge_share_pct
+print offset_gm_ratio offset_pair_share_pct offset_gm_share_pct
+print integration_ns regeneration_ns gain_at_part di_swing_v di_cap_ff
 .endc
 .end
