@@ -16,6 +16,10 @@ HERE = pathlib.Path(__file__).resolve().parent
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 AC_FREQUENCY = 1e7
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+WIDTH_FACTORS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
+# The ammeters make the devices add up exactly, so a gap means a device was missed.
+ADD_UP_TOLERANCE = 0.005
 
 
 class MeasureError(Exception):
@@ -125,6 +129,212 @@ def kit_cells(names):
     return "\n".join("\n".join(blocks[name]) for name in sorted(names)) + "\n"
 
 
+def spice_number(text):
+    """A SPICE number with its scale suffix (3u, 0.13u, 2meg)."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def statements(text):
+    """Logical lines of a netlist, continuations joined, comments dropped, 'a = b' as 'a=b'."""
+    found = []
+    for raw in text.splitlines():
+        line = re.sub(r"(\s\$|;).*", "", raw).rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not found:
+                raise MeasureError(f"continuation without a line: {raw.strip()!r}")
+            found[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            found.append(line.strip())
+    return [re.sub(r"\s*=\s*", "=", line) for line in found]
+
+
+NODE_COUNTS = {"c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "f": 2, "h": 2, "e": 4, "g": 4, "m": 4}
+
+
+def connections(statement):
+    """Instance name, nodes and model or subcircuit name of one element line."""
+    fields = [field for field in statement.split() if "=" not in field and not field.endswith(":")]
+    kind = fields[0][0].lower()
+    if kind == "x":
+        return fields[0], fields[1:-1], fields[-1]
+    if kind not in NODE_COUNTS:
+        raise MeasureError(f"element {fields[0]} is not understood")
+    count = NODE_COUNTS[kind]
+    return fields[0], fields[1:1 + count], " ".join(fields[1 + count:2 + count])
+
+
+class Circuit:
+    """A netlist and a bench body, with the subcircuits that ngspice would use."""
+
+    def __init__(self, netlist_text, body_text):
+        self.parts = {"netlist": statements(netlist_text), "body": statements(body_text)}
+        self.subckts, self.top = {}, []
+        for part, lines in self.parts.items():
+            current = None
+            for index, line in enumerate(lines):
+                words = line.split()
+                keyword = words[0].lower()
+                if keyword == ".subckt":
+                    if current:
+                        raise MeasureError(f"nested .subckt {words[1]}")
+                    ports = []
+                    for word in words[2:]:
+                        if "=" in word or word.lower() == "params:":
+                            break
+                        ports.append(word.lower())
+                    current = (words[1].lower(), ports, [])
+                elif keyword == ".ends":
+                    if not current:
+                        raise MeasureError(".ends without .subckt")
+                    # ngspice keeps the first definition and ignores the others.
+                    self.subckts.setdefault(current[0], (current[1], current[2]))
+                    current = None
+                elif current:
+                    current[2].append((part, index))
+                elif not keyword.startswith("."):
+                    self.top.append((part, index))
+            if current:
+                raise MeasureError(f".subckt {current[0]} has no .ends")
+
+    def terminals(self, node, skip=()):
+        """(part, index, position, path) of every leaf terminal on a top-level node."""
+        found = []
+
+        def visit(scope, local, path, depth):
+            if depth > 20:
+                raise MeasureError("subcircuits nest too deep")
+            for part, index in scope:
+                line = self.parts[part][index]
+                if line.startswith("."):
+                    continue
+                if line[0].lower() not in NODE_COUNTS and line[0].lower() != "x":
+                    if local in (word.lower() for word in line.split()[1:]):
+                        raise MeasureError(f"element {line.split()[0]} on {node} is not understood")
+                    continue
+                name, nodes, model = connections(line)
+                hits = [position for position, each in enumerate(nodes) if each.lower() == local]
+                if not hits or (not path and name.lower() in skip):
+                    continue
+                if name[0] in "Xx" and model.lower() in self.subckts:
+                    ports, inner = self.subckts[model.lower()]
+                    if len(ports) != len(nodes):
+                        raise MeasureError(f"{name} has {len(nodes)} nodes, {model} has {len(ports)} ports")
+                    for position in hits:
+                        visit(inner, ports[position], path + [name.lower()], depth + 1)
+                elif name[0].lower() in "xcrldm":
+                    found.extend((part, index, position, path + [name.lower()]) for position in hits)
+                else:
+                    raise MeasureError(f"{'.'.join(path + [name.lower()])} on {node} is not a device")
+
+        visit(self.top, node.lower(), [], 0)
+        return found
+
+    def with_probes(self, node, skip=()):
+        """Netlist and body text with a 0 V ammeter in series with every leaf terminal on node.
+
+        Returns the two texts and {device path: [current vector names]}. The ammeter's
+        current is the current into the device from the node.
+        """
+        parts = {part: list(lines) for part, lines in self.parts.items()}
+        extra, probes, numbers = {}, {}, {}
+        for part, index, position, path in self.terminals(node, skip):
+            # A subcircuit reached along two paths gets one ammeter, read on each path.
+            if (part, index, position) not in numbers:
+                number = numbers[part, index, position] = len(numbers)
+                words = parts[part][index].split()
+                fields = [k for k, word in enumerate(words) if "=" not in word and not word.endswith(":")]
+                local = words[fields[1 + position]]
+                words[fields[1 + position]] = f"{local}_probe{number}"
+                parts[part][index] = " ".join(words)
+                extra.setdefault((part, index), []).append(f"Vprobe{number} {local} {local}_probe{number} 0")
+            prefix = "".join(f"{instance}." for instance in path[:-1])
+            name = f"v.{prefix}vprobe{numbers[part, index, position]}" if prefix else f"vprobe{numbers[part, index, position]}"
+            probes.setdefault(".".join(path), []).append(name)
+        texts = []
+        for part in ("netlist", "body"):
+            lines = []
+            for index, line in enumerate(parts[part]):
+                lines.append(line)
+                lines.extend(extra.get((part, index), []))
+            texts.append("\n".join(lines) + "\n")
+        return texts[0], texts[1], probes
+
+
+def pair_width(netlist_text):
+    """Width of the input pair, XM1 and XM2 of the comparator, which must match."""
+    widths = [spice_number(width) for _, width in pair_lines(netlist_text)]
+    if widths[0] != widths[1]:
+        raise MeasureError(f"the input pair's widths differ: {widths[0]:.4g} and {widths[1]:.4g} m")
+    return widths[0]
+
+
+def pair_lines(netlist_text):
+    circuit = Circuit(netlist_text, "")
+    if "comparator" not in circuit.subckts:
+        raise MeasureError("no subcircuit comparator in the netlist")
+    found = {}
+    for part, index in circuit.subckts["comparator"][1]:
+        line = circuit.parts[part][index]
+        name = line.split()[0].lower()
+        if name in ("xm1", "xm2"):
+            width = re.search(r"(?:^|\s)w=(\S+)", line, re.IGNORECASE)
+            if not width:
+                raise MeasureError(f"{name} has no w=")
+            found[name] = (index, width[1])
+    if set(found) != {"xm1", "xm2"}:
+        raise MeasureError("the comparator has no input pair XM1 and XM2")
+    return [found["xm1"], found["xm2"]]
+
+
+def scaled_pair(netlist_text, factor):
+    """The netlist with both devices of the input pair widened by factor, all else as it was."""
+    circuit = Circuit(netlist_text, "")
+    lines = list(circuit.parts["netlist"])
+    for index, width in pair_lines(netlist_text):
+        value = spice_number(width) * factor
+        lines[index] = re.sub(r"(^|\s)w=\S+", lambda match: f"{match[1]}w={value:.6g}", lines[index],
+                              count=1, flags=re.IGNORECASE)
+    return "\n".join(lines) + "\n"
+
+
+def width_label(width):
+    """1.5e-6 m as 1u5, 3e-6 m as 3u0, for figure names."""
+    text = f"{width * 1e6:.3f}".rstrip("0")
+    return (text + "0" if text.endswith(".") else text).replace(".", "u")
+
+
+def device_capacitances(output, probes, whole_imag, frequency=AC_FREQUENCY):
+    """Capacitance of each device on a node from its ammeters, and the whole from the driving source.
+
+    A device's ammeter carries the current into the device, and the driving source
+    carries minus the sum, so the devices must add up to the whole.
+    """
+    whole = capacitance(whole_imag, frequency)
+    devices = {}
+    for number, (path, names) in enumerate(probes.items()):
+        current = sum(figure(output, f"probe{number}_{k}") for k in range(len(names)))
+        devices[path] = current / (2 * math.pi * frequency)
+    if not devices:
+        raise MeasureError("no device on the node")
+    total = sum(devices.values())
+    if abs(total - whole) > ADD_UP_TOLERANCE * whole:
+        raise MeasureError(f"devices add up to {total * 1e15:.3f} fF, the node has {whole * 1e15:.3f} fF")
+    return whole, devices
+
+
+def fewest(totals):
+    """The width with the fewest electrons, from {width: electrons}."""
+    if not totals:
+        raise MeasureError("no width was run")
+    width = min(totals, key=totals.get)
+    return width, totals[width]
+
+
 # Blocks around det and ref, as in the pixel, with the controls held by sources
 FRONT_END = """\
 * supplies and references, ideal so that only the pixel's devices make noise
@@ -163,12 +373,12 @@ Cwoutn outn 0 2f
 """
 
 
-def deck(title, parameters, body, control):
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+def deck(title, parameters, body, control, netlist=None):
+    header = environment("SIGNOFF_HEADER")
     return "\n".join([
         title,
         f".include {header}",
-        f".include {netlist}",
+        f".include {netlist or environment('SIGNOFF_NETLIST')}",
         f".param {parameters}",
         "",
         body,
@@ -191,30 +401,54 @@ echo noise_done = 1"""
     return deck("kutter-spark reset noise", "ac_rst=1 rstb=0 clkc=0 step=0", FRONT_END, control)
 
 
-def capacitance_deck():
-    # Switches just open: det and ref driven in turn by a small AC source.
-    body = FRONT_END + """
+def probe_control(probes):
+    """Control lines that print the imaginary part of each ammeter's current."""
+    lines = []
+    for number, names in enumerate(probes.values()):
+        for k, name in enumerate(names):
+            lines += [f"let probe{number}_{k} = imag(i({name}))", f"print probe{number}_{k}"]
+    return "\n".join(lines)
+
+
+def probe_saves(probes):
+    return " ".join(f"i({name})" for names in probes.values() for name in names)
+
+
+def with_probes(directory, name, body, netlist):
+    """A copy of the netlist and the body with an ammeter on every device terminal on det."""
+    netlist_copy, body, probes = Circuit(netlist.read_text(), body).with_probes("det", skip=("vdet",))
+    path = directory / f"{name}.spice"
+    path.write_text(netlist_copy)
+    return path, body, probes
+
+
+def capacitance_body():
+    return FRONT_END + """
 * drive det and ref in turn at their reset level
 Vdet det 0 DC 0.9 AC {ac_det}
 Vref ref 0 DC 0.9 AC {ac_ref}
 """
+
+
+def capacitance_deck(netlist=None, body=None, probes=None):
+    # Switches just open: det and ref driven in turn by a small AC source.
     control = f"""\
 ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
 let det_imag = imag(i(Vdet))
 print det_imag
+{probe_control(probes or {})}
 alterparam ac_det = 0
 alterparam ac_ref = 1
 reset
 ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
 let ref_imag = imag(i(Vref))
 print ref_imag"""
-    return deck("kutter-spark reset capacitance", "ac_rst=0 rstb={vdd} clkc=0 step=0 ac_det=1 ac_ref=0", body, control)
+    parameters = "ac_rst=0 rstb={vdd} clkc=0 step=0 ac_det=1 ac_ref=0"
+    return deck("kutter-spark reset capacitance", parameters, body or capacitance_body(), control, netlist)
 
 
-def evaluation_deck():
-    # One compare finds the Di level halfway through the integration, as in the
-    # comparator noise bench; the AC run then holds Di there with the tail on.
-    body = FRONT_END.replace("Vclkc clkc 0 {clkc}", "Vclkc clkc 0 PULSE({vdd} 0 1n 30p 30p 2n 20n)") + """
+def evaluation_body():
+    return FRONT_END.replace("Vclkc clkc 0 {clkc}", "Vclkc clkc 0 PULSE({vdd} 0 1n 30p 30p 2n 20n)") + """
 * det and ref at their reset level, the AC source on det
 Vdet det 0 DC 0.9 AC 1
 Vref ref 0 0.9
@@ -225,8 +459,13 @@ Rfn xcore.xcomp.din forcen {rforce} noisy=0
 Vfp forcep 0 {vmid}
 Vfn forcen 0 {vmid}
 """
+
+
+def evaluation_deck(netlist=None, body=None, probes=None):
+    # One compare finds the Di level halfway through the integration, as in the
+    # comparator noise bench; the AC run then holds Di there with the tail on.
     control = f"""\
-save v(clkc) v(xcore.xcomp.dip)
+save v(clkc) v(xcore.xcomp.dip) i(Vdet) {probe_saves(probes or {})}
 tran 5p 5n
 meas tran tint trig v(clkc) val=0.6 rise=1 td=2.5n targ v(xcore.xcomp.dip) val=0.6 fall=1 td=2.5n
 meas tran trise when v(clkc)=0.6 rise=1 td=2.5n
@@ -237,14 +476,16 @@ alterparam rforce = 1m
 reset
 ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
 let eval_imag = imag(i(Vdet))
-print eval_imag"""
+print eval_imag
+{probe_control(probes or {})}"""
     parameters = "ac_rst=0 rstb={vdd} clkc={vdd} step={vdd} rforce=1e12 vmid=0.9"
-    return deck("kutter-spark evaluation capacitance", parameters, body, control)
+    return deck("kutter-spark evaluation capacitance", parameters, body or evaluation_body(), control, netlist)
 
 
-def comparator_deck(path):
+def comparator_deck(path, netlist=None):
     """The comparator noise bench as it stands, on the netlist of this run."""
     path = pathlib.Path(path)
+    netlist = pathlib.Path(netlist or environment("SIGNOFF_NETLIST"))
     lines = path.read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -255,13 +496,12 @@ def comparator_deck(path):
             # The deck runs in the run folder, so its own includes need their full path.
             line = f".include {(path.parent / include[1]).resolve()}"
         body.append(line)
-    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
     extra = kit_cells({name for name in used_subcircuits("\n".join(body)) if name.startswith("sg13g2_")}
-                      - defined_subcircuits(netlist))
+                      - defined_subcircuits(netlist.read_text()))
     text = "\n".join([
         lines[0],
         f".include {environment('SIGNOFF_HEADER')}",
-        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {netlist}",
         extra,
         *[line for line in body if line.strip().lower() != ".end"],
         # The deck's own .param vdd would override the corner's supply.
@@ -289,9 +529,62 @@ def run(directory, name, text):
     return output
 
 
+def node_capacitances(directory, netlist, tag=""):
+    """C_reset, C_ref and C_eval of one netlist."""
+    output = run(directory, f"capacitance{tag}", capacitance_deck(netlist))
+    c_reset = capacitance(figure(output, "det_imag"), AC_FREQUENCY)
+    c_ref = capacitance(figure(output, "ref_imag"), AC_FREQUENCY)
+    output = run(directory, f"evaluation{tag}", evaluation_deck(netlist))
+    c_eval = capacitance(figure(output, "eval_imag"), AC_FREQUENCY)
+    return c_reset, c_ref, c_eval
+
+
+def comparator_noise(directory, netlist, tag=""):
+    output = run(directory, f"comparator_noise{tag}", comparator_deck(HERE / "comparator_noise.sp", netlist))
+    return figure(output, "input_uv") * 1e-6
+
+
+def det_devices(directory, netlist):
+    """Each device's share of det's capacitance at the reset opening and in evaluation."""
+    path, body, probes = with_probes(directory, "probed_reset", capacitance_body(), netlist)
+    output = run(directory, "capacitance_probed", capacitance_deck(path, body, probes))
+    reset = device_capacitances(output, probes, figure(output, "det_imag"))
+    path, body, probes = with_probes(directory, "probed_evaluation", evaluation_body(), netlist)
+    output = run(directory, "evaluation_probed", evaluation_deck(path, body, probes))
+    evaluation = device_capacitances(output, probes, figure(output, "eval_imag"))
+    if reset[1].keys() != evaluation[1].keys():
+        raise MeasureError("det has other devices in evaluation than at the reset opening")
+    return reset, evaluation
+
+
+def agree(name, first, second):
+    if abs(first - second) > ADD_UP_TOLERANCE * abs(first):
+        raise MeasureError(f"{name}: {first * 1e15:.3f} fF on the netlist, {second * 1e15:.3f} fF on its probed copy")
+
+
+def device_table(reset, evaluation):
+    rows = [f"{'device on det':<24}{'C_reset fF':>12}{'C_eval fF':>12}"]
+    for path in reset[1]:
+        rows.append(f"{path:<24}{reset[1][path] * 1e15:>12.3f}{evaluation[1][path] * 1e15:>12.3f}")
+    rows.append(f"{'sum of the devices':<24}{sum(reset[1].values()) * 1e15:>12.3f}"
+                f"{sum(evaluation[1].values()) * 1e15:>12.3f}")
+    rows.append(f"{'det, whole':<24}{reset[0] * 1e15:>12.3f}{evaluation[0] * 1e15:>12.3f}")
+    rows.append(f"The devices add up to det within {ADD_UP_TOLERANCE:.1%}, or the model stops.")
+    return rows
+
+
+def width_table(sweep):
+    rows = [f"{'pair width um':>14}{'C_reset fF':>12}{'C_ref fF':>10}{'C_eval fF':>11}{'comparator uV':>15}{'total e':>9}"]
+    for width, (c_reset, c_ref, c_eval, comparator_v, total) in sorted(sweep.items()):
+        rows.append(f"{width * 1e6:>14.3g}{c_reset * 1e15:>12.2f}{c_ref * 1e15:>10.1f}{c_eval * 1e15:>11.2f}"
+                    f"{comparator_v * 1e6:>15.1f}{total:>9.1f}")
+    return rows
+
+
 def measure():
     directory = pathlib.Path(environment("SIGNOFF_DIR"))
     kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+    netlist = pathlib.Path(environment("SIGNOFF_NETLIST"))
 
     # Switch noise on det and ref
     output = run(directory, "reset_noise", reset_noise_deck())
@@ -299,21 +592,33 @@ def measure():
     det_power = integrated_power(*read_spectrum(directory / "det_noise.txt"))
     ref_power = integrated_power(*read_spectrum(directory / "ref_noise.txt"))
 
-    # Capacitances at the reset opening and in evaluation
-    output = run(directory, "capacitance", capacitance_deck())
-    c_reset = capacitance(figure(output, "det_imag"), AC_FREQUENCY)
-    c_ref = capacitance(figure(output, "ref_imag"), AC_FREQUENCY)
-    output = run(directory, "evaluation", evaluation_deck())
-    c_eval = capacitance(figure(output, "eval_imag"), AC_FREQUENCY)
+    # Capacitances at the reset opening and in evaluation, and each device's share
+    c_reset, c_ref, c_eval = node_capacitances(directory, netlist)
+    reset, evaluation = det_devices(directory, netlist)
+    agree("C_reset", c_reset, reset[0])
+    agree("C_eval", c_eval, evaluation[0])
 
     # Comparator, from its own bench
-    output = run(directory, "comparator_noise", comparator_deck(HERE / "comparator_noise.sp"))
-    comparator_v = figure(output, "input_uv") * 1e-6
-
+    comparator_v = comparator_noise(directory, netlist)
     det, ref, comparator, total = terms(c_reset, c_ref, c_eval, comparator_v, kelvin)
     det_ratio, ref_ratio = ktc_ratio(det_power, c_reset, kelvin), ktc_ratio(ref_power, c_ref, kelvin)
     simulated = math.sqrt(det ** 2 * det_ratio + ref ** 2 * ref_ratio + comparator ** 2)
-    return {
+
+    # Input pair widened and narrowed, the tail as it is
+    width = pair_width(netlist.read_text())
+    sweep = {width: (c_reset, c_ref, c_eval, comparator_v, total)}
+    for factor in WIDTH_FACTORS:
+        if factor == 1:
+            continue
+        label = width_label(width * factor)
+        copy = directory / f"netlist_w{label}.spice"
+        copy.write_text(scaled_pair(netlist.read_text(), factor))
+        capacitances = node_capacitances(directory, copy, f"_w{label}")
+        noise = comparator_noise(directory, copy, f"_w{label}")
+        sweep[width * factor] = (*capacitances, noise, terms(*capacitances, noise, kelvin)[3])
+    best_width, best_total = fewest({key: value[4] for key, value in sweep.items()})
+
+    figures = {
         "det_ktc_ratio": det_ratio,
         "ref_ktc_ratio": ref_ratio,
         "c_reset_ff": c_reset * 1e15,
@@ -325,17 +630,28 @@ def measure():
         "comparator_e": comparator,
         "total_simulated_switch_e": simulated,
         "total_e": total,
+        "pair_width_um": width * 1e6,
     }
+    for key in sorted(sweep):
+        figures[f"total_e_w{width_label(key)}"] = sweep[key][4]
+    figures["fewest_e_width_um"] = best_width * 1e6
+    figures["fewest_total_e"] = best_total
+    tables = device_table(reset, evaluation) + [""] + width_table(sweep)
+    if best_width in (min(sweep), max(sweep)):
+        tables.append("The fewest electrons lie at an end of the widths run, so the optimum may lie beyond it.")
+    return figures, tables
 
 
 def main():
     try:
-        figures = measure()
+        figures, tables = measure()
     except (MeasureError, OSError, ValueError) as error:
         print(f"noise_model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print()
+    print("\n".join(tables))
     return 0
 
 

@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -130,3 +131,215 @@ def test_script_fails_without_signoff_variables(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT)], env={"PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
     assert result.returncode != 0
     assert "total_e" not in result.stdout
+
+
+# Netlist walk and ammeters on det
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+BENCH = pathlib.Path(noise_model.__file__).parent
+
+
+def hierarchy():
+    return noise_model.Circuit((CASES / "det_hierarchy.spice").read_text(), (CASES / "det_bench.spice").read_text())
+
+
+def test_spice_numbers_keep_their_scale():
+    assert noise_model.spice_number("3u") == pytest.approx(3e-6)
+    assert noise_model.spice_number("0.13u") == pytest.approx(1.3e-7)
+    assert noise_model.spice_number("2meg") == pytest.approx(2e6)
+    assert noise_model.spice_number("1m") == pytest.approx(1e-3)
+    assert noise_model.spice_number("4.5e-06") == pytest.approx(4.5e-6)
+    with pytest.raises(noise_model.MeasureError):
+        noise_model.spice_number("{wpair}")
+
+
+def test_statements_join_continuations_and_drop_comments():
+    lines = noise_model.statements("* title\nXa 1 2 model w=2u\n+ l = 1u $ note\n\nC1 1 0 1f ; more\n")
+    assert lines == ["Xa 1 2 model w=2u l=1u", "C1 1 0 1f"]
+
+
+def test_every_terminal_on_det_is_found():
+    found = {(".".join(path), position) for _, _, position, path in hierarchy().terminals("det", skip=("vdet",))}
+    assert found == {
+        ("xreset.xpdet", 0),
+        ("xcore.xcomp.xm1", 1),
+        ("xcore.xcomp.cgd", 0),
+        ("xcore.xclamp1.xmd", 0), ("xcore.xclamp1.xmd", 1),
+        ("xcore.xclamp2.xmd", 0), ("xcore.xclamp2.xmd", 1),
+        ("cdet", 0),
+    }
+
+
+def test_ammeters_go_in_series_with_each_terminal():
+    netlist, body, probes = hierarchy().with_probes("det", skip=("vdet",))
+    assert probes["xcore.xcomp.xm1"] == ["v.xcore.xcomp.vprobe1"]
+    assert probes["cdet"] == ["vprobe5"]
+    # one pair of ammeters in the clamp, read along both instances
+    assert probes["xcore.xclamp1.xmd"] == [name.replace("xclamp2", "xclamp1") for name in probes["xcore.xclamp2.xmd"]]
+    assert len(probes["xcore.xclamp1.xmd"]) == 2
+    lines = netlist.splitlines()
+    assert "XM1 dip det_probe1 tail vss sg13_lv_nmos w=3u l=0.13u" in lines
+    assert "Vprobe1 det det_probe1 0" in lines
+    assert "XM2 din ref tail vss sg13_lv_nmos w=3u l=0.13u" in lines
+    assert "Vdet det 0 DC 0.9 AC 1" in body.splitlines()
+    # the ignored second definition is left alone
+    assert "XM1 dip det tail vss sg13_lv_nmos w=30u l=0.13u" in lines
+
+
+def test_unknown_element_on_det_fails():
+    body = (CASES / "det_bench.spice").read_text() + "Q1 det base 0 npn\n"
+    with pytest.raises(noise_model.MeasureError):
+        noise_model.Circuit((CASES / "det_hierarchy.spice").read_text(), body).terminals("det", skip=("vdet",))
+    body = (CASES / "det_bench.spice").read_text() + "Q1 other base 0 npn\n"
+    noise_model.Circuit((CASES / "det_hierarchy.spice").read_text(), body).terminals("det", skip=("vdet",))
+
+
+def probe_output(values):
+    return "".join(f"probe{number}_0 = {value}\n" for number, value in enumerate(values))
+
+
+def test_device_capacitances_add_up():
+    # 1, 2 and 30 fF at 10 MHz carry j 62.83, 125.7 and 1885 nA per volt into the device
+    omega = 2 * math.pi * 1e7
+    probes = {"a": ["va"], "b": ["vb"], "c": ["vc"]}
+    output = probe_output([1e-15 * omega, 2e-15 * omega, 30e-15 * omega])
+    whole, devices = noise_model.device_capacitances(output, probes, -33e-15 * omega)
+    assert whole == pytest.approx(33e-15)
+    assert devices == pytest.approx({"a": 1e-15, "b": 2e-15, "c": 30e-15})
+
+
+@pytest.mark.parametrize("whole_ff", [31.0, 35.0])
+def test_device_capacitances_that_do_not_add_up_fail(whole_ff):
+    omega = 2 * math.pi * 1e7
+    output = probe_output([1e-15 * omega, 2e-15 * omega, 30e-15 * omega])
+    with pytest.raises(noise_model.MeasureError):
+        noise_model.device_capacitances(output, {"a": ["va"], "b": ["vb"], "c": ["vc"]}, -whole_ff * 1e-15 * omega)
+
+
+@pytest.mark.parametrize("output", [
+    "probe0_0 = 6.283e-08\nprobe1_0 = nan\n",
+    "probe0_0 = 6.283e-08\nprobe1_0 = 1.2e-\n",
+    "probe0_0 = 6.283e-08\n",
+    "probe0_0 = 6.283e-08\nprobe1_0 = \n",
+])
+def test_garbled_ammeter_output_fails(output):
+    with pytest.raises(noise_model.MeasureError):
+        noise_model.device_capacitances(output, {"a": ["va"], "b": ["vb"]}, -2 * 6.283e-08)
+
+
+def run_ngspice(tmp_path, text):
+    deck = tmp_path / "check.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout + result.stderr
+
+
+def test_ammeters_in_ngspice_give_each_capacitor(tmp_path):
+    circuit = noise_model.Circuit((CASES / "det_capacitors.spice").read_text(),
+                                  (CASES / "det_capacitors_bench.spice").read_text())
+    netlist, body, probes = circuit.with_probes("det", skip=("vdet",))
+    output = run_ngspice(tmp_path, "\n".join([
+        "ammeter check", netlist, body, ".control", "ac lin 1 1e7 1e7", "let det_imag = imag(i(Vdet))",
+        "print det_imag", noise_model.probe_control(probes), ".endc", ".end", ""]))
+    whole, devices = noise_model.device_capacitances(output, probes, noise_model.figure(output, "det_imag"))
+    assert whole == pytest.approx(33e-15, rel=1e-3)
+    assert devices["xmiddle.xleaf.c1"] == pytest.approx(1e-15, rel=1e-3)
+    assert devices["xmiddle.c2"] == pytest.approx(2e-15, rel=1e-3)
+    assert devices["xmiddle.cboot"] == pytest.approx(0, abs=1e-19)
+    assert devices["cdet"] == pytest.approx(30e-15, rel=1e-3)
+    # a device left out no longer adds up
+    del probes["xmiddle.c2"]
+    with pytest.raises(noise_model.MeasureError):
+        noise_model.device_capacitances(output, probes, noise_model.figure(output, "det_imag"))
+
+
+# Input pair width
+
+def test_pair_is_scaled_and_nothing_else():
+    text = (CASES / "det_hierarchy.spice").read_text()
+    assert noise_model.pair_width(text) == pytest.approx(3e-6)
+    scaled = noise_model.scaled_pair(text, 1.5)
+    assert noise_model.pair_width(scaled) == pytest.approx(4.5e-6)
+    lines = scaled.splitlines()
+    assert "XM5 dip vhold otail vss sg13_lv_nmos w=4u l=0.5u ng=2" in lines
+    assert "XM1 dip det tail vss sg13_lv_nmos w=30u l=0.13u" in lines
+    assert noise_model.pair_width(noise_model.scaled_pair(text, 0.5)) == pytest.approx(1.5e-6)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XM2 din ref tail vss sg13_lv_nmos w = 3u", "XM2 din ref tail vss sg13_lv_nmos w=4u"),
+    ("XM2 din ref tail vss sg13_lv_nmos w = 3u", "XM3 din ref tail vss sg13_lv_nmos w=3u"),
+    ("XM1 dip det tail vss sg13_lv_nmos w=3u l=0.13u $", "XM1 dip det tail vss sg13_lv_nmos l=0.13u $"),
+    ("XM1 dip det tail vss sg13_lv_nmos w=3u l=0.13u $", "XM1 dip det tail vss sg13_lv_nmos w={wpair} l=0.13u $"),
+])
+def test_pair_that_cannot_be_read_fails(old, new):
+    text = (CASES / "det_hierarchy.spice").read_text()
+    assert old in text
+    with pytest.raises(noise_model.MeasureError):
+        noise_model.pair_width(text.replace(old, new, 1))
+
+
+def test_width_labels():
+    assert [noise_model.width_label(width) for width in (1.5e-6, 2.25e-6, 3e-6, 12e-6)] == ["1u5", "2u25", "3u0", "12u0"]
+
+
+@pytest.mark.parametrize("totals, width", [
+    ({1.5e-6: 120.0, 3e-6: 110.0, 6e-6: 115.0}, 3e-6),
+    ({1.5e-6: 105.0, 3e-6: 110.0, 6e-6: 115.0}, 1.5e-6),
+    ({1.5e-6: 115.0, 3e-6: 110.0, 6e-6: 105.0}, 6e-6),
+])
+def test_fewest_electrons_in_either_order(totals, width):
+    assert noise_model.fewest(totals) == (width, totals[width])
+
+
+def test_probed_copy_must_agree_with_the_netlist():
+    noise_model.agree("C_reset", 37.85e-15, 37.86e-15)
+    with pytest.raises(noise_model.MeasureError):
+        noise_model.agree("C_reset", 37.85e-15, 36.0e-15)
+
+
+# Steps of the comparator noise deck, run on circuits with a known answer
+
+def deck_step(label):
+    """The lines of the comparator noise deck from a step's comment to the next blank line."""
+    lines = (BENCH / "comparator_noise.sp").read_text().splitlines()
+    start = lines.index(f"* {label}")
+    end = lines.index("", start)
+    return "\n".join(lines[start:end])
+
+
+def noise_grid():
+    match = re.search(r"^noise v\(sensep,sensen\) Vin (dec \d+ \S+ \S+)", (BENCH / "comparator_noise.sp").read_text(), re.M)
+    assert match
+    return match[1]
+
+
+KNOWN_DI = """\
+Vfp forcep 0 DC 0 AC 1
+Rfp dip forcep 1m noisy=0
+Cdi dip 0 250f
+Rleak dip 0 1meg
+"""
+
+
+def test_boxcar_of_white_noise_is_half_over_the_window(tmp_path):
+    # 10 nV/rtHz through a boxcar of 0.33 ns: (1e-8)^2 / (2 * 0.33 ns) = 1.515e-7 V^2
+    output = run_ngspice(tmp_path, "\n".join([
+        "boxcar check", KNOWN_DI, ".control", "set tint_v = 0.33e-9", f"noise v(dip) Vfp {noise_grid()}",
+        "setplot previous", deck_step("trapezoid weights of the frequency grid"),
+        deck_step("boxcar of the integration time"),
+        "let white = 1e-8 + 0*frequency", "let power = mean(white^2*window)*length(window)", "print power",
+        ".endc", ".end", ""]))
+    assert noise_model.figure(output, "power") == pytest.approx(1e-16 / (2 * 0.33e-9), rel=0.02)
+
+
+def test_di_precharge_term_from_a_known_capacitor(tmp_path):
+    # sqrt(2 k 398.15 K / 250 fF) / 3 = 69.90 uV
+    output = run_ngspice(tmp_path, "\n".join([
+        "Di check", KNOWN_DI, ".control", "set celsius_v = 125", "set gain_v = 3",
+        deck_step("Di capacitance at the parting point, from Vfp's current at 10 MHz"),
+        deck_step("Di precharge kT/C on both nodes, referred to det"),
+        "let di_uv = 1e6*sqrt(di_precharge_sq)", "print di_cap di_uv", ".endc", ".end", ""]))
+    assert noise_model.figure(output, "di_cap") == pytest.approx(250e-15, rel=1e-3)
+    assert noise_model.figure(output, "di_uv") == pytest.approx(69.90, rel=2e-3)
