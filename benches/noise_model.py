@@ -462,8 +462,10 @@ Vfn forcen 0 {vmid}
 
 
 def evaluation_deck(netlist=None, body=None, probes=None):
-    # One compare finds the Di level halfway through the integration, as in the
-    # comparator noise bench; the AC run then holds Di there with the tail on.
+    # One compare finds the Di level halfway to where dip falls through 0.6 V, and
+    # the AC run then holds Di there with the tail on. The comparator noise bench
+    # freezes Di halfway to where the latch parts, 0.14 V higher at typ, which
+    # moves C_eval by 0.1 %.
     control = f"""\
 save v(clkc) v(xcore.xcomp.dip) i(Vdet) {probe_saves(probes or {})}
 tran 5p 5n
