@@ -3,13 +3,14 @@
 .subckt comparator det ref vhold vcal vrst clkc outp outn vbt vdd vss
 
 * clock inverter for the latch tail, 2:1 for equal edges into its 4 um gate
-XPck clkcb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u
-XNck clkcb clkc vss vss sg13_lv_nmos w=1u l=0.13u
+XPck clkcb clkc vdd vdd sg13_lv_pmos w=4u l=0.13u
+XNck clkcb clkc vss vss sg13_lv_nmos w=2u l=0.13u
 
 * input pair
-* 3/0.13 trades noise against the capacitance added to det.
-XM1 dip det tail vss sg13_lv_nmos w=3u l=0.13u
-XM2 din ref tail vss sg13_lv_nmos w=3u l=0.13u
+* 6/0.13 at about 15 uA/um, where gm/Id is near 10 at 125 C; each micron adds
+* about 1.3 fF to det.
+XM1 dip det tail vss sg13_lv_nmos w=6u l=0.13u ng=3
+XM2 din ref tail vss sg13_lv_nmos w=6u l=0.13u ng=3
 
 * clocked tail, 36 times the latch-enable replica in core
 * The switch is a quarter of the mirror's width to keep the clock load small.
@@ -20,39 +21,47 @@ XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
 * A floating tail is charged through the pair in weak inversion for the whole
 * reset, which draws about 40 nA from det and ref and leaves a drift that
 * depends on the last decision.
-XPtp tail clkc vrst vdd sg13_lv_pmos w=1u l=0.13u  $ small, since it only has to close the tail to vrst within the reset
+XPtp tail clkc vrst vdd sg13_lv_pmos w=2u l=0.13u  $ scaled with the pair, still small beside the reset window
 
 * offset pair with its own clocked tail
 * vhold above vcal speeds dip, as det above ref does
-* 4/0.5 on 60 uA gives about 75 mV of range over 0.15 V of hold at slow_cold
-XM5 dip vhold otail vss sg13_lv_nmos w=4u l=0.5u ng=2
-XM6 din vcal otail vss sg13_lv_nmos w=4u l=0.5u ng=2
+* 8/0.5 on 60 uA keeps the range per volt of hold as the input pair doubles
+XM5 dip vhold otail vss sg13_lv_nmos w=8u l=0.5u ng=4
+XM6 din vcal otail vss sg13_lv_nmos w=8u l=0.5u ng=4
 XMosw otail clkc otailm vss sg13_lv_nmos w=4u l=0.13u ng=2  $ a third of the mirror, small drop at 60 uA
 XMotail otailm vbt vss vss sg13_lv_nmos w=12u l=0.26u ng=6  $ 12 times the replica, about 60 uA
-XPotp otail clkc vrst vdd sg13_lv_pmos w=0.5u l=0.13u  $ half of XPtp for the smaller offset tail
+XPotp otail clkc vrst vdd sg13_lv_pmos w=1u l=0.13u  $ half of XPtp for the smaller offset tail
 
 * Di precharge, from the decision while the reset is closed
 XM3 dip clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XM4 din clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 
-* integration capacitance on Di, 120 fF, sets the integration time with the tail
-XCip dip vss cap_cmim w=9u l=9u
-XCin din vss cap_cmim w=9u l=9u
+* integration capacitance on Di, 63 fF beside the latch input gates
+* Smaller than before, because the latch input devices load each Di node too,
+* and the fall to the latch's parting point must fit 0.46 ns at slow_hot.
+XCip dip vss cap_cmim w=6.48u l=6.48u
+XCin din vss cap_cmim w=6.48u l=6.48u
 
-* kick match on ref, 120 fF against about 32 fF on det
+* kick match on ref, 120 fF against about 40 fF on det
 * The tail's fall at each compare couples the same charge into det and ref
-* through the pair, so det moved four times as far. 7 fF from the tail gives
-* ref about four times that charge, for no systematic offset at 30 fF.
-XCkt ref tail cap_cmim w=2.2u l=2.2u
+* through the pair, so det moved four times as far. 13 fF from the tail leaves
+* a balance of -25 to -3 mV over the corners at 30 fF, inside the offset
+* range. 10.5 fF and 12 fF centred it better, but a 0.25 mV compare then
+* went the wrong way at a slow corner.
+XCkt ref tail cap_cmim w=2.94u l=2.94u
 
 * latch, held low by the Di nodes until they fall
 * Minimum length throughout for regeneration speed, PMOS twice the NMOS.
-XMp7 lp ln latch vdd sg13_lv_pmos w=2u l=0.13u
-XMp8 ln lp latch vdd sg13_lv_pmos w=2u l=0.13u
-XMn7 lp ln vss vss sg13_lv_nmos w=1u l=0.13u
-XMn8 ln lp vss vss sg13_lv_nmos w=1u l=0.13u
-XMr1 lp dip vss vss sg13_lv_nmos w=1u l=0.13u
-XMr2 ln din vss vss sg13_lv_nmos w=1u l=0.13u
+* The 4 um input devices against a 4 um tail hold the latch until the Di
+* nodes are 0.5 to 0.7 V down, where the pre-amplifier's gain is 2.7 to 3.0.
+* The tail and the input devices fight until the latch parts, so a wider pair
+* of them costs crowbar current: 8 um tail and 6 um inputs drew 26 uW more.
+XMp7 lp ln latch vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMp8 ln lp latch vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMn7 lp ln vss vss sg13_lv_nmos w=2u l=0.13u
+XMn8 ln lp vss vss sg13_lv_nmos w=2u l=0.13u
+XMr1 lp dip vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMr2 ln din vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMlt latch clkcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * time-out, tips an undecided latch once both Di nodes are low

@@ -665,3 +665,156 @@ saved, and with the stream at reltol 1e-4 as well the CI run of 7d46b35 took
 about 534 CPU minutes (wake 232, offset 128, threshold 98). The budget cannot be met with 50 whole-pixel mismatch runs of some
 200 cycles each at this cost a time point, and the row stays open.
 
+
+Second comparator
+-----------------
+
+The comparator was reworked for noise. With the Di precharge term added to
+the comparator noise bench, the first comparator gave 604.6 to 967.7 uV
+(fast_hot worst), with the latch at 79 to 85 % of the noise power, because it
+parted when the Di nodes had fallen only 0.35 V, at a pre-amplifier gain of
+1.6 to 2.0. The reworked comparator has a 6/0.13 um input pair, an 8/0.5 um
+offset pair, 63 fF of cap_cmim on each Di node, 4 um latch input devices
+against a 4 um latch tail, and 13 fF of kick match. Its latch parts 0.43 to
+0.69 V down, at a gain of 2.7 to 3.2. Each design below was screened with
+``signoff sim`` on the schematic (comparator_noise and delay, and the
+whole-pixel benches where named). Attempts 1, 2, 3 and 5 were run before the Di
+precharge term joined the bench, so their figures lack it, about 10 % of the
+total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Noise at typ, slow_hot, fast_hot
+     - Delay at 1 mV, slow corners
+     - Outcome
+   * - 1. Di 216 fF, tail and offset tail doubled, 4 um pair, 2 um latch tail
+     - 432, 594, 424 uV
+     - 1.33 ns at slow_hot
+     - too slow, latch still 80 % of the power
+   * - 2. Latch tail from two PMOS gated by the Di nodes, which removes the
+       crowbar and holds the latch until the Di nodes fall
+     - 258, 363, 327 uV (best of eight sizings)
+     - 1.10 ns at slow_hot, 1.41 ns at slow_cold
+     - too slow at slow_cold, where the PMOS threshold keeps the latch off
+       until the Di nodes are 0.55 V down; at 1.08 V that is past the pair's
+       saturation
+   * - 3. 6 to 12 um latch input devices and a latch twice or four times as
+       wide
+     - 320 to 477 uV
+     - no value at slow_hot (the 0.25 mV compare)
+     - too slow
+   * - 4. 8 um latch tail and 6 um latch input devices
+     - 329, 420, 414 uV (with the Di term)
+     - 1.03 ns
+     - stream at typ 298.1 uW against 300 uW, see the crowbar note
+   * - 5. Attempt 4 with 80 fF on Di and 1.25 times the tail, or with 8 um
+       latch input devices
+     - 386 and 382 uV at slow_hot
+     - 1.03 ns at slow_hot
+     - 3 to 4 % for more power, not taken
+   * - Taken: 4 um latch tail and input devices, 13 fF kick match
+     - 336, 442, 434 uV (300 at fast_cold, 336 at slow_cold)
+     - 1.039 ns at slow_hot, 1.047 ns at slow_cold
+     - see the results table in the README
+
+The row stays open. The noise power of a comparator falls as 1/k when every
+current and capacitance in it is scaled by k at the same voltages, because
+the noise currents add in power and the signal currents add in amplitude,
+while the timing stays the same. The taken design needs k = (441.5/250)^2 =
+3.1 at slow_hot for 250 uV. Its comparator and its latch draw about 135 uW
+at typ (core 145.9 uW in the stream, less about 11 uW of bias and pump), so
+k = 3.1 would cost about 420 uW, above the 300 uW of the whole pixel. A
+longer integration at slow_hot is no way out either, because the delay there
+is 1.039 ns against the 1.1 ns that leaves room for extraction. Meeting
+250 uV at every corner needs a different pre-amplifier, for example one
+whose gm/Id rises during the integration, and a latch whose input stage
+integrates on its own capacitance.
+
+Total noise and the input pair's width
+--------------------------------------
+
+The noise model now measures each device's share of the capacitance on det
+and runs the model again for input pairs of 3 to 24 um with the tail
+current unchanged. At 125 C and 30 fF on the taken design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair width
+     - C_reset
+     - Comparator
+     - Total at slow_hot
+     - Total at typ
+     - Total at fast_hot
+   * - 3 um
+     - 37.09 fF
+     - 495.5 uV
+     - 151.7 e
+     - 158.5 e
+     - 161.0 e
+   * - 6 um (taken)
+     - 39.95 fF
+     - 441.5 uV
+     - 150.6 e
+     - 148.4 e
+     - 151.4 e
+   * - 9 um
+     - 42.81 fF
+     - 405.3 uV
+     - 151.6 e
+     - 146.1 e
+     - 151.2 e
+   * - 12 um
+     - 45.66 fF
+     - 379.2 uV
+     - 153.7 e
+     - 144.0 e
+     - 153.1 e
+   * - 24 um
+     - 57.03 fF
+     - 323.6 uV
+     - 167.0 e
+     - 163.7 e
+     - 164.4 e
+
+C_reset and the comparator are the slow_hot figures. The optimum is flat
+between 6 and 9 um, and 6 um is the fewest electrons at slow_hot, the worst
+corner. At 6 um det carries 9.95 fF of its own: the input pair 5.75 fF, the
+det switch 1.70 fF, the MOS capacitor 0.50 fF and the wire estimate 2.0 fF
+(``signoff sim`` noise_model at slow_hot and 125 C). The reset terms alone
+are 92.5 and 45.7 e, which leaves the comparator 45 e of the 110 e, about
+180 uV at 39.8 fF. That is 2.4 times less noise power than the taken
+comparator gives, so the row stays open with the same argument as the
+comparator row. Each attempt in the table above moved the total with the
+comparator: the first comparator gave 231.4 to 250.5 e, attempt 4 about
+149 e, and the taken design 148.4 to 151.4 e.
+
+Latch crowbar current
+---------------------
+
+Attempt 4 above raised the stream's power at typ from 250.5 to 298.1 uW, of
+which 41 uW was in the core. The clocked latch tail turns on at the rising
+edge while the latch input devices, held on by the Di nodes, still pull the
+latch nodes low, so the two fight until the latch parts. In the delay
+bench's fixture at typ (core, phase generator, output latch and reset pairs,
+40 to 60 ns) the supply gave 216.6 uW with the first comparator, 258.0 uW
+with the 8 um tail and 6 um inputs, and 232.3 uW with both at 4 um. The
+taken design has both at 4 um, and the stream at typ gave 271.7 uW with the
+core at 145.9 uW (``signoff sim`` stream at typ).
+
+Calibration outran the threshold staircase
+------------------------------------------
+
+With 14 fF of kick match the balance at slow_hot with 40 fF moved far enough
+that COARSE ended late, valid rose at cycle 143, and the threshold deck's
+staircase, which starts at cycle 126, read seven levels before it. The deck
+gave no figure. 13 fF moved valid to cycle 133, still too late, and 10.5 fF
+to cycle 110 with a threshold of 412.5 e, but with 10.5 or 12 fF the delay
+bench's 0.25 mV compare went the wrong way at a slow corner. The kick match
+is 13 fF, which gave valid at cycle 133 at slow_hot and 134 at slow_cold
+with 40 fF, and at cycle 93 at slow_hot with 20 fF. The threshold deck's
+staircase now starts at cycle 150. The stream, at 30 fF, still starts at
+cycle 126. It gave 100 of 100 at slow_cold with 13 fF and at typ with
+14 fF.
