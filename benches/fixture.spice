@@ -10,8 +10,8 @@
 Xrdet det det_side vrst_det rstb vdd vss reset_pair
 Xrref ref_side ref vrst rstb vdd vss reset_pair
 Xcore det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd vss core
-Xlatch outp outn hit vdd vss output_latch
-Xphase clk clk_en outp outn step_en pump_en clkc rstb step_hi pump vdd vss phase_gen
+Xlatch outp outn clear hit vdd vss output_latch
+Xphase clk clk_en outp outn step_en pump_en clkc rstb step_hi pump undecided clear vdd vss phase_gen
 
 * estimated wire loads, as in the pixel
 Cwdet det vss 2f
@@ -23,5 +23,7 @@ Cwpump pump vss 2f
 Cwoutp outp vss 2f
 Cwoutn outn vss 2f
 Cwhit hit vss 3f
+Cwundecided undecided vss 3f
+Cwclear clear vss 2f
 
 .ends fixture

@@ -47,7 +47,8 @@ Vstair vrst_det vrst PWL(0 0 11105.40n 0 11105.45n -1.0m 11109.40n -1.0m 11109.4
 + 11173.45n 0.7m 11177.40n 0.7m 11177.45n 0.8m 11181.40n 0.8m 11181.45n 0.9m 11185.40n 0.9m
 + 11185.45n 1.0m)
 Xfix det vrst_det vrst vcal ibias_pin clk_pin clk_en bias_en preset step_en pump_en coarse hit step_hi vdd 0 fixture
-Xseq clk_pin rst_n en hit bias_en clk_en pump_en coarse step_en valid cal_timeout preset vdd 0 sequencer
+* the sequencer reads the missing-decision flag inside the fixture
+Xseq clk_pin rst_n en hit xfix.undecided bias_en clk_en pump_en coarse step_en valid cal_timeout preset vdd 0 sequencer
 
 * threshold string, stepping into a detector of its own so that det sees no step
 Vtrim trim_s 0 {vdd}

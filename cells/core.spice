@@ -31,7 +31,9 @@ XNbooff vbo bias_enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XCkt kick vbt cap_cmim w=8u l=8u  $ 96 fF on about 0.2 pF of mirror gate, a 0.4 V lift
 XCkb kick vbo cap_cmim w=6u l=6u  $ 54 fF on about 0.11 pF of pump mirror gate, a 0.4 V lift
 
-Xcomp det ref vhold vcal vrst clkc outp outn vbt vdd vss comparator
+* comparator supply ammeter, apart from the pump and bias
+Vcomparator vdd vdd_comparator 0
+Xcomp det ref vhold vcal vrst clkc outp outn vbt vdd_comparator vss comparator
 Xpump vhold vcal hit pump coarse preset vbo vdd vss offset_pump
 
 .ends core

@@ -18,14 +18,14 @@ Vcore vdd vdd_core 0
 Voutput_latch vdd vdd_output_latch 0
 
 * wake sequencer
-Xseq clk rst_n en hit bias_en clk_en pump_en coarse step_en valid cal_timeout preset vdd_sequencer vss sequencer
+Xseq clk rst_n en hit undecided bias_en clk_en pump_en coarse step_en valid cal_timeout preset vdd_sequencer vss sequencer
 
 * analog blocks
-Xphase clk clk_en outp outn step_en pump_en clkc rstb step_hi pump vdd_phase_gen vss phase_gen
+Xphase clk clk_en outp outn step_en pump_en clkc rstb step_hi pump undecided clear vdd_phase_gen vss phase_gen
 Xreset det ref vrst rstb vdd_reset_pair vss reset_pair
 Xstep det vthr trim3 trim2 trim1 trim0 step_hi bias_en vdd_threshold_step vss threshold_step
 Xcore det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd_core vss core
-Xlatch outp outn hit vdd_output_latch vss output_latch
+Xlatch outp outn clear hit vdd_output_latch vss output_latch
 
 * estimated wire loads
 Cwdet det vss 2f
@@ -37,5 +37,7 @@ Cwpump pump vss 2f
 Cwoutp outp vss 2f
 Cwoutn outn vss 2f
 Cwhit hit vss 3f
+Cwundecided undecided vss 3f
+Cwclear clear vss 2f
 
 .ends pixel

@@ -7,10 +7,10 @@ module tb_wake_reset;
     localparam int TCLK = 4000;   // ps
 
     logic       clk = 1'b0;
-    logic       rst_n, en, hit;   // X at power-up
+    logic       rst_n, en, hit, undecided;   // X at power-up
     logic [7:0] out_bits;
     logic [7:0] unknown = 8'b0;   // bits seen X or Z after the release
-    wire  [3:0] in_bits = {hit, en, rst_n, clk};
+    wire  [4:0] in_bits = {undecided, hit, en, rst_n, clk};
 
     wake_sequencer dut (.in_bits(in_bits), .out_bits(out_bits));
 
@@ -27,7 +27,7 @@ module tb_wake_reset;
         // Power-up: inputs unknown, clock stopped, so every flop is X.
         #(3 * TCLK);
         $display("  power-up, rst_n X:      out_bits = %b", out_bits);
-        // Reset asserted with en low, hit left X.
+        // Reset asserted with en low, hit and undecided left X.
         rst_n = 1'b0;
         en    = 1'b0;
         #100;

@@ -8,10 +8,10 @@ module tb_wake_sequencer;
     localparam int M_OFF = 0, M_BIAS = 1, M_COARSE = 2, M_FINE = 3,
                    M_ARM = 4, M_RUN = 5, M_HALT = 6, M_BAD = 7;
 
-    logic       clk = 1'b0, en = 1'b0, hit = 1'b0;
+    logic       clk = 1'b0, en = 1'b0, hit = 1'b0, undecided = 1'b0;
     logic       rst_n;            // driven 0 at time 0: a negedge from X
     logic [7:0] out_bits;
-    wire  [3:0] in_bits = {hit, en, rst_n, clk};
+    wire  [4:0] in_bits = {undecided, hit, en, rst_n, clk};
 
     wake_sequencer dut (.in_bits(in_bits), .out_bits(out_bits));
 
@@ -71,6 +71,26 @@ module tb_wake_sequencer;
         end else begin
             k_coarse = 0;
             hit <= idle_toggle ? ~hit : hit_idle;
+        end
+    end
+
+    // ---- undecided driver -------------------------------------------------
+    // As in the phase generator: set when a compare starts, cleared by its
+    // decision, held while the clock is disabled. A compare runs in the mode
+    // that the edge at its start entered; one in miss_mode, while
+    // misses_left > 0, ends without a decision.
+    int miss_mode = -1;
+    int misses_left = 0;
+
+    always @(posedge clk) begin
+        int start_mode;
+        #100;
+        start_mode = decode(out_bits);
+        if (out_bits[1] === 1'b1) undecided <= 1'b1;
+        #1100;
+        if (out_bits[1] === 1'b1) begin
+            if (start_mode == miss_mode && misses_left > 0) misses_left--;
+            else undecided <= 1'b0;
         end
     end
 
@@ -143,6 +163,54 @@ module tb_wake_sequencer;
             if (mode != m) bad++;
         end
         check(bad == 0, $sformatf("%s: left %s in %0d of %0d cycles", what, mname(m), bad, n));
+    endtask
+
+    // STALL shows OFF's outputs with en high; the state register tells them apart.
+    localparam logic [2:0] S_STALL = 3'd7;
+
+    // The next compare that starts in mode m misses its decision. Within two
+    // edges the sequencer must be in STALL with valid low.
+    task automatic miss_in(input int m, input string what);
+        int n = 0;
+        miss_mode = m;
+        misses_left = 1;
+        while (misses_left > 0 && n < 300) begin
+            @(sampled);
+            n++;
+        end
+        check(misses_left == 0, $sformatf("%s: no compare started in %s", what, mname(m)));
+        miss_mode = -1;
+        // the missed compare started at the edge before the last sample
+        cycles(1);
+        check(dut.u_core.state == S_STALL,
+              $sformatf("%s: state %0d, not STALL, one edge after the missed compare",
+                        what, dut.u_core.state));
+        check(out_bits === 8'b0, $sformatf("%s: STALL outputs %b", what, out_bits));
+        $display("  %-28s STALL at %0t ps", what, $time);
+    endtask
+
+    // STALL already shows OFF's outputs, so wait on the state register itself.
+    task automatic wait_state(input logic [2:0] s, input int max_cycles, input string what);
+        int n = 0;
+        while (dut.u_core.state != s && n < max_cycles) begin
+            @(sampled);
+            n++;
+        end
+        check(dut.u_core.state == s, $sformatf("%s: state %0d not reached in %0d cycles",
+                                               what, s, max_cycles));
+    endtask
+
+    // Stay in STALL for n cycles, the mode clock quiet, valid low.
+    task automatic expect_stall(input int n, input string what);
+        int bad = 0;
+        int start_edges = mode_edges;
+        repeat (n) begin
+            @(sampled);
+            if (dut.u_core.state != S_STALL || out_bits !== 8'b0) bad++;
+        end
+        check(bad == 0, $sformatf("%s: left STALL in %0d of %0d cycles", what, bad, n));
+        check(mode_edges == start_edges, $sformatf("%s: mode clock ran %0d edges in STALL",
+                                                  what, mode_edges - start_edges));
     endtask
 
     // Set en mid-cycle and check the mode is reached within 4 cycles.
@@ -278,6 +346,87 @@ module tb_wake_sequencer;
         en_set(1'b0);
         wait_mode(M_OFF, 4, "en low in COARSE");
         expect_stay(M_OFF, 10, "OFF holds");
+
+        // 10. Missing decisions in BIAS are ignored: the tail bias may still settle.
+        chg = '{4, 7};
+        hit_idle = 1'b0;
+        miss_mode = M_BIAS;
+        misses_left = 8;
+        start_from_off("misses in BIAS");
+        expect_len(M_BIAS, 8, M_COARSE, "misses in BIAS");
+        check(misses_left == 0, $sformatf("misses in BIAS: %0d misses not used", misses_left));
+        miss_mode = -1;
+        expect_len(M_COARSE, 7, M_FINE, "misses in BIAS");
+        expect_len(M_FINE, 48, M_ARM, "misses in BIAS");
+        expect_len(M_ARM, 1, M_RUN, "misses in BIAS");
+
+        // 11. Missing decision in RUN: STALL, held with en high whatever hit and
+        //     the later compares do, left by en low, and valid back after a new rise.
+        expect_quiet(M_RUN, 20, "RUN before the miss");
+        miss_in(M_RUN, "miss in RUN");
+        idle_toggle = 1'b1;
+        expect_stall(100, "miss in RUN");
+        idle_toggle = 1'b0;
+        en_set(1'b0);
+        wait_state(3'd0, 4, "STALL, en low");
+        calibrate(2, 3, 1'b0, 1'b0, "after STALL, new en rise");
+        expect_quiet(M_RUN, 20, "RUN after STALL");
+
+        // 12. Missing decision in COARSE: STALL, not HALT, past COARSE's
+        //     limit. Left by rst_n low, then valid back.
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        chg = '{};
+        start_from_off("miss in COARSE");
+        wait_mode(M_COARSE, 10, "miss in COARSE");
+        cycles(5);
+        miss_in(M_COARSE, "miss in COARSE");
+        expect_stall(300, "miss in COARSE");
+        check(out_bits[6] === 1'b0, "miss in COARSE: cal_timeout set");
+        preset_must_be_0 = 1'b0;
+        @(posedge clk); #(TCLK / 2 + 300); rst_n = 1'b0;
+        #100;
+        check(out_bits === 8'b1000_0000,
+              $sformatf("rst_n low in STALL: out_bits %b", out_bits));
+        cycles(3);
+        @(posedge clk); #(TCLK / 2 + 300); rst_n = 1'b1;
+        chg = '{3, 5};
+        wait_mode(M_BIAS, 4, "release after STALL");
+        preset_must_be_0 = 1'b1;
+        expect_len(M_BIAS, 8, M_COARSE, "release after STALL");
+        expect_len(M_COARSE, 5, M_FINE, "release after STALL");
+        expect_len(M_FINE, 48, M_ARM, "release after STALL");
+        expect_len(M_ARM, 1, M_RUN, "release after STALL");
+
+        // 13. Missing decision in FINE and in ARM: STALL.
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        chg = '{2, 3};
+        start_from_off("miss in FINE");
+        wait_mode(M_FINE, 20, "miss in FINE");
+        cycles(10);
+        miss_in(M_FINE, "miss in FINE");
+        expect_stall(20, "miss in FINE");
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        start_from_off("miss in ARM");
+        miss_in(M_ARM, "miss in ARM");
+        expect_stall(20, "miss in ARM");
+
+        // 14. Missing decision in HALT: HALT holds, cal_timeout stays.
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        chg = '{};
+        start_from_off("miss in HALT");
+        expect_len(M_BIAS, 8, M_COARSE, "miss in HALT");
+        expect_len(M_COARSE, 256, M_HALT, "miss in HALT");
+        miss_mode = M_HALT;
+        misses_left = 5;
+        expect_quiet(M_HALT, 20, "HALT with missing decisions");
+        check(misses_left == 0, "miss in HALT: misses not used");
+        miss_mode = -1;
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

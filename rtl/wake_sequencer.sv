@@ -11,6 +11,7 @@ module wake_sequencer_core #(
     input  logic rst_n,
     input  logic en,
     input  logic hit,
+    input  logic undecided,
     output logic bias_en,
     output logic clk_en,
     output logic pump_en,
@@ -28,7 +29,8 @@ module wake_sequencer_core #(
         S_FINE   = 3'd3,
         S_ARM    = 3'd4,
         S_RUN    = 3'd5,
-        S_HALT   = 3'd6
+        S_HALT   = 3'd6,
+        S_STALL  = 3'd7
     } state_t;
 
     state_t     state, state_nx;
@@ -62,10 +64,13 @@ module wake_sequencer_core #(
         end
     end
 
-    // Gate the mode clock in RUN and HALT
-    // Nothing but en can leave these modes, and the en synchroniser keeps the
-    // free clock, so the mode registers stop toggling while the pixel runs.
-    assign gate_open = !((state == S_RUN || state == S_HALT) && en_s);
+    // Gate the mode clock in RUN, HALT and STALL
+    // Nothing but en can leave HALT and STALL, and nothing but en or a missing
+    // decision can leave RUN. The en synchroniser keeps the free clock, and
+    // undecided only moves while clk is high, when the gate latch holds, so the
+    // mode registers stop toggling while the pixel runs.
+    assign gate_open = !(((state == S_RUN && !undecided) || state == S_HALT
+                          || state == S_STALL) && en_s);
 
     always_latch begin
         if (!clk) gate_latch = gate_open;
@@ -105,11 +110,18 @@ module wake_sequencer_core #(
                 S_FINE: begin
                     if (cnt == 8'(FINE_CYCLES - 1)) state_nx = S_ARM;
                 end
-                S_ARM:  state_nx = S_RUN;
-                S_RUN:  state_nx = S_RUN;
-                S_HALT: state_nx = S_HALT;
+                S_ARM:   state_nx = S_RUN;
+                S_RUN:   state_nx = S_RUN;
+                S_HALT:  state_nx = S_HALT;
+                S_STALL: state_nx = S_STALL;
                 default: state_nx = S_OFF;
             endcase
+
+            // A compare without a decision stops calibration or RUN for good.
+            // BIAS is left out because the tail bias may still be settling there.
+            if (undecided && (state == S_COARSE || state == S_FINE
+                              || state == S_ARM || state == S_RUN))
+                state_nx = S_STALL;
         end
 
         if (state_nx != state) begin
@@ -117,7 +129,8 @@ module wake_sequencer_core #(
             have_prev_nx  = 1'b0;
             one_change_nx = 1'b0;
         end
-        if (state_nx == S_RUN || state_nx == S_HALT || state_nx == S_OFF)
+        if (state_nx == S_RUN || state_nx == S_HALT || state_nx == S_STALL
+            || state_nx == S_OFF)
             cnt_nx = 8'd0;
     end
 
@@ -142,8 +155,8 @@ module wake_sequencer_core #(
             prev_hit    <= prev_hit_nx;
             have_prev   <= have_prev_nx;
             one_change  <= one_change_nx;
-            bias_en     <= (state_nx != S_OFF);
-            clk_en      <= (state_nx != S_OFF);
+            bias_en     <= (state_nx != S_OFF) && (state_nx != S_STALL);
+            clk_en      <= (state_nx != S_OFF) && (state_nx != S_STALL);
             pump_en     <= (state_nx == S_COARSE) || (state_nx == S_FINE);
             coarse      <= (state_nx == S_COARSE);
             step_en     <= (state_nx == S_ARM) || (state_nx == S_RUN)
@@ -157,7 +170,7 @@ endmodule
 
 // Pack the ports into one input and one output vector, as d_cosim needs.
 module wake_sequencer (
-    input  logic [3:0] in_bits,
+    input  logic [4:0] in_bits,
     output logic [7:0] out_bits
 );
 
@@ -166,6 +179,7 @@ module wake_sequencer (
         .rst_n       (in_bits[1]),
         .en          (in_bits[2]),
         .hit         (in_bits[3]),
+        .undecided   (in_bits[4]),
         .bias_en     (out_bits[0]),
         .clk_en      (out_bits[1]),
         .pump_en     (out_bits[2]),
