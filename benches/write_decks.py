@@ -15,11 +15,21 @@ RESET_NS = 100
 ENABLE_CYCLES = 3
 FINE_FIRST_CYCLE = 40  # en at cycle 28, then synchroniser, eight BIAS and two COARSE cycles
 BLOCKS = ["reset_pair", "threshold_step", "core", "output_latch", "phase_gen", "sequencer_buffers"]
+INNER_BLOCKS = [("comparator", "v.xpixel.xcore.vcomparator")]
 REFERENCES = [("vrst", "Vrst", 0.9), ("vcal", "Vcal", 0.8), ("vthr", "Vthr", 1.0)]
-METERS = [("vdd", "Vdd")] + [(block, f"v.xpixel.v{block}") for block in BLOCKS]
+METERS = [("vdd", "Vdd")] + [(block, f"v.xpixel.v{block}") for block in BLOCKS] + INNER_BLOCKS
 METERS += [(name, source) for name, source, _ in REFERENCES]
 SAVED = ["v(clk_s)", "v(hit)", "v(valid)"]
 TMAX = "1n"
+
+# Missing-decision benches: the cycle whose low phase shorts the tail bias, and
+# the first edge that can show cal_timeout, one after the 256th COARSE cycle.
+SHORT_CYCLE = 110
+SHORT_READS = 4
+SHORT_WINDOW = 10
+COARSE_FIRST_CYCLE = 39  # en at cycle 28, two synchroniser edges, one to leave OFF, eight BIAS cycles
+TIMEOUT_CYCLE = COARSE_FIRST_CYCLE + 256 + 1
+TIMEOUT_READS = 5
 
 
 def prbs7(seed, count):
@@ -53,7 +63,7 @@ def pulse(name, cycle, electrons, share):
     return f"I{name} det 0 PULSE(0 {amps:.6g} {{{start}}} 100p 100p 900p 1)"
 
 
-def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, precise_cycle=None, precise_reason=()):
+def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, precise_cycle=None, precise_reason=(), ibias="ibias"):
     lines = [
         title,
         f"* Written by benches/write_decks.py ({origin}); edit the writer, not this file.",
@@ -82,7 +92,7 @@ def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, precise_cycle=N
         "",
         *sources,
         "",
-        "Xpixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr ibias hit valid cal_timeout vdd 0 pixel",
+        f"Xpixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr {ibias} hit valid cal_timeout vdd 0 pixel",
         "",
         "* next-stage loads",
         "Xlhit hit_l hit vddb 0 sg13g2_buf_1",
@@ -145,7 +155,7 @@ def charge_meters():
 def power_lines(start, stop):
     """Average power of each block and reference over the stream."""
     lines = [
-        "* power over the stream by block, with the references and the bias current",
+        "* power over the stream by block, the comparator within the core, with the references and the bias current",
         "* The sequencer's flip-flops run in d_cosim and draw no current, so only its buffers count.",
         f"let from = {start}",
         f"let to = {stop}",
@@ -158,14 +168,16 @@ def power_lines(start, stop):
         ]
     for name, _ in METERS:
         lines.append(f"let i_{name} = 1n*(q_{name}_to - q_{name}_from)/(to - from)")
-    for block in BLOCKS:
+    for block in BLOCKS + [name for name, _ in INNER_BLOCKS]:
         lines.append(f"let power_{block}_uw = 1e6*i_{block}*vsupply")
     for name, _, level in REFERENCES:
         lines.append(f"let power_{name}_uw = -1e6*i_{name}*{level}")
     lines += [
         "let power_ibias_uw = 1e6*2u*vsupply",
         "let power_uw = -1e6*i_vdd*vsupply + " + " + ".join(f"power_{name}_uw" for name, _, _ in REFERENCES) + " + power_ibias_uw",
-        "print " + " ".join(f"power_{name}_uw" for name in BLOCKS + [name for name, _, _ in REFERENCES] + ["ibias"]) + " power_uw",
+        "* the comparator is part of the core and is not added again",
+        "print " + " ".join(f"power_{name}_uw" for name in BLOCKS + [name for name, _ in INNER_BLOCKS]
+                            + [name for name, _, _ in REFERENCES] + ["ibias"]) + " power_uw",
         "",
     ]
     return lines
@@ -183,6 +195,18 @@ def first_valid(stop_cycle):
         "    let valid_cycle = k",
         "  end",
         "  let k = k + 1",
+        "end",
+    ]
+
+
+def reached(stop_cycle):
+    """Quit when the run broke off before its last cycle."""
+    return [
+        "* a run that broke off leaves no cycles to count, so it must fail",
+        "let reached = time[length(time) - 1]",
+        f"if reached lt {4 * stop_cycle - 1}n",
+        "  echo run broke off at $&reached s",
+        "  quit 1",
         "end",
     ]
 
@@ -331,7 +355,95 @@ def threshold_deck():
     return lines
 
 
-DECKS = {"stream": lambda: stream_deck(0), "threshold": threshold_deck}
+def tail_short_deck():
+    first = SHORT_CYCLE - SHORT_READS - 1
+    pattern = {first + k: k % 2 for k in range(SHORT_READS)}
+    pattern.update({cycle: 1 for cycle in range(SHORT_CYCLE - 1, SHORT_CYCLE + SHORT_WINDOW + 2)})
+    stop = SHORT_CYCLE + SHORT_WINDOW + 3
+    sources = [
+        f"* tail bias shorted to ground in the low phase of cycle {SHORT_CYCLE}, after valid has risen",
+        "* The switch is the bench's, a kit NMOS on the core's vbt node, so the next compare has no tail current.",
+        f"Vshort short_s 0 PWL(0 0 {{{SHORT_CYCLE}*tclk+0.75*tclk}} 0 {{{SHORT_CYCLE}*tclk+0.75*tclk+50p}} {{vdd}})",
+        "Xbshort short short_s vddb 0 sg13g2_buf_1",
+        "XMshort xpixel.xcore.vbt short 0 0 sg13_lv_nmos w=2u l=0.13u",
+        "",
+        f"* 1000 e hits: every other window up to cycle {SHORT_CYCLE - 2}, then every window",
+        *[pulse(f"hit{cycle}", cycle, 1000, 0.5) for cycle, bit in sorted(pattern.items()) if bit],
+    ]
+    lines = pixel_bench("kutter-spark tail bias short", "missing decision", sources, stop)
+    window = [cycle for cycle in sorted(pattern) if cycle < SHORT_CYCLE - 1]
+    lines += [
+        *reached(stop),
+        *sampled(),
+        f"* reads of windows {window[0]} to {SHORT_CYCLE - 1}, before the short reaches a compare",
+        "compose expect values " + " ".join(str(pattern[cycle]) for cycle in range(window[0], SHORT_CYCLE)),
+        "let correct_before = 0",
+        "let k = 0",
+        f"while k lt {SHORT_CYCLE - window[0]}",
+        *sample_at(f"{window[0]}+k"),
+        "  if good and (seen = expect[k])",
+        "    let correct_before = correct_before + 1",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        "",
+        f"* window {SHORT_CYCLE} is the first that a compare without tail current reads",
+        "let hits_after = 0",
+        "let valid_after = 0",
+        "let k = 0",
+        f"while k lt {SHORT_WINDOW}",
+        *sample_at(f"{SHORT_CYCLE}+k"),
+        "  let hits_after = hits_after + seen",
+        "  let valid_after = valid_after + good",
+        "  let k = k + 1",
+        "end",
+        *first_valid(SHORT_CYCLE),
+        "print valid_cycle correct_before hits_after valid_after",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def ibias_open_deck():
+    stop = TIMEOUT_CYCLE + TIMEOUT_READS + 1
+    sources = [
+        "* ibias left open: the pixel's pin has no connection, so the pump has no current",
+        "* and COARSE cannot end before its limit.",
+    ]
+    saved = SAVED + ["v(cal_timeout)"]
+    lines = pixel_bench("kutter-spark ibias open", "COARSE limit", sources, stop, saved, ibias="ibias_open")
+    lines += [
+        *reached(stop),
+        "linearize v(hit) v(valid) v(cal_timeout)",
+        "let step = time[1] - time[0]",
+        "",
+        "* cal_timeout and valid at every rising edge of the run",
+        f"let timeout_cycle = {stop}",
+        "let timeout_reads = 0",
+        "let valid_reads = 0",
+        "let k = 0",
+        f"while k lt {stop}",
+        "  let at = floor(k*$period/step + 0.5)",
+        "  let timed_out = v(cal_timeout)[at] gt 0.6",
+        f"  if timed_out and (timeout_cycle = {stop})",
+        "    let timeout_cycle = k",
+        "  end",
+        f"  if k ge {TIMEOUT_CYCLE}",
+        "    let timeout_reads = timeout_reads + timed_out",
+        "  end",
+        "  let valid_reads = valid_reads + (v(valid)[at] gt 0.6)",
+        "  let k = k + 1",
+        "end",
+        "print timeout_cycle timeout_reads valid_reads",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+DECKS = {"stream": lambda: stream_deck(0), "threshold": threshold_deck, "tail_short": tail_short_deck,
+         "ibias_open": ibias_open_deck}
 
 
 def main():

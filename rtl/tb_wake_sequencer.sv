@@ -168,8 +168,8 @@ module tb_wake_sequencer;
     // STALL shows OFF's outputs with en high; the state register tells them apart.
     localparam logic [2:0] S_STALL = 3'd7;
 
-    // The next compare that starts in mode m misses its decision. Within two
-    // edges the sequencer must be in STALL with valid low.
+    // The next compare that starts in mode m misses its decision. valid must be
+    // low before the next rising edge, and the sequencer in STALL after it.
     task automatic miss_in(input int m, input string what);
         int n = 0;
         miss_mode = m;
@@ -180,6 +180,9 @@ module tb_wake_sequencer;
         end
         check(misses_left == 0, $sformatf("%s: no compare started in %s", what, mname(m)));
         miss_mode = -1;
+        // valid is low before the edge that would report the missed compare
+        #(TCLK / 2 - 300);
+        check(out_bits[5] === 1'b0, $sformatf("%s: valid high after the missed compare", what));
         // the missed compare started at the edge before the last sample
         cycles(1);
         check(dut.u_core.state == S_STALL,

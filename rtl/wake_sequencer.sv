@@ -40,6 +40,8 @@ module wake_sequencer_core #(
     logic       one_change, one_change_nx;
     logic       en_meta, en_s;        // en synchroniser
     logic       pre_meta;             // preset release chain
+    logic       missed;               // undecided at the last falling edge
+    logic       valid_q;
     logic       gate_open, gate_latch, mode_clk;
 
     // en synchroniser; cleared by rst_n so the release of rst_n is safe.
@@ -64,12 +66,22 @@ module wake_sequencer_core #(
         end
     end
 
+    // Sample the phase generator's flag at the falling edge
+    // undecided is steady there: it fell with the decision, or has been high
+    // since the compare started. valid falls on it at once, so the window that
+    // the compare without a decision read is never reported with valid high.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) missed <= 1'b0;
+        else        missed <= undecided;
+    end
+
+    assign valid = valid_q && !missed;
+
     // Gate the mode clock in RUN, HALT and STALL
     // Nothing but en can leave HALT and STALL, and nothing but en or a missing
-    // decision can leave RUN. The en synchroniser keeps the free clock, and
-    // undecided only moves while clk is high, when the gate latch holds, so the
-    // mode registers stop toggling while the pixel runs.
-    assign gate_open = !(((state == S_RUN && !undecided) || state == S_HALT
+    // decision can leave RUN. The en synchroniser and the flag sampler keep the
+    // free clock, so the mode registers stop toggling while the pixel runs.
+    assign gate_open = !(((state == S_RUN && !missed) || state == S_HALT
                           || state == S_STALL) && en_s);
 
     always_latch begin
@@ -119,8 +131,8 @@ module wake_sequencer_core #(
 
             // A compare without a decision stops calibration or RUN for good.
             // BIAS is left out because the tail bias may still be settling there.
-            if (undecided && (state == S_COARSE || state == S_FINE
-                              || state == S_ARM || state == S_RUN))
+            if (missed && (state == S_COARSE || state == S_FINE
+                           || state == S_ARM || state == S_RUN))
                 state_nx = S_STALL;
         end
 
@@ -147,7 +159,7 @@ module wake_sequencer_core #(
             pump_en     <= 1'b0;
             coarse      <= 1'b0;
             step_en     <= 1'b0;
-            valid       <= 1'b0;
+            valid_q     <= 1'b0;
             cal_timeout <= 1'b0;
         end else begin
             state       <= state_nx;
@@ -161,7 +173,7 @@ module wake_sequencer_core #(
             coarse      <= (state_nx == S_COARSE);
             step_en     <= (state_nx == S_ARM) || (state_nx == S_RUN)
                            || (state_nx == S_HALT);
-            valid       <= (state_nx == S_RUN);
+            valid_q     <= (state_nx == S_RUN);
             cal_timeout <= (state_nx == S_HALT);
         end
     end

@@ -2,6 +2,7 @@
 
 import pathlib
 import re
+import subprocess
 import sys
 
 import pytest
@@ -131,3 +132,142 @@ def test_valid_cycle_defaults_to_the_stop():
     lines = write_decks.first_valid(240)
     assert lines[1] == "let valid_cycle = 240"
     assert "while k lt 240" in lines
+
+
+def test_comparator_is_metered_apart_from_its_core():
+    core = (write_decks.HERE.parent / "cells" / "core.spice").read_text()
+    assert "Vcomparator vdd vdd_comparator 0" in core
+    assert re.search(r"^Xcomp .* vdd_comparator vss comparator$", core, re.MULTILINE)
+    lines = write_decks.stream_deck(0)
+    assert "Fq_comparator 0 q_comparator v.xpixel.xcore.vcomparator 1" in lines
+    printed = next(line for line in lines if line.startswith("print power_"))
+    assert "power_comparator_uw" in printed.split() and "power_phase_gen_uw" in printed.split()
+    total = next(line for line in lines if line.startswith("let power_uw = "))
+    assert "comparator" not in total
+
+
+def test_reached_quits_short_of_the_last_cycle():
+    lines = write_decks.reached(100)
+    assert "if reached lt 399n" in lines
+    assert "  quit 1" in lines
+
+
+def test_tail_short_deck_shorts_vbt_in_the_low_phase():
+    lines = write_decks.tail_short_deck()
+    switch = next(line for line in lines if line.startswith("XMshort "))
+    assert switch.split()[1:4] == ["xpixel.xcore.vbt", "short", "0"]
+    drive = next(line for line in lines if line.startswith("Vshort "))
+    assert f"{{{write_decks.SHORT_CYCLE}*tclk+0.75*tclk}}" in drive
+    hits = {int(line.split()[0][4:]) for line in lines if line.startswith("Ihit")}
+    assert set(range(write_decks.SHORT_CYCLE - 1, write_decks.SHORT_CYCLE + write_decks.SHORT_WINDOW)) <= hits
+    expect = next(line for line in lines if line.startswith("compose expect values")).split()[3:]
+    first = write_decks.SHORT_CYCLE - len(expect)
+    assert expect == [str(int(first + k in hits)) for k in range(len(expect))]
+    assert "0" in expect and "1" in expect
+
+
+def test_ibias_open_deck_leaves_the_pin_open():
+    lines = write_decks.ibias_open_deck()
+    pixel = next(line for line in lines if line.startswith("Xpixel "))
+    assert pixel.split()[12] == "ibias_open"
+    assert sum("ibias_open" in line.split() for line in lines if not line.startswith("*")) == 1
+    # HALT is entered at the edge after the 256th COARSE cycle and shows one edge later
+    assert write_decks.TIMEOUT_CYCLE == write_decks.COARSE_FIRST_CYCLE + 257
+    assert write_decks.COARSE_FIRST_CYCLE < write_decks.FINE_FIRST_CYCLE
+    stop = write_decks.TIMEOUT_CYCLE + write_decks.TIMEOUT_READS + 1
+    assert f".tran 100p {{{stop}*tclk}} 0 1n uic" in lines
+
+
+# ---- the decks' counting code on known waveforms ---------------------------
+
+def mock_run(deck, levels, cycles, tmp_path):
+    """Run the deck's control code on square waves that hold levels[name][k] at edge k."""
+    control = deck[deck.index(".control"):]
+    lines = ["mock of a pixel bench", "Vclk clk_s 0 PULSE(0 1.2 0 30p 30p 1.97n 4n)"]
+    for name, values in levels.items():
+        points = ["0 0"]
+        for k, value in enumerate(values):
+            points.append(f"{4 * k - 2.5 + 0.01:.2f}n {1.2 * value}" if k else f"0.01n {1.2 * value}")
+            points.append(f"{4 * k + 1.5:.2f}n {1.2 * value}")
+        lines.append(f"V{name} {name} 0 PWL({' '.join(points[1:])})")
+    lines += [f".tran 100p {4 * cycles}n 0 1n", *control]
+    path = tmp_path / "mock.sp"
+    path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    figures = {name: float(value) for name, value in figures.items()}
+    if re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
+        figures["errors"] = 1
+    return result.returncode, figures
+
+
+def tail_short_levels(fixed):
+    short, window = write_decks.SHORT_CYCLE, write_decks.SHORT_WINDOW
+    cycles = short + window + 3
+    deck = write_decks.tail_short_deck()
+    expect = [int(v) for v in next(line for line in deck if line.startswith("compose expect")).split()[3:]]
+    first = short - len(expect)
+    hit = [0] * cycles
+    for k, bit in enumerate(expect):
+        hit[first + k + 2] = bit
+    valid = [int(k >= 90) for k in range(cycles)]
+    for k in range(short + 2, cycles):
+        hit[k] = 0 if fixed else 1
+        valid[k] = 0 if fixed else 1
+    return deck, {"hit": hit, "valid": valid}, cycles
+
+
+def test_tail_short_counts_known_waveforms(tmp_path):
+    deck, levels, cycles = tail_short_levels(fixed=True)
+    code, figures = mock_run(deck, levels, cycles, tmp_path)
+    assert code == 0 and "errors" not in figures
+    assert figures["correct_before"] == 5
+    assert figures["hits_after"] == 0 and figures["valid_after"] == 0
+    assert figures["valid_cycle"] == 90
+
+
+def test_tail_short_counts_a_stuck_hit(tmp_path):
+    deck, levels, cycles = tail_short_levels(fixed=False)
+    code, figures = mock_run(deck, levels, cycles, tmp_path)
+    assert code == 0
+    assert figures["hits_after"] == write_decks.SHORT_WINDOW
+    assert figures["valid_after"] == write_decks.SHORT_WINDOW
+
+
+def test_tail_short_fails_on_a_short_run(tmp_path):
+    deck, levels, cycles = tail_short_levels(fixed=True)
+    code, figures = mock_run(deck, levels, cycles - 5, tmp_path)
+    assert code != 0 or "hits_after" not in figures
+
+
+def test_tail_short_without_hit_errs_and_fails_before(tmp_path):
+    deck, levels, cycles = tail_short_levels(fixed=True)
+    del levels["hit"]
+    code, figures = mock_run(deck, levels, cycles, tmp_path)
+    assert code != 0 or figures.get("errors") == 1
+    assert figures.get("correct_before") != 5
+
+
+def test_ibias_open_fails_on_a_short_run(tmp_path):
+    cycles = write_decks.TIMEOUT_CYCLE + write_decks.TIMEOUT_READS + 1
+    levels = {"hit": [0] * cycles, "valid": [0] * cycles, "cal_timeout": [1] * cycles}
+    code, figures = mock_run(write_decks.ibias_open_deck(), levels, cycles - 10, tmp_path)
+    assert code != 0 or "timeout_reads" not in figures
+
+
+def test_ibias_open_counts_known_waveforms(tmp_path):
+    cycles = write_decks.TIMEOUT_CYCLE + write_decks.TIMEOUT_READS + 1
+    deck = write_decks.ibias_open_deck()
+    timeout = [int(k >= write_decks.TIMEOUT_CYCLE + 1) for k in range(cycles)]
+    code, figures = mock_run(deck, {"hit": [0] * cycles, "valid": [0] * cycles, "cal_timeout": timeout},
+                             cycles, tmp_path)
+    assert code == 0 and "errors" not in figures
+    assert figures["timeout_cycle"] == write_decks.TIMEOUT_CYCLE + 1
+    assert figures["timeout_reads"] == write_decks.TIMEOUT_READS
+    assert figures["valid_reads"] == 0
+    # valid high for three edges and a late time-out
+    valid = [int(100 <= k < 103) for k in range(cycles)]
+    late = [int(k >= cycles - 2) for k in range(cycles)]
+    code, figures = mock_run(deck, {"hit": [0] * cycles, "valid": valid, "cal_timeout": late}, cycles, tmp_path)
+    assert figures["valid_reads"] == 3
+    assert figures["timeout_reads"] == 2
