@@ -13,14 +13,13 @@ Xenb   en_b   clk_en vdd vss sg13g2_inv_1
 * det and ref early in the reset. clk_gate, a lightly loaded copy of rstb,
 * then holds it low once the comparator outputs return.
 Xgate  clk_gate q clk en_b vdd vss sg13g2_a21oi_1
-XPgc   ckn    clk vdd vdd sg13_lv_pmos w=2u l=0.13u  $ ckn rises with the clock edge into the clkc driver
+XPgc   ckn    clk vdd vdd sg13_lv_pmos w=2u l=0.13u  $ ckn rises with the clock edge into the inv_8
 XPgg   ckn    clk_gate vdd vdd sg13_lv_pmos w=1u l=0.13u
 XPgd   ckn    sd_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 XNgc   ckn    clk ngc vss sg13_lv_nmos w=4u l=0.13u ng=2  $ three in series, each twice the PMOS, for equal edges
 XNgg   ngc    clk_gate ngd vss sg13_lv_nmos w=4u l=0.13u ng=2
 XNgd   ngd    sd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XPdrv  clkc   ckn vdd vdd sg13_lv_pmos w=8.96u l=0.13u ng=8  $ the inv_8's PMOS, for the edge that starts the compare
-XNdrv  clkc   ckn vss vss sg13_lv_nmos w=3u l=0.13u ng=4  $ half the inv_8's NMOS: the fall, at the decision, sets no delay, and ckn carries less
+Xdrv   clkc   ckn vdd vss sg13g2_inv_8
 
 * decision, from either comparator output
 * The comparator tips its own latch once both Di nodes are low, so no
