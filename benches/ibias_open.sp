@@ -23,6 +23,11 @@ Rtrim2 0 trim2 1k
 Rtrim1 0 trim1 1k
 Rtrim0 0 trim0 1k
 
+* abstol 1e-11 lets the slow_hot run past 361 ns, where it stopped with a time step too
+* small at the default. Such stops fall where an event of the co-simulation meets an
+* analog edge, and a co-simulation delay of 140 ps or reltol 8e-4 also moved it.
+.options abstol=1e-11
+
 * ibias left open: the pixel's pin has no connection, so the pump has no current
 * and COARSE cannot end before its limit.
 
@@ -69,7 +74,7 @@ while k lt 302
   if timed_out and (timeout_cycle = 302)
     let timeout_cycle = k
   end
-  if k ge 296
+  if (k ge 296) and (k lt 301)
     let timeout_reads = timeout_reads + timed_out
   end
   let valid_reads = valid_reads + (v(valid)[at] gt 0.6)

@@ -23,6 +23,11 @@ Rtrim2 0 trim2 1k
 Rtrim1 0 trim1 1k
 Rtrim0 0 trim0 1k
 
+* abstol 1e-11 lets the slow_hot run past 361 ns, where it stopped with a time step too
+* small at the default. Such stops fall where an event of the co-simulation meets an
+* analog edge, and a co-simulation delay of 140 ps or reltol 8e-4 also moved it.
+.options abstol=1e-11
+
 * tail bias shorted to ground in the low phase of cycle 110, after valid has risen
 * The switch is the bench's, a kit NMOS on the core's vbt node, so the next compare has no tail current.
 Vshort short_s 0 PWL(0 0 {110*tclk+0.75*tclk} 0 {110*tclk+0.75*tclk+50p} {vdd})

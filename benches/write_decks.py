@@ -42,6 +42,15 @@ def prbs7(seed, count):
     return bits
 
 
+STEP_STOPS = [
+    "* abstol 1e-11 lets the slow_hot run past 361 ns, where it stopped with a time step too",
+    "* small at the default. Such stops fall where an event of the co-simulation meets an",
+    "* analog edge, and a co-simulation delay of 140 ps or reltol 8e-4 also moved it.",
+    ".options abstol=1e-11",
+    "",
+]
+
+
 def stream_pattern(first_bit):
     bits = prbs7(STREAM_SEED, STREAM_CYCLES)
     bits[0] = first_bit
@@ -228,11 +237,7 @@ def sample_at(cycle_expression):
 def stream_deck(first_bit, hold=None):
     bits, shares = stream_pattern(first_bit), jitter(STREAM_CYCLES)
     sources = [
-        "* abstol 1e-11 lets the slow_hot run past 361 ns, where it stopped with a time step too",
-        "* small at the default. Such stops fall where an event of the co-simulation meets an",
-        "* analog edge, and a co-simulation delay of 140 ps or reltol 8e-4 also moved it.",
-        ".options abstol=1e-11",
-        "",
+        *STEP_STOPS,
         f"* hits of 1000 e in a pseudo-random pattern from cycle {RUN_CYCLE}",
     ]
     if hold is not None:
@@ -361,6 +366,7 @@ def tail_short_deck():
     pattern.update({cycle: 1 for cycle in range(SHORT_CYCLE - 1, SHORT_CYCLE + SHORT_WINDOW + 2)})
     stop = SHORT_CYCLE + SHORT_WINDOW + 3
     sources = [
+        *STEP_STOPS,
         f"* tail bias shorted to ground in the low phase of cycle {SHORT_CYCLE}, after valid has risen",
         "* The switch is the bench's, a kit NMOS on the core's vbt node, so the next compare has no tail current.",
         f"Vshort short_s 0 PWL(0 0 {{{SHORT_CYCLE}*tclk+0.75*tclk}} 0 {{{SHORT_CYCLE}*tclk+0.75*tclk+50p}} {{vdd}})",
@@ -408,6 +414,7 @@ def tail_short_deck():
 def ibias_open_deck():
     stop = TIMEOUT_CYCLE + TIMEOUT_READS + 1
     sources = [
+        *STEP_STOPS,
         "* ibias left open: the pixel's pin has no connection, so the pump has no current",
         "* and COARSE cannot end before its limit.",
     ]
@@ -429,7 +436,7 @@ def ibias_open_deck():
         f"  if timed_out and (timeout_cycle = {stop})",
         "    let timeout_cycle = k",
         "  end",
-        f"  if k ge {TIMEOUT_CYCLE}",
+        f"  if (k ge {TIMEOUT_CYCLE}) and (k lt {TIMEOUT_CYCLE + TIMEOUT_READS})",
         "    let timeout_reads = timeout_reads + timed_out",
         "  end",
         "  let valid_reads = valid_reads + (v(valid)[at] gt 0.6)",

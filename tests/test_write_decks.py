@@ -58,6 +58,11 @@ def test_jitter_inside_window():
     assert len(set(shares)) > 4
 
 
+def test_pixel_benches_share_the_time_step_option():
+    for lines in (write_decks.stream_deck(0), write_decks.tail_short_deck(), write_decks.ibias_open_deck()):
+        assert lines.count(".options abstol=1e-11") == 1
+
+
 def test_stream_deck_counts_every_hit():
     lines = write_decks.stream_deck(0)
     hits = [line for line in lines if line.startswith("Ihit")]
@@ -258,16 +263,17 @@ def test_ibias_open_fails_on_a_short_run(tmp_path):
 def test_ibias_open_counts_known_waveforms(tmp_path):
     cycles = write_decks.TIMEOUT_CYCLE + write_decks.TIMEOUT_READS + 1
     deck = write_decks.ibias_open_deck()
-    timeout = [int(k >= write_decks.TIMEOUT_CYCLE + 1) for k in range(cycles)]
+    timeout = [int(k >= write_decks.TIMEOUT_CYCLE) for k in range(cycles)]
     code, figures = mock_run(deck, {"hit": [0] * cycles, "valid": [0] * cycles, "cal_timeout": timeout},
                              cycles, tmp_path)
     assert code == 0 and "errors" not in figures
-    assert figures["timeout_cycle"] == write_decks.TIMEOUT_CYCLE + 1
+    assert figures["timeout_cycle"] == write_decks.TIMEOUT_CYCLE
     assert figures["timeout_reads"] == write_decks.TIMEOUT_READS
     assert figures["valid_reads"] == 0
-    # valid high for three edges and a late time-out
+    # valid high for three edges and a time-out two edges late
     valid = [int(100 <= k < 103) for k in range(cycles)]
-    late = [int(k >= cycles - 2) for k in range(cycles)]
+    late = [int(k >= write_decks.TIMEOUT_CYCLE + 2) for k in range(cycles)]
     code, figures = mock_run(deck, {"hit": [0] * cycles, "valid": valid, "cal_timeout": late}, cycles, tmp_path)
     assert figures["valid_reads"] == 3
-    assert figures["timeout_reads"] == 2
+    assert figures["timeout_reads"] == write_decks.TIMEOUT_READS - 2
+    assert figures["timeout_cycle"] == write_decks.TIMEOUT_CYCLE + 2
