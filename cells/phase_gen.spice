@@ -41,9 +41,9 @@ XNqu   nq     undecided vss vss sg13_lv_nmos w=0.3u l=0.13u  $ only keeps q low 
 * missing-decision flag, set while clk is high, cleared by the decision
 * It is high at the falling edge only after a compare that did not decide,
 * and the sequencer samples it there. The clk side has minimum devices to keep
-* the load off the clock pin. With 0.5 um
-* pull-ups the flag was still rising during the integration, and the decision
-* at 1 mV came about 10 ps later at slow_hot.
+* the load off the clock pin. With 0.5 um pull-ups the flag was still rising
+* during the integration, and the decision at 1 mV came about 10 ps later at
+* slow_hot.
 XPsc   psc    clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XPsu   undecided_n undecided psc vdd sg13_lv_pmos w=0.3u l=0.13u
 XNsc   undecided_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u

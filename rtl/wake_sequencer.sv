@@ -129,8 +129,9 @@ module wake_sequencer_core #(
                 default: state_nx = S_OFF;
             endcase
 
-            // A compare without a decision stops calibration or RUN for good.
-            // BIAS is left out because the tail bias may still be settling there.
+            // A compare without a decision ends calibration or RUN until rst_n
+            // or a new rise of en. BIAS is left out because the tail bias may
+            // still be settling there.
             if (missed && (state == S_COARSE || state == S_FINE
                            || state == S_ARM || state == S_RUN))
                 state_nx = S_STALL;
