@@ -11,6 +11,7 @@ module wake_sequencer_core #(
     input  logic rst_n,
     input  logic en,
     input  logic hit,
+    input  logic undecided,
     output logic bias_en,
     output logic clk_en,
     output logic pump_en,
@@ -28,7 +29,8 @@ module wake_sequencer_core #(
         S_FINE   = 3'd3,
         S_ARM    = 3'd4,
         S_RUN    = 3'd5,
-        S_HALT   = 3'd6
+        S_HALT   = 3'd6,
+        S_STALL  = 3'd7
     } state_t;
 
     state_t     state, state_nx;
@@ -38,6 +40,8 @@ module wake_sequencer_core #(
     logic       one_change, one_change_nx;
     logic       en_meta, en_s;        // en synchroniser
     logic       pre_meta;             // preset release chain
+    logic       missed;               // undecided at the last falling edge
+    logic       valid_q;
     logic       gate_open, gate_latch, mode_clk;
 
     // en synchroniser; cleared by rst_n so the release of rst_n is safe.
@@ -62,10 +66,23 @@ module wake_sequencer_core #(
         end
     end
 
-    // Gate the mode clock in RUN and HALT
-    // Nothing but en can leave these modes, and the en synchroniser keeps the
+    // Sample the phase generator's flag at the falling edge
+    // undecided is steady there: it fell with the decision, or has been high
+    // since the compare started. valid falls on it at once, so the window that
+    // the compare without a decision read is never reported with valid high.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) missed <= 1'b0;
+        else        missed <= undecided;
+    end
+
+    assign valid = valid_q && !missed;
+
+    // Gate the mode clock in RUN, HALT and STALL
+    // Nothing but en can leave HALT and STALL, and nothing but en or a missing
+    // decision can leave RUN. The en synchroniser and the flag sampler keep the
     // free clock, so the mode registers stop toggling while the pixel runs.
-    assign gate_open = !((state == S_RUN || state == S_HALT) && en_s);
+    assign gate_open = !(((state == S_RUN && !missed) || state == S_HALT
+                          || state == S_STALL) && en_s);
 
     always_latch begin
         if (!clk) gate_latch = gate_open;
@@ -105,11 +122,19 @@ module wake_sequencer_core #(
                 S_FINE: begin
                     if (cnt == 8'(FINE_CYCLES - 1)) state_nx = S_ARM;
                 end
-                S_ARM:  state_nx = S_RUN;
-                S_RUN:  state_nx = S_RUN;
-                S_HALT: state_nx = S_HALT;
+                S_ARM:   state_nx = S_RUN;
+                S_RUN:   state_nx = S_RUN;
+                S_HALT:  state_nx = S_HALT;
+                S_STALL: state_nx = S_STALL;
                 default: state_nx = S_OFF;
             endcase
+
+            // A compare without a decision ends calibration or RUN until rst_n
+            // or a new rise of en. BIAS is left out because the tail bias may
+            // still be settling there.
+            if (missed && (state == S_COARSE || state == S_FINE
+                           || state == S_ARM || state == S_RUN))
+                state_nx = S_STALL;
         end
 
         if (state_nx != state) begin
@@ -117,7 +142,8 @@ module wake_sequencer_core #(
             have_prev_nx  = 1'b0;
             one_change_nx = 1'b0;
         end
-        if (state_nx == S_RUN || state_nx == S_HALT || state_nx == S_OFF)
+        if (state_nx == S_RUN || state_nx == S_HALT || state_nx == S_STALL
+            || state_nx == S_OFF)
             cnt_nx = 8'd0;
     end
 
@@ -134,7 +160,7 @@ module wake_sequencer_core #(
             pump_en     <= 1'b0;
             coarse      <= 1'b0;
             step_en     <= 1'b0;
-            valid       <= 1'b0;
+            valid_q     <= 1'b0;
             cal_timeout <= 1'b0;
         end else begin
             state       <= state_nx;
@@ -142,13 +168,13 @@ module wake_sequencer_core #(
             prev_hit    <= prev_hit_nx;
             have_prev   <= have_prev_nx;
             one_change  <= one_change_nx;
-            bias_en     <= (state_nx != S_OFF);
-            clk_en      <= (state_nx != S_OFF);
+            bias_en     <= (state_nx != S_OFF) && (state_nx != S_STALL);
+            clk_en      <= (state_nx != S_OFF) && (state_nx != S_STALL);
             pump_en     <= (state_nx == S_COARSE) || (state_nx == S_FINE);
             coarse      <= (state_nx == S_COARSE);
             step_en     <= (state_nx == S_ARM) || (state_nx == S_RUN)
                            || (state_nx == S_HALT);
-            valid       <= (state_nx == S_RUN);
+            valid_q     <= (state_nx == S_RUN);
             cal_timeout <= (state_nx == S_HALT);
         end
     end
@@ -157,7 +183,7 @@ endmodule
 
 // Pack the ports into one input and one output vector, as d_cosim needs.
 module wake_sequencer (
-    input  logic [3:0] in_bits,
+    input  logic [4:0] in_bits,
     output logic [7:0] out_bits
 );
 
@@ -166,6 +192,7 @@ module wake_sequencer (
         .rst_n       (in_bits[1]),
         .en          (in_bits[2]),
         .hit         (in_bits[3]),
+        .undecided   (in_bits[4]),
         .bias_en     (out_bits[0]),
         .clk_en      (out_bits[1]),
         .pump_en     (out_bits[2]),
