@@ -23,58 +23,58 @@ Rtrim2 0 trim2 1k
 Rtrim1 0 trim1 1k
 Rtrim0 0 trim0 1k
 
-* staircase from cycle 126: empty, level, 1000 e, level, for each level
-Ilevel0a det 0 PULSE(0 4.80653e-08 {127*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior0 det 0 PULSE(0 1.60218e-07 {128*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel0b det 0 PULSE(0 4.80653e-08 {129*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel1a det 0 PULSE(0 5.20707e-08 {131*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior1 det 0 PULSE(0 1.60218e-07 {132*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel1b det 0 PULSE(0 5.20707e-08 {133*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel2a det 0 PULSE(0 5.60762e-08 {135*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior2 det 0 PULSE(0 1.60218e-07 {136*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel2b det 0 PULSE(0 5.60762e-08 {137*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel3a det 0 PULSE(0 6.00816e-08 {139*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior3 det 0 PULSE(0 1.60218e-07 {140*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel3b det 0 PULSE(0 6.00816e-08 {141*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel4a det 0 PULSE(0 6.40871e-08 {143*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior4 det 0 PULSE(0 1.60218e-07 {144*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel4b det 0 PULSE(0 6.40871e-08 {145*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel5a det 0 PULSE(0 6.80925e-08 {147*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior5 det 0 PULSE(0 1.60218e-07 {148*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel5b det 0 PULSE(0 6.80925e-08 {149*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel6a det 0 PULSE(0 7.20979e-08 {151*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior6 det 0 PULSE(0 1.60218e-07 {152*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel6b det 0 PULSE(0 7.20979e-08 {153*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel7a det 0 PULSE(0 7.61034e-08 {155*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior7 det 0 PULSE(0 1.60218e-07 {156*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel7b det 0 PULSE(0 7.61034e-08 {157*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel8a det 0 PULSE(0 8.01088e-08 {159*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior8 det 0 PULSE(0 1.60218e-07 {160*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel8b det 0 PULSE(0 8.01088e-08 {161*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel9a det 0 PULSE(0 8.41143e-08 {163*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior9 det 0 PULSE(0 1.60218e-07 {164*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel9b det 0 PULSE(0 8.41143e-08 {165*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel10a det 0 PULSE(0 8.81197e-08 {167*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior10 det 0 PULSE(0 1.60218e-07 {168*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel10b det 0 PULSE(0 8.81197e-08 {169*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel11a det 0 PULSE(0 9.21252e-08 {171*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior11 det 0 PULSE(0 1.60218e-07 {172*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel11b det 0 PULSE(0 9.21252e-08 {173*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel12a det 0 PULSE(0 9.61306e-08 {175*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior12 det 0 PULSE(0 1.60218e-07 {176*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel12b det 0 PULSE(0 9.61306e-08 {177*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel13a det 0 PULSE(0 1.00136e-07 {179*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior13 det 0 PULSE(0 1.60218e-07 {180*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel13b det 0 PULSE(0 1.00136e-07 {181*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel14a det 0 PULSE(0 1.04141e-07 {183*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior14 det 0 PULSE(0 1.60218e-07 {184*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel14b det 0 PULSE(0 1.04141e-07 {185*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel15a det 0 PULSE(0 1.08147e-07 {187*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior15 det 0 PULSE(0 1.60218e-07 {188*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel15b det 0 PULSE(0 1.08147e-07 {189*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel16a det 0 PULSE(0 1.12152e-07 {191*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior16 det 0 PULSE(0 1.60218e-07 {192*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel16b det 0 PULSE(0 1.12152e-07 {193*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+* staircase from cycle 150: empty, level, 1000 e, level, for each level
+Ilevel0a det 0 PULSE(0 4.80653e-08 {151*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior0 det 0 PULSE(0 1.60218e-07 {152*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel0b det 0 PULSE(0 4.80653e-08 {153*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel1a det 0 PULSE(0 5.20707e-08 {155*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior1 det 0 PULSE(0 1.60218e-07 {156*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel1b det 0 PULSE(0 5.20707e-08 {157*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel2a det 0 PULSE(0 5.60762e-08 {159*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior2 det 0 PULSE(0 1.60218e-07 {160*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel2b det 0 PULSE(0 5.60762e-08 {161*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel3a det 0 PULSE(0 6.00816e-08 {163*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior3 det 0 PULSE(0 1.60218e-07 {164*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel3b det 0 PULSE(0 6.00816e-08 {165*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel4a det 0 PULSE(0 6.40871e-08 {167*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior4 det 0 PULSE(0 1.60218e-07 {168*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel4b det 0 PULSE(0 6.40871e-08 {169*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel5a det 0 PULSE(0 6.80925e-08 {171*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior5 det 0 PULSE(0 1.60218e-07 {172*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel5b det 0 PULSE(0 6.80925e-08 {173*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel6a det 0 PULSE(0 7.20979e-08 {175*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior6 det 0 PULSE(0 1.60218e-07 {176*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel6b det 0 PULSE(0 7.20979e-08 {177*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel7a det 0 PULSE(0 7.61034e-08 {179*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior7 det 0 PULSE(0 1.60218e-07 {180*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel7b det 0 PULSE(0 7.61034e-08 {181*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel8a det 0 PULSE(0 8.01088e-08 {183*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior8 det 0 PULSE(0 1.60218e-07 {184*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel8b det 0 PULSE(0 8.01088e-08 {185*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel9a det 0 PULSE(0 8.41143e-08 {187*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior9 det 0 PULSE(0 1.60218e-07 {188*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel9b det 0 PULSE(0 8.41143e-08 {189*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel10a det 0 PULSE(0 8.81197e-08 {191*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior10 det 0 PULSE(0 1.60218e-07 {192*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel10b det 0 PULSE(0 8.81197e-08 {193*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel11a det 0 PULSE(0 9.21252e-08 {195*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior11 det 0 PULSE(0 1.60218e-07 {196*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel11b det 0 PULSE(0 9.21252e-08 {197*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel12a det 0 PULSE(0 9.61306e-08 {199*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior12 det 0 PULSE(0 1.60218e-07 {200*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel12b det 0 PULSE(0 9.61306e-08 {201*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel13a det 0 PULSE(0 1.00136e-07 {203*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior13 det 0 PULSE(0 1.60218e-07 {204*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel13b det 0 PULSE(0 1.00136e-07 {205*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel14a det 0 PULSE(0 1.04141e-07 {207*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior14 det 0 PULSE(0 1.60218e-07 {208*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel14b det 0 PULSE(0 1.04141e-07 {209*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel15a det 0 PULSE(0 1.08147e-07 {211*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior15 det 0 PULSE(0 1.60218e-07 {212*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel15b det 0 PULSE(0 1.08147e-07 {213*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel16a det 0 PULSE(0 1.12152e-07 {215*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior16 det 0 PULSE(0 1.60218e-07 {216*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel16b det 0 PULSE(0 1.12152e-07 {217*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 
 Xpixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr ibias hit valid cal_timeout vdd 0 pixel
 
@@ -85,7 +85,7 @@ Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
 * Cap the step at 1 ns: every edge sets its own fine steps, and a finer cap only adds
 * points to the quiet part of each cycle.
-.tran 100p {197*tclk} 0 1n uic
+.tran 100p {221*tclk} 0 1n uic
 
 .control
 save v(clk_s) v(hit) v(valid)
@@ -129,7 +129,7 @@ let last_hit = 0
 let invalid = 0
 let k = 0
 while k lt 17
-  let at = floor((126+4*k+1+2)*$period/step + 0.5)
+  let at = floor((150+4*k+1+2)*$period/step + 0.5)
   let seen = v(hit)[at] gt 0.6
   let good = v(valid)[at] gt 0.6
   let invalid = invalid + (good = 0)
@@ -139,7 +139,7 @@ while k lt 17
   end
   let flips_empty = flips_empty + (seen ne last_empty)
   let last_empty = seen
-  let at = floor((126+4*k+3+2)*$period/step + 0.5)
+  let at = floor((150+4*k+3+2)*$period/step + 0.5)
   let seen = v(hit)[at] gt 0.6
   let good = v(valid)[at] gt 0.6
   let invalid = invalid + (good = 0)
@@ -154,11 +154,11 @@ while k lt 17
   let k = k + 1
 end
 * cycle at which valid was first seen
-let valid_cycle = 194
+let valid_cycle = 218
 let k = 0
-while k lt 194
+while k lt 218
   let at = floor(k*$period/step + 0.5)
-  if (v(valid)[at] gt 0.6) and (valid_cycle = 194)
+  if (v(valid)[at] gt 0.6) and (valid_cycle = 218)
     let valid_cycle = k
   end
   let k = k + 1

@@ -7,6 +7,9 @@ import pathlib
 HERE = pathlib.Path(__file__).parent
 ELECTRON = 1.602176634e-19
 RUN_CYCLE = 126
+# The staircase waits longer than the stream, because COARSE runs longest at
+# 40 fF, where valid rose at cycle 134 at slow_cold.
+STAIR_CYCLE = 150
 STREAM_CYCLES = 100
 STREAM_SEED = 0x5A
 JITTER_SEED = 0x33
@@ -291,13 +294,13 @@ def stream_deck(first_bit, hold=None):
 
 def threshold_deck():
     levels = list(range(STAIR_LOW, STAIR_HIGH + 1, STAIR_STEP))
-    sources = [f"* staircase from cycle {RUN_CYCLE}: empty, level, 1000 e, level, for each level"]
+    sources = [f"* staircase from cycle {STAIR_CYCLE}: empty, level, 1000 e, level, for each level"]
     for k, electrons in enumerate(levels):
-        base = RUN_CYCLE + 4 * k
+        base = STAIR_CYCLE + 4 * k
         sources.append(pulse(f"level{k}a", base + 1, electrons, 0.5))
         sources.append(pulse(f"prior{k}", base + 2, 1000, 0.5))
         sources.append(pulse(f"level{k}b", base + 3, electrons, 0.5))
-    lines = pixel_bench("kutter-spark threshold", "charge staircase", sources, RUN_CYCLE + 4 * len(levels) + 3,
+    lines = pixel_bench("kutter-spark threshold", "charge staircase", sources, STAIR_CYCLE + 4 * len(levels) + 3,
                         precise_cycle=FINE_FIRST_CYCLE, precise_reason=[
                             "* FINE's decisions and the staircase's lie near the balance. At the default",
                             "* tolerance FINE settled the hold 1.4 mV off at typ, and decisions up to 1.6 mV",
@@ -316,7 +319,7 @@ def threshold_deck():
         "let invalid = 0",
         "let k = 0",
         f"while k lt {len(levels)}",
-        *sample_at(f"{RUN_CYCLE}+4*k+1"),
+        *sample_at(f"{STAIR_CYCLE}+4*k+1"),
         "  let invalid = invalid + (good = 0)",
         "  let zeros_empty = zeros_empty + (seen = 0)",
         "  if k = 0",
@@ -324,7 +327,7 @@ def threshold_deck():
         "  end",
         "  let flips_empty = flips_empty + (seen ne last_empty)",
         "  let last_empty = seen",
-        *sample_at(f"{RUN_CYCLE}+4*k+3"),
+        *sample_at(f"{STAIR_CYCLE}+4*k+3"),
         "  let invalid = invalid + (good = 0)",
         "  let zeros_hit = zeros_hit + (seen = 0)",
         "  if k = 0",
@@ -336,7 +339,7 @@ def threshold_deck():
         "  echo \"level $&this_level e reads $&last_empty after an empty window and $&last_hit after a hit\"",
         "  let k = k + 1",
         "end",
-        *first_valid(RUN_CYCLE + 4 * len(levels)),
+        *first_valid(STAIR_CYCLE + 4 * len(levels)),
         "print valid_cycle",
         "",
         "* 50 % point as the mean of the staircase's S-curve",

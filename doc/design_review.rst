@@ -288,9 +288,8 @@ design. The reviewer worked by hand calculation and small single-device runs.
        time-out never fires, the reset never closes and hit keeps its last
        value with valid high.
      - fault case, no binding row fails in normal operation
-     - Not built: a reset and invalid flag from the falling clock when no
-       decision came is planned.
-     - none yet; listed as open
+     - A reset and an undecided flag from the falling clock edge, see DR25.
+     - tail_short and ibias_open benches; met
    * - R6
      - The noise budget leaves the comparator about 203 uV including the
        offset pair and the latch.
@@ -298,3 +297,100 @@ design. The reviewer worked by hand calculation and small single-device runs.
      - The noise_model bench takes the comparator term from the same deck as
        comparator_noise, which includes the offset pair and the latch.
      - noise_model at five corners; open: the comparator is far above it
+
+Findings of the review of the corners work
+------------------------------------------
+
+The corners work was reviewed from the landed benches, README, design notes
+and CI record, and its second comparator plan by one reviewer who had only
+the specification and the changed plan. Figures in the last column come from
+``signoff sim`` runs of the schematic unless they name the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR21
+     - The comparator gave 594 to 953 uV against 250 uV. The latch parted
+       after a Di fall of 0.27 to 0.38 V, at a pre-amplifier gain of 1.6 to
+       2.0, and carried 80 to 90 % of the noise power.
+     - blocks comparator_noise, noise_total
+     - Second comparator: 6 um input pair, latch held by 4 um input devices
+       until the Di nodes are 0.43 to 0.69 V down, gain 2.7 to 3.2.
+     - comparator_noise at five corners prints each term; 300 to 442 uV
+       (slow_hot worst); open, with the attempts and the scaling argument in
+       the design notes
+   * - DR22
+     - det carried 7.85 fF of its own devices and wire.
+     - blocks noise_total
+     - The input pair's width was chosen from the noise model's sweep of
+       3 to 24 um (fewest electrons at slow_hot at 6 um). The switch, MOS
+       capacitor and wire are still 4.2 fF against 2 fF.
+     - noise_model prints each device's capacitance on det and the total
+       against the pair's width; 9.95 fF of own capacitance at 6 um; open
+   * - DR23
+     - Two offset samples and three wake samples gave no figure.
+     - blocks offset_residual, wake_offset
+     - Belongs to the calibration work that follows.
+     - offset and wake rows in CI; open
+   * - DR24
+     - The CI run took about 534 CPU minutes against 200.
+     - blocks landing on a 2-core machine
+     - Belongs to the calibration work that follows.
+     - the README's CPU table; open
+   * - DR25
+     - With no tail current no decision came, the reset never closed, and
+       hit kept its last value with valid high.
+     - silent wrong output
+     - The phase generator raises an undecided flag at each rising edge,
+       which the decision clears. After a compare without a decision the
+       reset closes at the falling edge, the output latch is cleared, and the
+       sequencer takes valid low at that edge and parks in STALL until rst_n
+       or a new rise of en.
+     - tail_short (tail bias shorted after valid: 0 of 10 windows with valid
+       high and 0 of 10 hits after the short) and ibias_open (cal_timeout
+       high at 5 of 5 edges after the COARSE limit, valid never high), rows
+       of the project's own configuration at typ; sequencer bench cases for a
+       missing decision in every mode; met
+   * - DR26
+     - The latch needs its own integrator budget, and the Di precharge's
+       kT/C is a term of its own.
+     - blocks comparator_noise
+     - The comparator noise bench prints the input pair, the offset pair,
+       the rest of the pre-amplifier, the latch and the Di precharge apart.
+     - comparator_noise; latch 37 to 54 % of the noise power against 20 %,
+       Di precharge 6 to 8 %; open with DR21
+   * - DR27
+     - The input pair's whole gate sits on det, so a wide pair costs
+       electrons.
+     - blocks noise_total
+     - Width chosen by the sweep above; the optimum is flat from 6 to 9 um.
+     - noise_model at typ, slow_hot and fast_hot at 125 C: 148.4 to 151.4 e;
+       open, with the analysis in the design notes
+   * - DR28
+     - The pump lifts the hold only 0.1 to 0.2 V above vcal at slow_cold.
+     - blocks offset_residual at slow_cold
+     - Belongs to the calibration work that follows.
+     - open
+   * - DR29
+     - The integration ran until the decision, so the Di fall and the
+       precharge kick followed the input, and the comparator drew more power
+       than its budget.
+     - blocks power_active, erodes threshold
+     - Not built: the integration still ends at the decision. The second
+       comparator's latch no longer fights its tail for long, and the stream
+       prints the comparator's and the phase generator's power beside
+       budget rows of 130 and 70 uW.
+     - stream at typ: comparator 134.5 uW, phase generator 92.0 uW, whole
+       pixel 266.2 uW; open
+   * - DR30
+     - A hit or noise spike at the end of COARSE leaves the loop millivolts
+       off with valid high.
+     - silent threshold error
+     - Belongs to the calibration work that follows.
+     - open

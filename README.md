@@ -130,7 +130,7 @@ so a wake sample costs about 9 CPU minutes.
 | `vthr` | analog | 1.00 V | top of the threshold string, about 9 uA |
 | `ibias` | analog | 2 uA sink | bias current |
 | `hit` | output | CMOS | decision on the last integration window, held for one cycle |
-| `valid` | output | CMOS | the offset loop has settled and hit is valid |
+| `valid` | output | CMOS | the offset loop has settled and hit is valid; low after any compare without a decision |
 | `cal_timeout` | output | CMOS | COARSE ran out of cycles; valid stays low until rst_n or a new rise of en |
 
 The detector must receive no hits from the rise of `en` until `valid` rises,
@@ -173,6 +173,14 @@ charge), FINE (48 cycles), ARM (one cycle with the step on) and then RUN with
 `valid` high. A COARSE search that reaches 256 cycles enters HALT, sets
 `cal_timeout` and keeps `valid` low.
 
+A compare that has not decided by the falling clock edge (for example with no
+tail current) raises the phase generator's `undecided` flag. The reset then
+closes for the low phase, the output latch is cleared so `hit` reads low, and
+the sequencer takes `valid` low at that edge. From COARSE, FINE, ARM or RUN it
+enters STALL, which shows OFF's outputs until rst_n or a new rise of `en`. A
+compare without a decision in BIAS is ignored, because the bias may still be
+settling there.
+
 ## Threshold trim
 
 The trim code picks one of 16 taps of the rppd string on vthr, and the step
@@ -195,7 +203,7 @@ the tap ratios by up to 1.2 % over corners).
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `pixel.spice` is the top level |
 | `rtl/` | wake sequencer and its testbenches |
-| `benches/` | ngspice decks and the noise_model command bench; `write_decks.py` writes `stream.sp` and `threshold.sp`; `crossings.toml` and `long.toml` hold the runs outside CI |
+| `benches/` | ngspice decks and the noise_model command bench; `write_decks.py` writes `stream.sp`, `threshold.sp`, `tail_short.sp` and `ibias_open.sp`; `crossings.toml` and `long.toml` hold the runs outside CI |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review table and design notes |
 | `tests/` | unit tests of the deck writer and the noise model; `faults/` holds the planted faults |
