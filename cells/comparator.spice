@@ -37,8 +37,8 @@ XM3 dip clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XM4 din clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 
 * integration capacitance on Di, 63 fF beside the latch input gates
-* Smaller than before, because the latch input devices load each Di node too,
-* and the fall to the latch's parting point must fit 0.46 ns at slow_hot.
+* The latch input devices load each Di node too, and the fall to the latch's
+* parting point must fit about 0.43 ns at slow_hot.
 XCip dip vss cap_cmim w=6.48u l=6.48u
 XCin din vss cap_cmim w=6.48u l=6.48u
 
@@ -53,7 +53,7 @@ XCkt ref tail cap_cmim w=2.94u l=2.94u
 * latch, held low by the Di nodes until they fall
 * Minimum length throughout for regeneration speed, PMOS twice the NMOS.
 * The 4 um input devices against a 4 um tail hold the latch until the Di
-* nodes are 0.5 to 0.7 V down, where the pre-amplifier's gain is 2.7 to 3.0.
+* nodes are 0.43 to 0.69 V down, where the pre-amplifier's gain is 2.7 to 3.2.
 * The tail and the input devices fight until the latch parts, so a wider pair
 * of them costs crowbar current: 8 um tail and 6 um inputs drew 26 uW more.
 XMp7 lp ln latch vdd sg13_lv_pmos w=4u l=0.13u ng=2

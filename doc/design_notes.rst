@@ -818,3 +818,32 @@ with 40 fF, and at cycle 93 at slow_hot with 20 fF. The threshold deck's
 staircase now starts at cycle 150. The stream, at 30 fF, still starts at
 cycle 126. It gave 100 of 100 at slow_cold with 13 fF and at typ with
 14 fF.
+
+Silent comparator without tail current
+--------------------------------------
+
+With the tail bias shorted after valid had risen, the comparator never
+decided, the reset never closed, and hit and valid kept their last values
+(tail_short deck on the earlier phase generator: 10 of 10 windows after the
+short read as hits with valid high). The phase generator now raises an
+undecided flag at each rising edge, which the decision clears. After a
+compare without a decision, the falling edge closes the reset, the output
+latch is cleared and the sequencer takes valid low and enters STALL. The
+reset latch had to become a hand-built gate, because the kit's nand2_1 held
+the forced reset closed through every later compare. The same deck now gives
+0 of 10 windows with valid high and 0 hits after the short, and the ibias_open
+deck ends in HALT with cal_timeout high and valid never high (``signoff sim``
+at typ).
+
+Phase generator over its power budget
+-------------------------------------
+
+The phase generator drew 93.5 uW at typ against 70 uW. Fixture runs at typ
+put about 60 uW of it in driving clkc and the five reset switch gates. The
+enable and step latches were removed, because they only timed compares whose
+decisions are never used, and the reset driver's series device moved to the
+supply side, which gave 88.3 uW with the first comparator. Half-size NMOS in
+the clkc driver saved 1.9 uW but made the 0.25 mV decision 75 to 105 ps later
+at slow_hot, and was taken back. The second comparator puts about 0.36 uW
+per fF more on clkc, and the stream at typ gave 92.0 uW with it. The budget
+row is printed and stays missed.
