@@ -844,6 +844,6 @@ enable and step latches were removed, because they only timed compares whose
 decisions are never used, and the reset driver's series device moved to the
 supply side, which gave 88.3 uW with the first comparator. Half-size NMOS in
 the clkc driver saved 1.9 uW but made the 0.25 mV decision 75 to 105 ps later
-at slow_hot, and was taken back. The second comparator puts about 0.36 uW
-per fF more on clkc, and the stream at typ gave 92.0 uW with it. The budget
-row is printed and stays missed.
+at slow_hot, and was taken back. The second comparator's larger clocked
+gates load clkc more, at about 0.36 uW for each femtofarad, and the stream at
+typ gave 92.0 uW with it. The budget row is printed and stays missed.
