@@ -725,7 +725,10 @@ the noise currents add in power and the signal currents add in amplitude,
 while the timing stays the same. The taken design needs k = (441.5/250)^2 =
 3.1 at slow_hot for 250 uV. Its comparator and its latch draw about 135 uW
 at typ (core 145.9 uW in the stream, less about 11 uW of bias and pump), so
-k = 3.1 would cost about 420 uW, above the 300 uW of the whole pixel. A
+k = 3.1 would cost about 420 uW, above the 300 uW of the whole pixel.
+With the second comparator the raw offset fell from 25 to 7.6 mV sigma, and
+every offset sample ended COARSE within the offset deck's cycles (CI run of
+0917c9c). A
 longer integration at slow_hot is no way out either, because the delay there
 is 1.039 ns against the 1.1 ns that leaves room for extraction. Meeting
 250 uV at every corner needs a different pre-amplifier, for example one

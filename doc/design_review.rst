@@ -336,13 +336,19 @@ the specification and the changed plan. Figures in the last column come from
    * - DR23
      - Two offset samples and three wake samples gave no figure.
      - blocks offset_residual, wake_offset
-     - Belongs to the calibration work that follows.
-     - offset and wake rows in CI; open
+     - The second comparator's raw offset is 7.6 mV sigma, so COARSE ends
+       well inside the offset deck's cycles. The benches still count fixed
+       cycles; following the sequencer's own end belongs to the calibration
+       work that follows.
+     - CI run of 0917c9c: all 30 offset samples give a figure (0.051 mV
+       sigma, met); 2 of 20 wake samples stop with a time step too small;
+       open
    * - DR24
      - The CI run took about 534 CPU minutes against 200.
      - blocks landing on a 2-core machine
      - Belongs to the calibration work that follows.
-     - the README's CPU table; open
+     - the README's CPU table: about 472 CPU minutes in the CI run of
+       0917c9c; open
    * - DR25
      - With no tail current no decision came, the reset never closed, and
        hit kept its last value with valid high.

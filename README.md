@@ -35,45 +35,52 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and from
-a clean-clone CI run of commit 7d46b35 (`.ci/run` with an empty HOME, 8 cores,
-73 minutes, `SIGNOFF OPEN`), unless the run column says otherwise. A sign-off
-run in the working tree just before gave the same figures, except the longest
-RUN time, whose threshold figure was updated before the CI run.
+a clean-clone CI run of commit 0917c9c (`.ci/run` with an empty HOME, 8 cores,
+63 minutes, `SIGNOFF OPEN`), unless the run column says otherwise. The later
+commits change comments, documents and the pending list only.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | Hit stream at typ | 100 of 100 | 100 | CI, typ |
 | Hit stream at every corner | 100 of 100 | 100 at all five corners | CI |
 | Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | CI, typ |
-| Threshold, 20 and 40 fF | 400 to 600 e | 437.5 (slow_hot, 40 fF) to 562.5 e (fast_cold, 20 fF) | CI |
-| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.507 (fast_cold) to 1.022 ns (slow_hot) | CI |
-| Residual offset, 30 samples | at most 0.25 mV sigma | 2 samples give no figure; 0.12 mV sigma, mean +0.05 mV, over the other 28 | CI, typ |
-| Raw offset (reported) | none | 25 mV sigma over 29 samples, -49.5 to +36.6 mV | CI, typ |
-| Comparator noise | at most 250 uV | 594 to 953 uV (fast_hot) | CI |
-| Total noise at 30 fF, 125 C | at most 110 e | 228.2 to 247.3 e | CI, noise_model |
+| Threshold, 20 and 40 fF | 400 to 600 e | 412.5 (slow_hot, 40 fF) to 537.5 e | CI |
+| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.510 (fast_cold) to 1.048 ns (slow_cold) | CI |
+| Residual offset, 30 samples | at most 0.25 mV sigma | 0.051 mV sigma, every sample within 0.05 mV | CI, typ |
+| Raw offset (reported) | none | 7.6 mV sigma, -22.0 to +7.2 mV | CI, typ |
+| Comparator noise | at most 250 uV | 299.9 (fast_cold) to 441.5 uV (slow_hot) | CI |
+| Total noise at 30 fF, 125 C | at most 110 e | 148.4 to 151.4 e | CI, noise_model |
 | Wake time after 10 us off | at most 400 ns | 251.7 ns | CI, fast_hot |
-| Wake offset, 20 samples | at most 0.25 mV sigma | 3 samples give no figure; 0.095 mV sigma, mean +0.03 mV, over the other 17 | CI, fast_hot |
-| Power-down current (reported) | none | 6.9 nA at typ, 0.45 (slow_cold) to 1238 nA (fast_hot) | CI |
-| Cold start (reported) | none | 251.7 (fast_cold) to 319.8 ns (slow_cold) | CI |
-| Active power | at most 300 uW | 250.5 uW, without the sequencer's flip-flops | CI, typ |
-| Longest RUN time (own row) | at least 10 us | 11.3 us | CI, fast_hot, droop |
+| Wake offset, 20 samples | at most 0.25 mV sigma | 2 samples give no figure; 0.050 mV sigma over the other 18 | CI, fast_hot |
+| Power-down current (reported) | none | 6.4 nA at typ, 0.41 (slow_cold) to 1143 nA (fast_hot) | CI |
+| Cold start (reported) | none | 255.7 (fast_cold) to 347.8 ns (slow_cold, slow_hot) | CI |
+| Active power | at most 300 uW | 266.2 uW, without the sequencer's flip-flops | CI, typ |
+| Longest RUN time (own row) | at least 10 us | 19.1 us | CI, fast_hot, droop |
+| No decision without tail current (own rows) | valid and hit low after the short | 0 of 10 windows with valid high, 0 of 10 hits | CI, typ, tail_short |
+| ibias open (own rows) | cal_timeout high, valid never high | 5 of 5 edges with cal_timeout, valid never high | CI, typ, ibias_open |
 | Model agreement | at most 50 e | the model is not built yet | none |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | CI |
 | Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
 
-The two offset samples without a figure are sample 23, whose raw offset of
--49.5 mV needs more than the offset deck's 96 cycles of COARSE, and sample 24,
-whose run stopped at 137 ns with a time step too small. The three wake samples without a
-figure (6, 10 and 20) had not ended their cold start when the deck took en
-low at 800.5 ns, 692 ns after it rose. The other 17 took up to 684 ns.
+The comparator noise is the root sum of five terms that the bench prints
+apart. At slow_hot, the worst corner, they are 246.9 uV for the input pair,
+143.2 uV for the offset pair, 314.7 uV for the latch referred through a
+pre-amplifier gain of 2.7, 118.5 uV for the Di precharge and 18.6 uV for the
+rest (``signoff sim`` at slow_hot, same netlist). The design notes explain why
+the row is out of reach in this architecture within the power row.
 
-Both planted faults (Di capacitors too large, tail mirror width per finger)
-were caught by the delay row in the same run. Every row not met stands in
-`signoff/pending` with its figure.
+The two wake samples without a figure (1 and 13) stopped with a time step
+too small at 648 and 348 ns. The other 18 became valid 251.7 ns after en,
+and their cold starts took up to 387.7 ns.
 
-Power by block at typ in the same run: core 131.5 uW, phase generator 93.5 uW,
-vthr string 9.9 uW, threshold step 5.3 uW, output latch 4.0 uW, vrst 3.9 uW,
-ibias 2.4 uW.
+Both planted faults (Di capacitors left at the first comparator's size, tail
+mirror width per finger) were caught by the delay row in the same run. Every
+row not met stands in `signoff/pending` with its figure.
+
+Power by block at typ in the same run: comparator 134.5 uW (budget 130 uW),
+phase generator 92.0 uW (budget 70 uW), bias and pump 11.3 uW, vthr string
+9.9 uW, vrst 6.7 uW, threshold step 5.3 uW, output latch 4.0 uW, ibias
+2.4 uW.
 
 ## Set-up and use
 
@@ -94,26 +101,30 @@ fast_hot, and `make -j4 crossings` runs each block's shortest bench at the
 crossings of the supply, temperature and passive ranges. Both stay outside
 CI.
 
-That CI run took about 534 CPU minutes, which is far over the budget of 200
+That CI run took about 472 CPU minutes, which is over the budget of 200
 CPU minutes and would not fit CI's two hours on a 2-core machine. The table
-sums the run time of each ngspice run of it (one thread each).
+sums the time of each simulation run of it (one thread each, eight at a time
+on eight cores).
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| stream | 6 | 45.4 |
-| threshold | 10 | 97.9 |
-| delay | 5 | 5.7 |
-| comparator_noise | 5 | 0.3 |
-| offset | 30 | 128.2 |
-| wake | 25 | 232.3 |
-| droop | 1 | 7.5 |
-| faults (delay at five corners, with its clean run) | 12 | 16.2 |
-| noise_model, sequencer bench and reset test | 7 | under 1 each |
-| total | | about 534 |
+| stream | 6 | 47.8 |
+| threshold | 10 | 89.2 |
+| delay | 5 | 4.4 |
+| comparator_noise | 5 | 0.4 |
+| noise_model | 5 | 5.1 |
+| offset | 30 | 109.5 |
+| wake | 25 | 188.6 |
+| droop | 1 | 6.6 |
+| tail_short | 1 | 1.8 |
+| ibias_open | 1 | 6.3 |
+| faults (delay at five corners, twice, with its clean run) | 12 | 12.5 |
+| sequencer bench and reset test | 2 | under 0.1 |
+| total | | about 472 |
 
 FINE, the staircases and the stream compare near the balance at reltol 1e-4,
 and the co-simulated sequencer holds ngspice's truncation-error tolerance at 1,
-so a wake sample costs about 9 CPU minutes.
+so a wake sample costs about 7.5 CPU minutes.
 
 ## Ports
 
@@ -140,9 +151,9 @@ threshold error that valid does not show.
 
 The hold capacitor is not corrected in RUN, and its leakage moves the
 threshold. A RUN may last at most 10 us. At fast_hot with 40 fF, where the
-leakage is largest, the hold droops by 0.073 mV/us (0.022 mV/us at the
-input) and the threshold starts at 537.5 e, which leaves 11.3 us before it
-reaches 600 e (droop bench). For a longer scan line, take en low and high
+leakage is largest, the hold droops by 0.039 mV/us (0.013 mV/us at the
+input) and the threshold starts at 537.5 e, which leaves 19.1 us before it
+reaches 600 e (droop bench in the CI run). For a longer scan line, take en low and high
 again between lines, which recalibrates in about 250 ns.
 
 ## Operation
@@ -160,10 +171,10 @@ its charge arrived.
 | Event | Time in a 4 ns cycle |
 |---|---|
 | compare starts (clk rises) | 0 |
-| decision on hit, 1 mV input | 0.51 to 1.02 ns from the clk pin over the corners (delay bench) |
+| decision on hit, 1 mV input | 0.51 to 1.05 ns from the clk pin over the corners (delay bench) |
 | reset closes, comparator precharges | at the decision |
 | clk falls | 2.0 ns |
-| reset opens | 0.06 to 0.13 ns after the falling edge |
+| reset opens | 0.05 to 0.12 ns after the falling edge, 0.87 to 1.49 ns after it closed (delay bench) |
 | threshold step | 0.16 to 0.41 ns after the reset opens |
 | hit pulses may start | 2.45 to 2.8 ns |
 
