@@ -723,9 +723,9 @@ The row stays open. The noise power of a comparator falls as 1/k when every
 current and capacitance in it is scaled by k at the same voltages, because
 the noise currents add in power and the signal currents add in amplitude,
 while the timing stays the same. The taken design needs k = (441.5/250)^2 =
-3.1 at slow_hot for 250 uV. Its comparator and its latch draw about 135 uW
-at typ (core 145.9 uW in the stream, less about 11 uW of bias and pump), so
-k = 3.1 would cost about 420 uW, above the 300 uW of the whole pixel.
+3.1 at slow_hot for 250 uV. The comparator draws 134.5 uW at typ (stream in
+the CI run of 0917c9c), so k = 3.1 would cost about 420 uW, above the 300 uW
+of the whole pixel.
 With the second comparator the raw offset fell from 25 to 7.6 mV sigma, and
 every offset sample ended COARSE within the offset deck's cycles (CI run of
 0917c9c). A
