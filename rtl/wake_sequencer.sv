@@ -5,7 +5,10 @@
 module wake_sequencer_core #(
     parameter int BIAS_CYCLES   = 8,
     parameter int COARSE_MAX    = 256,
-    parameter int FINE_CYCLES   = 48
+    parameter int FINE_CYCLES   = 40,
+    parameter int CHECK_CYCLES  = 16,
+    parameter int CHECK_MAX     = 12,
+    parameter int RETRIES       = 3
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -35,9 +38,14 @@ module wake_sequencer_core #(
 
     state_t     state, state_nx;
     logic [7:0] cnt, cnt_nx;          // cycles spent in the current mode
-    logic       prev_hit, prev_hit_nx;
-    logic       have_prev, have_prev_nx; // a sample exists in this COARSE
-    logic       one_change, one_change_nx;
+    logic       last1, last1_nx;      // COARSE samples, newest first
+    logic       last2, last2_nx;
+    logic       last3, last3_nx;
+    logic [1:0] seen, seen_nx;        // COARSE samples held, saturating at 3
+    logic [4:0] ones, ones_nx;        // ones in FINE's check window
+    logic [1:0] retry, retry_nx;      // FINE checks failed since en rose
+    logic [4:0] ones_in;
+    logic       in_window, balanced;
     logic       en_meta, en_s;        // en synchroniser
     logic       pre_meta;             // preset release chain
     logic       missed;               // undecided at the last falling edge
@@ -90,16 +98,29 @@ module wake_sequencer_core #(
 
     assign mode_clk = clk & gate_latch;
 
-    // Next state.
+    // FINE's check window, its last CHECK_CYCLES samples
+    // At the balance the fine pump's up and down steps set the share of each
+    // sign, so a window with more than CHECK_MAX of one sign means that the
+    // hold was still moving or that a hit or a spike upset the loop.
+    assign in_window = (state == S_FINE) && (cnt >= 8'(FINE_CYCLES - CHECK_CYCLES));
+    assign ones_in   = ones + 5'(in_window && hit);
+    assign balanced  = (ones_in <= 5'(CHECK_MAX))
+                       && (ones_in >= 5'(CHECK_CYCLES - CHECK_MAX));
+
+    // Next state
     always_comb begin
-        state_nx      = state;
-        cnt_nx        = cnt + 8'd1;
-        prev_hit_nx   = prev_hit;
-        have_prev_nx  = have_prev;
-        one_change_nx = one_change;
+        state_nx   = state;
+        cnt_nx     = cnt + 8'd1;
+        last1_nx   = last1;
+        last2_nx   = last2;
+        last3_nx   = last3;
+        seen_nx    = seen;
+        ones_nx    = ones;
+        retry_nx   = retry;
 
         if (!en_s) begin
             state_nx = S_OFF;
+            retry_nx = 2'd0;
         end else begin
             case (state)
                 S_OFF: begin
@@ -109,18 +130,31 @@ module wake_sequencer_core #(
                     if (cnt == 8'(BIAS_CYCLES - 1)) state_nx = S_COARSE;
                 end
                 S_COARSE: begin
-                    // Sample hit; the first sample has no predecessor.
-                    prev_hit_nx  = hit;
-                    have_prev_nx = 1'b1;
-                    if (have_prev && (hit != prev_hit)) begin
-                        if (one_change) state_nx = S_FINE;
-                        else            one_change_nx = 1'b1;
-                    end
-                    if (state_nx == S_COARSE && cnt == 8'(COARSE_MAX - 1))
+                    // End on a confirmed sign change
+                    // The pump steps back after every decision, so at the
+                    // balance the samples alternate. A change counts once the
+                    // next decision at the same hold, two samples on, repeats
+                    // it: a b a b. A lone hit or spike reads a b a a.
+                    last1_nx = hit;
+                    last2_nx = last1;
+                    last3_nx = last2;
+                    if (seen != 2'd3) seen_nx = seen + 2'd1;
+                    if (seen == 2'd3 && (last3 != last2) && (last2 != last1)
+                        && (last1 != hit))
+                        state_nx = S_FINE;
+                    else if (cnt == 8'(COARSE_MAX - 1))
                         state_nx = S_HALT;
                 end
                 S_FINE: begin
-                    if (cnt == 8'(FINE_CYCLES - 1)) state_nx = S_ARM;
+                    ones_nx = ones_in;
+                    if (cnt == 8'(FINE_CYCLES - 1)) begin
+                        if (balanced)                 state_nx = S_ARM;
+                        else if (retry == 2'(RETRIES)) state_nx = S_HALT;
+                        else begin
+                            state_nx = S_COARSE;
+                            retry_nx = retry + 2'd1;
+                        end
+                    end
                 end
                 S_ARM:   state_nx = S_RUN;
                 S_RUN:   state_nx = S_RUN;
@@ -138,9 +172,9 @@ module wake_sequencer_core #(
         end
 
         if (state_nx != state) begin
-            cnt_nx        = 8'd0;
-            have_prev_nx  = 1'b0;
-            one_change_nx = 1'b0;
+            cnt_nx  = 8'd0;
+            seen_nx = 2'd0;
+            ones_nx = 5'd0;
         end
         if (state_nx == S_RUN || state_nx == S_HALT || state_nx == S_STALL
             || state_nx == S_OFF)
@@ -152,9 +186,12 @@ module wake_sequencer_core #(
         if (!rst_n) begin
             state       <= S_OFF;
             cnt         <= 8'd0;
-            prev_hit    <= 1'b0;
-            have_prev   <= 1'b0;
-            one_change  <= 1'b0;
+            last1       <= 1'b0;
+            last2       <= 1'b0;
+            last3       <= 1'b0;
+            seen        <= 2'd0;
+            ones        <= 5'd0;
+            retry       <= 2'd0;
             bias_en     <= 1'b0;
             clk_en      <= 1'b0;
             pump_en     <= 1'b0;
@@ -165,9 +202,12 @@ module wake_sequencer_core #(
         end else begin
             state       <= state_nx;
             cnt         <= cnt_nx;
-            prev_hit    <= prev_hit_nx;
-            have_prev   <= have_prev_nx;
-            one_change  <= one_change_nx;
+            last1       <= last1_nx;
+            last2       <= last2_nx;
+            last3       <= last3_nx;
+            seen        <= seen_nx;
+            ones        <= ones_nx;
+            retry       <= retry_nx;
             bias_en     <= (state_nx != S_OFF) && (state_nx != S_STALL);
             clk_en      <= (state_nx != S_OFF) && (state_nx != S_STALL);
             pump_en     <= (state_nx == S_COARSE) || (state_nx == S_FINE);
