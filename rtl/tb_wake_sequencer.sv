@@ -52,27 +52,67 @@ module tb_wake_sequencer;
     endtask
 
     // ---- hit driver -------------------------------------------------------
-    // In COARSE, sample k (k = 1 at the first rising edge in COARSE) is
-    // base ^ (number of entries of chg[] that are <= k, odd).
-    // Outside COARSE hit = hit_idle, or toggles each cycle when idle_toggle.
+    // Loop model (script_on = 0): the hold, in microvolts from the balance,
+    // moves by the pump's step after each decision in COARSE and FINE, and hit
+    // is high while the hold lies below the balance. An upset forces one
+    // decision: upset_mode and upset_at name the mode and its compare (1 for
+    // the first compare that starts in that mode), upset_value the decision.
+    // Scripted COARSE (script_on = 1): sample k (k = 1 at the first rising
+    // edge in COARSE) is base ^ (number of entries of chg[] that are <= k,
+    // odd), and FINE alternates. Elsewhere hit = hit_idle, or toggles each
+    // cycle when idle_toggle.
+    bit   script_on = 1'b0;
+    int   hold_uv = 0;
+    int   coarse_up = 1700, coarse_down = 1700, fine_up = 150, fine_down = 270;
+    int   upset_mode[$], upset_at[$];
+    int   upset_value[$];
     int   chg[$];
     logic base = 1'b0, hit_idle = 1'b0;
     bit   idle_toggle = 1'b0;
-    int   k_coarse = 0;
+    int   k_coarse = 0, k_mode = 0, last_mode = M_OFF;
 
     always @(posedge clk) begin
+        int m, n;
+        logic decision;
         #1200;
-        if (decode(out_bits) == M_COARSE) begin
-            int n;
+        m = decode(out_bits);
+        k_mode = (m == last_mode) ? k_mode + 1 : 1;
+        last_mode = m;
+        if (!script_on) begin
+            decision = hold_uv < 0;
+            foreach (upset_at[i])
+                if (upset_mode[i] == m && upset_at[i] == k_mode) begin
+                    decision = (upset_value[i] != 0);
+                    upset_mode[i] = -1;
+                end
+            hit <= decision;
+            if (m == M_COARSE) hold_uv += decision ? coarse_up : -coarse_down;
+            if (m == M_FINE)   hold_uv += decision ? fine_up : -fine_down;
+        end else if (m == M_COARSE) begin
             k_coarse++;
             n = 0;
             foreach (chg[i]) if (chg[i] <= k_coarse) n++;
             hit <= base ^ n[0];
+        end else if (m == M_FINE) begin
+            k_coarse = 0;
+            hit <= ~hit;
         end else begin
             k_coarse = 0;
             hit <= idle_toggle ? ~hit : hit_idle;
         end
     end
+
+    task automatic upset(input int m, input int at, input logic value);
+        upset_mode.push_back(m);
+        upset_at.push_back(at);
+        upset_value.push_back(value);
+    endtask
+
+    task automatic clear_upsets;
+        upset_mode.delete();
+        upset_at.delete();
+        upset_value.delete();
+    endtask
 
     // ---- undecided driver -------------------------------------------------
     // As in the phase generator: set when a compare starts, cleared by its
@@ -228,16 +268,60 @@ module tb_wake_sequencer;
         wait_mode(M_BIAS, 4, {what, ": en rise to BIAS"});
     endtask
 
-    // Full calibration with COARSE changes at samples c1, c2, ending in RUN.
-    task automatic calibrate(input int c1, input int c2, input logic b,
-                             input logic idle, input string what);
-        chg = '{c1, c2};
+    // Scripted calibration, COARSE changes at the samples in chg, ending in RUN.
+    task automatic calibrate_script(input int coarse_len, input logic b,
+                                    input logic idle, input string what);
+        script_on = 1'b1;
         base = b;
         hit_idle = idle;
         start_from_off(what);
         expect_len(M_BIAS, 8, M_COARSE, what);
-        expect_len(M_COARSE, c2, M_FINE, what);
-        expect_len(M_FINE, 48, M_ARM, what);
+        expect_len(M_COARSE, coarse_len, M_FINE, what);
+        expect_len(M_FINE, 40, M_ARM, what);
+        expect_len(M_ARM, 1, M_RUN, what);
+        check(out_bits[5] === 1'b1, {what, ": valid not 1 in RUN"});
+    endtask
+
+    // Loop calibration from a hold start_uv off the balance. COARSE must end
+    // within a coarse step of the balance, and RUN start within two fine steps.
+    task automatic calibrate(input int start_uv, input string what);
+        int n = 0;
+        script_on = 1'b0;
+        hold_uv = start_uv;
+        start_from_off(what);
+        expect_len(M_BIAS, 8, M_COARSE, what);
+        while (mode == M_COARSE && n < 300) begin
+            @(sampled);
+            n++;
+        end
+        check(mode == M_FINE, $sformatf("%s: COARSE ended in %s", what, mname(mode)));
+        check(hold_uv <= coarse_up && hold_uv >= -coarse_down,
+              $sformatf("%s: COARSE ended %0d uV from the balance", what, hold_uv));
+        $display("  %-28s COARSE %4d cycles, %6d uV off -> %s at %0t ps", what, n,
+                 hold_uv, mname(mode), $time);
+        settle(what);
+    endtask
+
+    // FINE and the checks that follow it, through retries, up to RUN.
+    int fine_runs;
+    task automatic settle(input string what);
+        int n;
+        fine_runs = 0;
+        while (mode == M_FINE && fine_runs < 5) begin
+            n = 0;
+            while (mode == M_FINE && n < 50) begin
+                @(sampled);
+                n++;
+            end
+            check(n == 40, $sformatf("%s: FINE lasted %0d cycles, expected 40", what, n));
+            $display("  %-28s FINE   %4d cycles, %6d uV off -> %s at %0t ps", what, n,
+                     hold_uv, mname(mode), $time);
+            fine_runs++;
+            if (mode == M_COARSE) wait_mode(M_FINE, 300, {what, ": COARSE after a failed check"});
+        end
+        check(mode == M_ARM, $sformatf("%s: %s after FINE, expected ARM", what, mname(mode)));
+        check(hold_uv <= 2 * fine_down && hold_uv >= -2 * fine_up,
+              $sformatf("%s: ARM %0d uV from the balance", what, hold_uv));
         expect_len(M_ARM, 1, M_RUN, what);
         check(out_bits[5] === 1'b1, {what, ": valid not 1 in RUN"});
     endtask
@@ -269,8 +353,9 @@ module tb_wake_sequencer;
         preset_must_be_0 = 1'b1;
         expect_stay(M_OFF, 20, "en low after release");
 
-        // 2. Nominal wake-up, changes at samples 2 and 3 (shortest COARSE).
-        calibrate(2, 3, 1'b0, 1'b0, "wake c=2,3");
+        // 2. Nominal wake-up from 10 mV below the balance.
+        calibrate(-10_000, "wake from -10 mV");
+        check(fine_runs == 1, "wake from -10 mV: FINE check failed");
         expect_quiet(M_RUN, 50, "RUN holds");
 
         // 3. en low from RUN back to OFF.
@@ -279,23 +364,88 @@ module tb_wake_sequencer;
         check(out_bits === 8'b0, $sformatf("OFF after RUN: out_bits %b", out_bits));
         expect_stay(M_OFF, 10, "OFF holds");
 
-        // 4. First COARSE sample ignored: hit 1 before COARSE, 0 at sample 1.
-        //    A change counted against the BIAS value would end COARSE at 5.
-        calibrate(5, 9, 1'b0, 1'b1, "first sample ignored");
+        // 4. From above the balance, and from next to it.
+        calibrate(12_000, "wake from +12 mV");
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        calibrate(300, "wake from +0.3 mV");
         en_set(1'b0);
         wait_mode(M_OFF, 4, "en low");
 
-        // 5. Later changes, hit starting at 1.
-        calibrate(30, 77, 1'b1, 1'b0, "wake c=30,77");
+        // 5. A hit in COARSE, far from the balance and one step from it, and
+        //    a spike the other way: COARSE still ends at the balance.
+        upset(M_COARSE, 3, 1'b1);
+        calibrate(15_000, "hit early in COARSE");
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        upset(M_COARSE, 4, 1'b1);
+        calibrate(6_000, "hit late in COARSE");
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        upset(M_COARSE, 3, 1'b0);
+        calibrate(-6_000, "spike late in COARSE");
         en_set(1'b0);
         wait_mode(M_OFF, 4, "en low");
 
-        // 6. Second change exactly at sample 256: FINE, not HALT.
-        calibrate(200, 256, 1'b0, 1'b0, "wake c=200,256");
+        // 6. Two sign changes from one hit no longer end COARSE: the hold
+        //    starts 6.4 mV above, and a hit lands where the old rule ended.
+        upset(M_COARSE, 1, 1'b1);
+        calibrate(6_400, "hit at the start of COARSE");
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        clear_upsets();
+
+        // 7. One hit in FINE's check window: the window stays balanced.
+        upset(M_FINE, 30, 1'b1);
+        calibrate(-8_000, "hit in FINE");
+        check(fine_runs == 1, $sformatf("hit in FINE: %0d FINE runs, expected 1", fine_runs));
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        clear_upsets();
+
+        // 8. Hits through FINE's whole window: COARSE again, then RUN.
+        for (int k = 26; k <= 40; k++) upset(M_FINE, k, 1'b1);
+        calibrate(-8_000, "hits through FINE");
+        check(fine_runs == 2, $sformatf("hits through FINE: %0d FINE runs, expected 2", fine_runs));
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        clear_upsets();
+
+        // 9. Fine steps 7 to 1 apart never balance: three retries, then HALT.
+        fine_up = 100;
+        fine_down = 700;
+        script_on = 1'b0;
+        hold_uv = -5_000;
+        start_from_off("unbalanced FINE");
+        for (int r = 0; r < 4; r++) begin
+            wait_mode(M_FINE, 300, "unbalanced FINE");
+            expect_len(M_FINE, 40, r < 3 ? M_COARSE : M_HALT, "unbalanced FINE");
+        end
+        check(out_bits[6:4] === 3'b101, $sformatf("HALT: cal_timeout/valid/step %b", out_bits[6:4]));
+        expect_quiet(M_HALT, 20, "HALT after retries");
+        fine_up = 150;
+        fine_down = 270;
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        calibrate(-3_000, "after retries, new en rise");
         en_set(1'b0);
         wait_mode(M_OFF, 4, "en low");
 
-        // 7. hit never changes: HALT after 256 cycles, cal_timeout, valid 0.
+        // 10. The history restarts with COARSE: a BIAS sample of 1 and COARSE
+        //     samples 0 1 0 would alternate, but COARSE ends only at 12.
+        chg = '{2, 3, 10, 11, 12};
+        calibrate_script(12, 1'b0, 1'b1, "first sample ignored");
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+
+        // 11. The confirming sample is the 256th: FINE, not HALT.
+        chg = '{254, 255, 256};
+        calibrate_script(256, 1'b0, 1'b0, "confirmed at 256");
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+
+        // 12. hit never changes: HALT after 256 cycles, cal_timeout, valid 0.
+        script_on = 1'b1;
         chg = '{};
         base = 1'b0;
         hit_idle = 1'b0;
@@ -311,15 +461,16 @@ module tb_wake_sequencer;
         en_set(1'b0);
         wait_mode(M_OFF, 4, "HALT, en low");
         check(out_bits === 8'b0, $sformatf("OFF after HALT: out_bits %b", out_bits));
-        calibrate(3, 6, 1'b0, 1'b0, "after HALT, new en rise");
+        calibrate(4_000, "after HALT, new en rise");
 
-        // 8. One change only: HALT too. Then left by rst_n low.
+        // 13. Lone changes only: HALT too. Then left by rst_n low.
         en_set(1'b0);
         wait_mode(M_OFF, 4, "en low");
-        chg = '{100};
-        start_from_off("halt, one change");
-        expect_len(M_BIAS, 8, M_COARSE, "halt, one change");
-        expect_len(M_COARSE, 256, M_HALT, "halt, one change");
+        script_on = 1'b1;
+        chg = '{100, 101, 180, 181};
+        start_from_off("halt, lone changes");
+        expect_len(M_BIAS, 8, M_COARSE, "halt, lone changes");
+        expect_len(M_COARSE, 256, M_HALT, "halt, lone changes");
         expect_stay(M_HALT, 20, "HALT holds");
         preset_must_be_0 = 1'b0;
         @(posedge clk); #(TCLK / 2 + 300); rst_n = 1'b0;
@@ -330,14 +481,14 @@ module tb_wake_sequencer;
         check(out_bits === 8'b1000_0000, $sformatf("rst_n low, clocked: out_bits %b", out_bits));
         // Release with en still high: preset low, then BIAS within 4 edges.
         @(posedge clk); #(TCLK / 2 + 300); rst_n = 1'b1;
-        chg = '{2, 3};
+        chg = '{2, 3, 4};
         wait_mode(M_BIAS, 4, "release with en high");
         check(out_bits[7] === 1'b0, "preset still high in BIAS");
         preset_must_be_0 = 1'b1;
         expect_len(M_BIAS, 8, M_COARSE, "release with en high");
-        expect_len(M_COARSE, 3, M_FINE, "release with en high");
+        expect_len(M_COARSE, 4, M_FINE, "release with en high");
 
-        // 9. en low during FINE: OFF.
+        // 14. en low during FINE: OFF.
         cycles(10);
         en_set(1'b0);
         wait_mode(M_OFF, 4, "en low in FINE");
@@ -350,35 +501,36 @@ module tb_wake_sequencer;
         wait_mode(M_OFF, 4, "en low in COARSE");
         expect_stay(M_OFF, 10, "OFF holds");
 
-        // 10. Missing decisions in BIAS are ignored: the tail bias may still settle.
-        chg = '{4, 7};
-        hit_idle = 1'b0;
+        // 15. Missing decisions in BIAS are ignored: the tail bias may still settle.
+        script_on = 1'b0;
+        hold_uv = -7_000;
         miss_mode = M_BIAS;
         misses_left = 8;
         start_from_off("misses in BIAS");
         expect_len(M_BIAS, 8, M_COARSE, "misses in BIAS");
         check(misses_left == 0, $sformatf("misses in BIAS: %0d misses not used", misses_left));
         miss_mode = -1;
-        expect_len(M_COARSE, 7, M_FINE, "misses in BIAS");
-        expect_len(M_FINE, 48, M_ARM, "misses in BIAS");
-        expect_len(M_ARM, 1, M_RUN, "misses in BIAS");
+        wait_mode(M_FINE, 300, "misses in BIAS");
+        settle("misses in BIAS");
 
-        // 11. Missing decision in RUN: STALL, held with en high whatever hit and
+        // 16. Missing decision in RUN: STALL, held with en high whatever hit and
         //     the later compares do, left by en low, and valid back after a new rise.
         expect_quiet(M_RUN, 20, "RUN before the miss");
         miss_in(M_RUN, "miss in RUN");
+        script_on = 1'b1;
         idle_toggle = 1'b1;
         expect_stall(100, "miss in RUN");
         idle_toggle = 1'b0;
         en_set(1'b0);
         wait_state(3'd0, 4, "STALL, en low");
-        calibrate(2, 3, 1'b0, 1'b0, "after STALL, new en rise");
+        calibrate(-2_000, "after STALL, new en rise");
         expect_quiet(M_RUN, 20, "RUN after STALL");
 
-        // 12. Missing decision in COARSE: STALL, not HALT, past COARSE's
+        // 17. Missing decision in COARSE: STALL, not HALT, past COARSE's
         //     limit. Left by rst_n low, then valid back.
         en_set(1'b0);
         wait_mode(M_OFF, 4, "en low");
+        script_on = 1'b1;
         chg = '{};
         start_from_off("miss in COARSE");
         wait_mode(M_COARSE, 10, "miss in COARSE");
@@ -393,32 +545,34 @@ module tb_wake_sequencer;
               $sformatf("rst_n low in STALL: out_bits %b", out_bits));
         cycles(3);
         @(posedge clk); #(TCLK / 2 + 300); rst_n = 1'b1;
-        chg = '{3, 5};
+        script_on = 1'b0;
+        hold_uv = 9_000;
         wait_mode(M_BIAS, 4, "release after STALL");
         preset_must_be_0 = 1'b1;
         expect_len(M_BIAS, 8, M_COARSE, "release after STALL");
-        expect_len(M_COARSE, 5, M_FINE, "release after STALL");
-        expect_len(M_FINE, 48, M_ARM, "release after STALL");
-        expect_len(M_ARM, 1, M_RUN, "release after STALL");
+        wait_mode(M_FINE, 300, "release after STALL");
+        settle("release after STALL");
 
-        // 13. Missing decision in FINE and in ARM: STALL.
+        // 18. Missing decision in FINE and in ARM: STALL.
         en_set(1'b0);
         wait_mode(M_OFF, 4, "en low");
-        chg = '{2, 3};
+        hold_uv = -4_000;
         start_from_off("miss in FINE");
-        wait_mode(M_FINE, 20, "miss in FINE");
+        wait_mode(M_FINE, 300, "miss in FINE");
         cycles(10);
         miss_in(M_FINE, "miss in FINE");
         expect_stall(20, "miss in FINE");
         en_set(1'b0);
         wait_mode(M_OFF, 4, "en low");
+        hold_uv = -4_000;
         start_from_off("miss in ARM");
         miss_in(M_ARM, "miss in ARM");
         expect_stall(20, "miss in ARM");
 
-        // 14. Missing decision in HALT: HALT holds, cal_timeout stays.
+        // 19. Missing decision in HALT: HALT holds, cal_timeout stays.
         en_set(1'b0);
         wait_mode(M_OFF, 4, "en low");
+        script_on = 1'b1;
         chg = '{};
         start_from_off("miss in HALT");
         expect_len(M_BIAS, 8, M_COARSE, "miss in HALT");
