@@ -398,5 +398,14 @@ the specification and the changed plan. Figures in the last column come from
      - A hit or noise spike at the end of COARSE leaves the loop millivolts
        off with valid high.
      - silent threshold error
-     - Belongs to the calibration work that follows.
-     - open
+     - COARSE ends only on a confirmed sign change (four decisions
+       alternating), which a lone hit or spike cannot give. ARM follows FINE
+       only when FINE's last 16 decisions hold at most 12 of one sign, or
+       COARSE starts again, and after three retries the sequencer halts.
+     - sequencer bench: a hit far from the balance and one step from it in
+       COARSE, a spike the other way, a hit in FINE's window, hits through
+       the window (one retry, then RUN) and fine steps 7 to 1 apart (three
+       retries, then HALT). The hit early in COARSE ended it 11.3 mV off
+       with the previous rule. Planted fault
+       ``tests/faults/coarse_confirm_short.patch`` (three alternating
+       decisions) fails the bench; met

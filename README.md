@@ -145,9 +145,10 @@ so a wake sample costs about 7.5 CPU minutes.
 | `cal_timeout` | output | CMOS | COARSE ran out of cycles; valid stays low until rst_n or a new rise of en |
 
 The detector must receive no hits from the rise of `en` until `valid` rises,
-so you must blank the beam for that time. Calibration takes det as empty, and
-a hit during COARSE or FINE ends the coarse search early and leaves a
-threshold error that valid does not show.
+so you must blank the beam for that time. Calibration takes det as empty. A
+lone hit or noise spike in COARSE does not end it, and a FINE window upset by
+hits starts COARSE again, but a steady hit rate during calibration still
+moves the balance that the loop finds.
 
 The hold capacitor is not corrected in RUN, and its leakage moves the
 threshold. A RUN may last at most 10 us. At fast_hot with 40 fF, where the
@@ -178,11 +179,30 @@ its charge arrived.
 | threshold step | 0.16 to 0.41 ns after the reset opens |
 | hit pulses may start | 2.45 to 2.8 ns |
 
-After `en` rises, the sequencer runs BIAS (8 cycles), COARSE (until two sign
-changes of the decision, at most 256 cycles, pump at 16 times the fine
-charge), FINE (48 cycles), ARM (one cycle with the step on) and then RUN with
-`valid` high. A COARSE search that reaches 256 cycles enters HALT, sets
-`cal_timeout` and keeps `valid` low.
+After `en` rises, the sequencer runs BIAS (8 cycles), COARSE, FINE (40
+cycles), ARM (one cycle with the step on) and then RUN with `valid` high.
+COARSE pumps at 16 times the fine charge and ends on a confirmed sign change.
+The pump steps back after every decision, so at the balance the decisions
+alternate, and a change counts once the next decision at the same hold
+repeats it (four decisions alternating, a b a b). A COARSE search that reaches
+256 cycles enters HALT, sets `cal_timeout` and keeps `valid` low.
+
+FINE's last 16 decisions must hold at most 12 of one sign, or COARSE starts
+again. After three such retries the sequencer enters HALT. At the balance the
+share of each sign follows the ratio of the fine pump's two steps, so a
+window with more than 12 of one sign means that the hold was still moving or
+that hits upset the loop.
+
+| State | Entered | Pump | Step | valid | cal_timeout |
+|---|---|---|---|---|---|
+| OFF | en low | off | off | 0 | 0 |
+| BIAS | en high, for 8 cycles | off | off | 0 | 0 |
+| COARSE | after BIAS, or after a failed FINE check | coarse | off | 0 | 0 |
+| FINE | confirmed sign change | fine | off | 0 | 0 |
+| ARM | balanced FINE, for one cycle | off | on | 0 | 0 |
+| RUN | after ARM | off | on | 1 | 0 |
+| HALT | 256 COARSE cycles, or a fourth failed FINE check | off | on | 0 | 1 |
+| STALL | a compare without a decision | off | off | 0 | 0 |
 
 A compare that has not decided by the falling clock edge (for example with no
 tail current) raises the phase generator's `undecided` flag. The reset then
