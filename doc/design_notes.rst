@@ -850,3 +850,19 @@ the clkc driver saved 1.9 uW but made the 0.25 mV decision 75 to 105 ps later
 at slow_hot, and was taken back. The second comparator's larger clocked
 gates load clkc more, at about 0.36 uW for each femtofarad, and the stream at
 typ gave 92.0 uW with it. The budget row is printed and stays missed.
+
+Hit in COARSE ended the search far from the balance
+---------------------------------------------------
+
+COARSE used to end after two sign changes of the decision. A lone hit or
+noise spike while the hold was still several steps from the balance gives
+exactly two changes (a b a), so COARSE ended there and FINE, which moves the
+hold about 0.15 to 0.28 mV a cycle, could not make up the rest. Run against
+the present sequencer bench's loop model, the previous rule ended COARSE
+11.3 mV from the balance after a hit at the third compare. COARSE now ends on
+a confirmed sign change, four decisions alternating. The pump steps back after
+every decision, so the decision two compares on is taken at the same hold and
+repeats a real crossing, while a lone upset reads a b a a. ARM follows FINE
+only when its last 16 decisions hold at most 12 of one sign, so hits through
+FINE's window start COARSE again. FINE was shortened from 48 to 40 cycles,
+because COARSE now ends within one coarse step of the balance.
