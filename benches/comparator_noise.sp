@@ -23,7 +23,7 @@ kutter-spark comparator noise, estimated from .noise of the frozen comparator
 * supplies, references and bias
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
-Vcal vcal_s 0 0.8
+Vcal vcal_s 0 0.56
 Rcal vcal_s vcal 1k
 Ccal vcal 0 10p
 Iref pref 0 2u
@@ -65,7 +65,7 @@ Hln senseln 0 Vfln 1k
 
 * hold held at vcal, noiseless, with the AC source for the offset pair's gain
 Rfh xcore.vhold forceh 1m noisy=0
-Vfh forceh 0 DC 0.8 AC {vac_hold}
+Vfh forceh 0 DC 0.56 AC {vac_hold}
 
 * temperature for the kT/C term
 Bcelsius celsius 0 V=temper

@@ -340,7 +340,7 @@ FRONT_END = """\
 * supplies and references, ideal so that only the pixel's devices make noise
 Vdd vdd 0 {vdd}
 Vrst vrst 0 DC 0.9 AC {ac_rst}
-Vcal vcal 0 0.8
+Vcal vcal 0 0.56
 Vthr vthr 0 1.0
 Iref pref 0 2u
 XPref pref pref vdd vdd sg13_lv_pmos w=2u l=1u

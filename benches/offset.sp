@@ -73,7 +73,7 @@ Bdet vrst_det vrst V=v(acc)*v(saron)+v(stair)
 
 * hold starts at vcal, where the preset holds it, since the transient starts from zero
 * The kit capacitor takes its initial condition on its inner node.
-.ic v(xfix.xcore.vhold)=0.8 v(xfix.xcore.xpump.xchold.1)=0.8 v(acc)=0
+.ic v(xfix.xcore.vhold)=0.56 v(xfix.xcore.xpump.xchold.1)=0.56 v(acc)=0
 Xfix det vrst_det vrst vcal ibias clk clk_en bias_en preset step_en pump_en coarse hit step_hi vdd 0 fixture
 Xlstep step_load step_hi vddb 0 sg13g2_inv_1
 Xlhit hit_l hit vddb 0 sg13g2_buf_1

@@ -191,7 +191,7 @@ let power_phase_gen_uw = 1e6*i_phase_gen*vsupply
 let power_sequencer_buffers_uw = 1e6*i_sequencer_buffers*vsupply
 let power_comparator_uw = 1e6*i_comparator*vsupply
 let power_vrst_uw = -1e6*i_vrst*0.9
-let power_vcal_uw = -1e6*i_vcal*0.8
+let power_vcal_uw = -1e6*i_vcal*0.56
 let power_vthr_uw = -1e6*i_vthr*1.0
 let power_ibias_uw = 1e6*2u*vsupply
 let power_uw = -1e6*i_vdd*vsupply + power_vrst_uw + power_vcal_uw + power_vthr_uw + power_ibias_uw

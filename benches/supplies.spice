@@ -11,13 +11,13 @@ Vddb vddb 0 PWL(0 0 1n {vdd})
 Vrst vrst_s 0 0.9
 Rrst vrst_s vrst 1k
 Crst vrst 0 10p
-Vcal vcal_s 0 0.8
+Vcal vcal_s 0 0.56
 Rcal vcal_s vcal 1k
 Ccal vcal 0 10p
 Vthr vthr_s 0 1.0
 Rthr vthr_s vthr 1k
 Cthr vthr 0 10p
-.ic v(vrst)=0.9 v(vcal)=0.8 v(vthr)=1.0
+.ic v(vrst)=0.9 v(vcal)=0.56 v(vthr)=1.0
 
 * bias current from a PMOS mirror of the bench
 Iref pref 0 2u

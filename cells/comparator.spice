@@ -25,12 +25,23 @@ XPtp tail clkc vrst vdd sg13_lv_pmos w=2u l=0.13u  $ scaled with the pair, still
 
 * offset pair with its own clocked tail
 * vhold above vcal speeds dip, as det above ref does
-* 8/0.5 on 60 uA keeps the range per volt of hold as the input pair doubles
-XM5 dip vhold otail vss sg13_lv_nmos w=8u l=0.5u ng=4
-XM6 din vcal otail vss sg13_lv_nmos w=8u l=0.5u ng=4
-XMosw otail clkc otailm vss sg13_lv_nmos w=4u l=0.13u ng=2  $ a third of the mirror, small drop at 60 uA
-XMotail otailm vbt vss vss sg13_lv_nmos w=12u l=0.26u ng=6  $ 12 times the replica, about 60 uA
-XPotp otail clkc vrst vdd sg13_lv_pmos w=1u l=0.13u  $ half of XPtp for the smaller offset tail
+* With vcal at 0.56 V the pair runs at about 0.45 V of gate-source voltage at
+* slow_cold, so its length is 0.5 um, where the threshold is lower than at the
+* input pair's length. At 1 um the threshold is lower still, but the pair's
+* channel charge made its tail fall for most of the integration. A 16 um pair
+* kicked the hold and vcal apart by a decision-dependent amount, and with the
+* hold preset a 0.25 mV compare then went the wrong way at slow_cold.
+XM5 dip vhold otail vss sg13_lv_nmos w=12u l=0.5u ng=6
+XM6 din vcal otail vss sg13_lv_nmos w=12u l=0.5u ng=6
+XMosw otail clkc otailm vss sg13_lv_nmos w=8u l=0.13u ng=4  $ about 10 mV at full current
+XMotail otailm vbt vss vss sg13_lv_nmos w=20u l=0.26u ng=10  $ 20 times the replica, for 5 sigma of raw offset at slow_cold
+
+* offset tail preset one threshold below vcal in the reset
+* Left floating, it came out of the reset at a level that followed the last
+* decision, and a 0.25 mV compare went the wrong way at fast_hot. Held at vrst,
+* it fell through most of the integration before the pair conducted.
+XPotp oclamp clkc vrst vdd sg13_lv_pmos w=1u l=0.13u
+XNotf oclamp vcal otail vss sg13_lv_nmos w=1u l=0.5u  $ follower from vcal, charged from vrst
 
 * Di precharge, from the decision while the reset is closed
 XM3 dip clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3

@@ -12,15 +12,28 @@ Xdnn dnb pump hitb vdd vss sg13g2_nand2_1
 Xdni dn dnb vdd vss sg13g2_inv_1
 
 * sink from the ibias diode (1u/0.5u at 2 uA)
-* fine 1/16 of the coarse 2 uA; l=10u because a short mirror gave twice that
-XNdf dns vbo vss vss sg13_lv_nmos w=0.5u l=10u
+* fine about 1/16 of the coarse 2 uA, from six devices of the diode's length in series
+* The fine sink and source are stacks of their diodes' own length, so they stay
+* within 11 % of each other at every corner. A single 10 um sink ran at twice the
+* source's current, because a long channel's threshold does not follow the diode's.
+XNdf1 dns vbo ndf1 vss sg13_lv_nmos w=0.5u l=0.5u
+XNdf2 ndf1 vbo ndf2 vss sg13_lv_nmos w=0.5u l=0.5u
+XNdf3 ndf2 vbo ndf3 vss sg13_lv_nmos w=0.5u l=0.5u
+XNdf4 ndf3 vbo ndf4 vss sg13_lv_nmos w=0.5u l=0.5u
+XNdf5 ndf4 vbo ndf5 vss sg13_lv_nmos w=0.5u l=0.5u
+XNdf6 ndf5 vbo vss vss sg13_lv_nmos w=0.5u l=0.5u
 XNdc dnc vbo vss vss sg13_lv_nmos w=1u l=0.5u
 XNdcs dns coarse dnc vss sg13_lv_nmos w=0.5u l=0.13u
 
 * source through a PMOS diode
 XNpd pdiode vbo vss vss sg13_lv_nmos w=1u l=0.5u
 XPpd pdiode pdiode vdd vdd sg13_lv_pmos w=2u l=0.5u
-XPuf ups pdiode vdd vdd sg13_lv_pmos w=0.5u l=5u
+* fine about 1/16 of the diode, from five devices of its length in series
+XPuf1 ups pdiode puf1 vdd sg13_lv_pmos w=0.5u l=0.5u
+XPuf2 puf1 pdiode puf2 vdd sg13_lv_pmos w=0.5u l=0.5u
+XPuf3 puf2 pdiode puf3 vdd sg13_lv_pmos w=0.5u l=0.5u
+XPuf4 puf3 pdiode puf4 vdd sg13_lv_pmos w=0.5u l=0.5u
+XPuf5 puf4 pdiode vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 XPuc upc pdiode vdd vdd sg13_lv_pmos w=2u l=0.5u
 XPucs ups coarseb upc vdd sg13_lv_pmos w=0.5u l=0.13u
 
