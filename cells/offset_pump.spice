@@ -12,16 +12,17 @@ Xdnn dnb pump hitb vdd vss sg13g2_nand2_1
 Xdni dn dnb vdd vss sg13g2_inv_1
 
 * sink from the ibias diode (1u/0.5u at 2 uA)
-* fine about 1/16 of the coarse 2 uA, from six devices of the diode's length in series
-* The fine sink and source are stacks of their diodes' own length, so they stay
-* within 11 % of each other at every corner. A single 10 um sink ran at twice the
-* source's current, because a long channel's threshold does not follow the diode's.
+* fine about 1/16 of the coarse 2 uA, from five devices of the diode's length in series
+* The fine sink and source are stacks of their diodes' own length, so their ratio
+* holds over the corners. A single 10 um sink ran at twice the source's current,
+* because a long channel's threshold does not follow the diode's. The sink runs about
+* 20 % above the source, because the steering switches lift the hold at the fast
+* corners, where equal currents gave a fine up step 1.6 times the down step.
 XNdf1 dns vbo ndf1 vss sg13_lv_nmos w=0.5u l=0.5u
 XNdf2 ndf1 vbo ndf2 vss sg13_lv_nmos w=0.5u l=0.5u
 XNdf3 ndf2 vbo ndf3 vss sg13_lv_nmos w=0.5u l=0.5u
 XNdf4 ndf3 vbo ndf4 vss sg13_lv_nmos w=0.5u l=0.5u
-XNdf5 ndf4 vbo ndf5 vss sg13_lv_nmos w=0.5u l=0.5u
-XNdf6 ndf5 vbo vss vss sg13_lv_nmos w=0.5u l=0.5u
+XNdf5 ndf4 vbo vss vss sg13_lv_nmos w=0.5u l=0.5u
 XNdc dnc vbo vss vss sg13_lv_nmos w=1u l=0.5u
 XNdcs dns coarse dnc vss sg13_lv_nmos w=0.5u l=0.13u
 
