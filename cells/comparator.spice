@@ -31,7 +31,7 @@ XPtp tail clkc vrst vdd sg13_lv_pmos w=2u l=0.13u  $ scaled with the pair, still
 * channel charge made its tail fall for most of the integration. A 16 um pair
 * kicked the hold and vcal apart by a decision-dependent amount, and with the
 * hold preset a 0.25 mV compare then went the wrong way at slow_cold.
-XM5 dip vhold otail vss sg13_lv_nmos w=12u l=0.5u ng=6
+XM5 dip vhold otail vss sg13_lv_nmos w=12u l=0.5u ng=6  $ about 3 uA/um at balance at slow_cold
 XM6 din vcal otail vss sg13_lv_nmos w=12u l=0.5u ng=6
 XMosw otail clkc otailm vss sg13_lv_nmos w=8u l=0.13u ng=4  $ about 10 mV at full current
 XMotail otailm vbt vss vss sg13_lv_nmos w=20u l=0.26u ng=10  $ 20 times the replica, for 5 sigma of raw offset at slow_cold
@@ -39,7 +39,8 @@ XMotail otailm vbt vss vss sg13_lv_nmos w=20u l=0.26u ng=10  $ 20 times the repl
 * offset tail preset one threshold below vcal in the reset
 * Left floating, it came out of the reset at a level that followed the last
 * decision, and a 0.25 mV compare went the wrong way at fast_hot. Held at vrst,
-* it fell through most of the integration before the pair conducted.
+* the tail of a 16/1 pair fell for most of the integration before the pair
+* conducted, and the correction at slow_cold was only 20 mV.
 XPotp oclamp clkc vrst vdd sg13_lv_pmos w=1u l=0.13u
 XNotf oclamp vcal otail vss sg13_lv_nmos w=1u l=0.5u  $ follower from vcal, charged from vrst
 
