@@ -5,9 +5,11 @@ kutter-spark hold droop in RUN
 .param vdd=1.2 tclk=4n cdet=30f
 
 * tolerance and step cap
-* reltol 1e-4 and trtol 1 for the balance searches and the hold, as in the offset bench's
-* staircase. With trtol 20 and KLU the run stopped at 472 ns with a time step too small at
-* fast_hot. TMAX 1 ns is only felt over the idle start, because every clock edge is a breakpoint.
+* reltol 1e-4 and trtol 1 for the balance searches and the hold in RUN, as in the offset
+* bench's staircase. COARSE runs at the default, because only the hold's end point is read,
+* after it. With trtol 20 and KLU the run stopped at 472 ns with a time step too small at
+* fast_hot. TMAX 1 ns is only felt over the idle start, because every clock edge is a
+* breakpoint.
 .options reltol=1e-4 trtol=1
 
 * clock held high until 58 ns, then rising at every multiple of tclk
@@ -17,6 +19,8 @@ Xbclk clk clk_s vddb 0 sg13g2_buf_4
 * modes, in cycles of 4 ns
 * Preset holds the hold at vcal during the first search (to cycle 37). COARSE runs from cycle 38
 * to 117, the pump is off from then on, and RUN (step on, pump off) starts at cycle 141.
+* COARSE reached the balance after 40 cycles at fast_hot. Keep the 40 that follow: with
+* 16, the droop in RUN read 35 % higher.
 Rclken vddb clk_en 1k
 Rbias vddb bias_en 1k
 Vstep step_s 0 PWL(0 0 564.3n 0 564.35n {vdd})
@@ -77,11 +81,39 @@ Xfix det vrst_det vrst vcal ibias clk clk_en bias_en preset step_en pump_en coar
 Xlstep step_load step_hi vddb 0 sg13g2_inv_1
 Xlhit hit_l hit vddb 0 sg13g2_buf_1
 
-.tran 50p 1068n 0 1n uic
+.tran 50p 836n 0 1n uic
 
 .control
 save v(hit) v(xfix.xcore.vhold) v(vcal) v(acc1) v(acc2)
+
+* default tolerance over COARSE, from a cycle after the first search's last decision
+* to a cycle before the pump stops
+* Each leg checks that the run got there, because resume after a stop with a time
+* step too small would start the run again.
+stop when time > 152n
 run
+let reached = time[length(time) - 1]
+if reached lt 152n
+  echo run broke off at $&reached s
+  quit 1
+end
+option reltol=1e-3
+delete all
+stop when time > 468n
+resume
+let reached = time[length(time) - 1]
+if reached lt 468n
+  echo run broke off at $&reached s
+  quit 1
+end
+option reltol=1e-4
+delete all
+resume
+let reached = time[length(time) - 1]
+if reached lt 835n
+  echo run broke off at $&reached s
+  quit 1
+end
 
 * offset pair gain: the balance moves by gain times the hold's move from vcal
 meas tran balance_preset find v(acc1) at=148.2n
@@ -91,8 +123,9 @@ meas tran vcal_search find v(vcal) at=480.3n
 let offset_gain = abs((balance_coarse - balance_preset)/(hold_search - vcal_search))
 set kept = ( "$&offset_gain" "$&hold_search" )
 
-* droop in RUN: least-squares slope of the hold, sampled 0.3 ns after edges 144 to 266
+* droop in RUN: least-squares slope of the hold, sampled 0.3 ns after edges 144 to 208
 * The sample comes before the decision, so it carries no kick that depends on the decision.
+* Over edges 144 to 184 the slope at fast_hot came within 2 % of that to edge 266.
 linearize v(xfix.xcore.vhold)
 let step = time[1] - time[0]
 let hold = v(xfix.xcore.vhold)
@@ -102,7 +135,7 @@ let sum_v = 0
 let sum_tt = 0
 let sum_tv = 0
 let n = 144
-while n le 266
+while n le 208
   let t_us = (n*4n + 0.3n)*1e6
   let v_mv = 1e3*hold[floor((n*4n + 0.3n)/step + 0.5)]
   let count = count + 1

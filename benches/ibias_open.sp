@@ -11,10 +11,10 @@ kutter-spark ibias open
 Vclk clk_s 0 PULSE(0 {vdd} {tclk*floor(100n/tclk-2)} 30p 30p {tclk/2-30p} {tclk})
 Xbclk clk clk_s vddb 0 sg13g2_buf_4
 
-* cold start: rst_n low for 100 ns, en 3 cycles later
+* cold start: rst_n low for 100 ns, en 1 cycles later
 Vrstn rst_n_s 0 PWL(0 0 100n 0 100.05n {vdd})
 Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1
-Ven en_s 0 PWL(0 0 {100n+3*tclk+0.5n} 0 {100n+3*tclk+0.55n} {vdd})
+Ven en_s 0 PWL(0 0 {100n+1*tclk+0.5n} 0 {100n+1*tclk+0.55n} {vdd})
 Xben en en_s vddb 0 sg13g2_buf_1
 
 * trim code 8, static pins tied to the supply rails through 1 kohm
@@ -40,7 +40,7 @@ Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
 * Cap the step at 1 ns: every edge sets its own fine steps, and a finer cap only adds
 * points to the quiet part of each cycle.
-.tran 100p {302*tclk} 0 1n uic
+.tran 100p {300*tclk} 0 1n uic
 
 .control
 save v(clk_s) v(hit) v(valid) v(cal_timeout)
@@ -56,7 +56,7 @@ set period = "$&tper"
 
 * a run that broke off leaves no cycles to count, so it must fail
 let reached = time[length(time) - 1]
-if reached lt 1207n
+if reached lt 299.75*$period
   echo run broke off at $&reached s
   quit 1
 end
@@ -64,17 +64,17 @@ linearize v(hit) v(valid) v(cal_timeout)
 let step = time[1] - time[0]
 
 * cal_timeout and valid at every rising edge of the run
-let timeout_cycle = 302
+let timeout_cycle = 300
 let timeout_reads = 0
 let valid_reads = 0
 let k = 0
-while k lt 302
+while k lt 300
   let at = floor(k*$period/step + 0.5)
   let timed_out = v(cal_timeout)[at] gt 0.6
-  if timed_out and (timeout_cycle = 302)
+  if timed_out and (timeout_cycle = 300)
     let timeout_cycle = k
   end
-  if (k ge 296) and (k lt 301)
+  if (k ge 294) and (k lt 299)
     let timeout_reads = timeout_reads + timed_out
   end
   let valid_reads = valid_reads + (v(valid)[at] gt 0.6)

@@ -11,10 +11,10 @@ kutter-spark hit stream
 Vclk clk_s 0 PULSE(0 {vdd} {tclk*floor(100n/tclk-2)} 30p 30p {tclk/2-30p} {tclk})
 Xbclk clk clk_s vddb 0 sg13g2_buf_4
 
-* cold start: rst_n low for 100 ns, en 3 cycles later
+* cold start: rst_n low for 100 ns, en 1 cycles later
 Vrstn rst_n_s 0 PWL(0 0 100n 0 100.05n {vdd})
 Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1
-Ven en_s 0 PWL(0 0 {100n+3*tclk+0.5n} 0 {100n+3*tclk+0.55n} {vdd})
+Ven en_s 0 PWL(0 0 {100n+1*tclk+0.5n} 0 {100n+1*tclk+0.55n} {vdd})
 Xben en en_s vddb 0 sg13g2_buf_1
 
 * trim code 8, static pins tied to the supply rails through 1 kohm
@@ -28,58 +28,58 @@ Rtrim0 0 trim0 1k
 * analog edge, and a co-simulation delay of 140 ps or reltol 8e-4 also moved it.
 .options abstol=1e-11
 
-* hits of 1000 e in a pseudo-random pattern from cycle 126
-Ihit1 det 0 PULSE(0 1.60218e-07 {127*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit3 det 0 PULSE(0 1.60218e-07 {129*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit4 det 0 PULSE(0 1.60218e-07 {130*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit5 det 0 PULSE(0 1.60218e-07 {131*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit6 det 0 PULSE(0 1.60218e-07 {132*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit8 det 0 PULSE(0 1.60218e-07 {134*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit9 det 0 PULSE(0 1.60218e-07 {135*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit13 det 0 PULSE(0 1.60218e-07 {139*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit14 det 0 PULSE(0 1.60218e-07 {140*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit16 det 0 PULSE(0 1.60218e-07 {142*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit19 det 0 PULSE(0 1.60218e-07 {145*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit21 det 0 PULSE(0 1.60218e-07 {147*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit22 det 0 PULSE(0 1.60218e-07 {148*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit23 det 0 PULSE(0 1.60218e-07 {149*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit25 det 0 PULSE(0 1.60218e-07 {151*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit26 det 0 PULSE(0 1.60218e-07 {152*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit27 det 0 PULSE(0 1.60218e-07 {153*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit30 det 0 PULSE(0 1.60218e-07 {156*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit31 det 0 PULSE(0 1.60218e-07 {157*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit34 det 0 PULSE(0 1.60218e-07 {160*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit36 det 0 PULSE(0 1.60218e-07 {162*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit38 det 0 PULSE(0 1.60218e-07 {164*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit40 det 0 PULSE(0 1.60218e-07 {166*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit41 det 0 PULSE(0 1.60218e-07 {167*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit42 det 0 PULSE(0 1.60218e-07 {168*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit43 det 0 PULSE(0 1.60218e-07 {169*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit44 det 0 PULSE(0 1.60218e-07 {170*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit45 det 0 PULSE(0 1.60218e-07 {171*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit46 det 0 PULSE(0 1.60218e-07 {172*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit53 det 0 PULSE(0 1.60218e-07 {179*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit59 det 0 PULSE(0 1.60218e-07 {185*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit60 det 0 PULSE(0 1.60218e-07 {186*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit65 det 0 PULSE(0 1.60218e-07 {191*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit67 det 0 PULSE(0 1.60218e-07 {193*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit71 det 0 PULSE(0 1.60218e-07 {197*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit72 det 0 PULSE(0 1.60218e-07 {198*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit73 det 0 PULSE(0 1.60218e-07 {199*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit74 det 0 PULSE(0 1.60218e-07 {200*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit77 det 0 PULSE(0 1.60218e-07 {203*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit81 det 0 PULSE(0 1.60218e-07 {207*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit83 det 0 PULSE(0 1.60218e-07 {209*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit84 det 0 PULSE(0 1.60218e-07 {210*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit87 det 0 PULSE(0 1.60218e-07 {213*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit88 det 0 PULSE(0 1.60218e-07 {214*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit89 det 0 PULSE(0 1.60218e-07 {215*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit91 det 0 PULSE(0 1.60218e-07 {217*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit93 det 0 PULSE(0 1.60218e-07 {219*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit96 det 0 PULSE(0 1.60218e-07 {222*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit97 det 0 PULSE(0 1.60218e-07 {223*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit98 det 0 PULSE(0 1.60218e-07 {224*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit99 det 0 PULSE(0 1.60218e-07 {225*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+* hits of 1000 e in a pseudo-random pattern from cycle 122
+Ihit1 det 0 PULSE(0 1.60218e-07 {123*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit3 det 0 PULSE(0 1.60218e-07 {125*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit4 det 0 PULSE(0 1.60218e-07 {126*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit5 det 0 PULSE(0 1.60218e-07 {127*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit6 det 0 PULSE(0 1.60218e-07 {128*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit8 det 0 PULSE(0 1.60218e-07 {130*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit9 det 0 PULSE(0 1.60218e-07 {131*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit13 det 0 PULSE(0 1.60218e-07 {135*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit14 det 0 PULSE(0 1.60218e-07 {136*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit16 det 0 PULSE(0 1.60218e-07 {138*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit19 det 0 PULSE(0 1.60218e-07 {141*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit21 det 0 PULSE(0 1.60218e-07 {143*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit22 det 0 PULSE(0 1.60218e-07 {144*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit23 det 0 PULSE(0 1.60218e-07 {145*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit25 det 0 PULSE(0 1.60218e-07 {147*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit26 det 0 PULSE(0 1.60218e-07 {148*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit27 det 0 PULSE(0 1.60218e-07 {149*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit30 det 0 PULSE(0 1.60218e-07 {152*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit31 det 0 PULSE(0 1.60218e-07 {153*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit34 det 0 PULSE(0 1.60218e-07 {156*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit36 det 0 PULSE(0 1.60218e-07 {158*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit38 det 0 PULSE(0 1.60218e-07 {160*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit40 det 0 PULSE(0 1.60218e-07 {162*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit41 det 0 PULSE(0 1.60218e-07 {163*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit42 det 0 PULSE(0 1.60218e-07 {164*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit43 det 0 PULSE(0 1.60218e-07 {165*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit44 det 0 PULSE(0 1.60218e-07 {166*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit45 det 0 PULSE(0 1.60218e-07 {167*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit46 det 0 PULSE(0 1.60218e-07 {168*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit53 det 0 PULSE(0 1.60218e-07 {175*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit59 det 0 PULSE(0 1.60218e-07 {181*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit60 det 0 PULSE(0 1.60218e-07 {182*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit65 det 0 PULSE(0 1.60218e-07 {187*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit67 det 0 PULSE(0 1.60218e-07 {189*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit71 det 0 PULSE(0 1.60218e-07 {193*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit72 det 0 PULSE(0 1.60218e-07 {194*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit73 det 0 PULSE(0 1.60218e-07 {195*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit74 det 0 PULSE(0 1.60218e-07 {196*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit77 det 0 PULSE(0 1.60218e-07 {199*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit81 det 0 PULSE(0 1.60218e-07 {203*tclk+tclk/2+0.45n+0.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit83 det 0 PULSE(0 1.60218e-07 {205*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit84 det 0 PULSE(0 1.60218e-07 {206*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit87 det 0 PULSE(0 1.60218e-07 {209*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit88 det 0 PULSE(0 1.60218e-07 {210*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit89 det 0 PULSE(0 1.60218e-07 {211*tclk+tclk/2+0.45n+0.5714*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit91 det 0 PULSE(0 1.60218e-07 {213*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit93 det 0 PULSE(0 1.60218e-07 {215*tclk+tclk/2+0.45n+0.1429*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit96 det 0 PULSE(0 1.60218e-07 {218*tclk+tclk/2+0.45n+0.7143*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit97 det 0 PULSE(0 1.60218e-07 {219*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit98 det 0 PULSE(0 1.60218e-07 {220*tclk+tclk/2+0.45n+0.4286*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit99 det 0 PULSE(0 1.60218e-07 {221*tclk+tclk/2+0.45n+0.8571*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 
 * charge meters for the power figures
 * The circuit's own integration formula keeps the charge exact, where a time average
@@ -109,6 +109,9 @@ Cq_vthr q_vthr 0 1n
 
 Xpixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr ibias hit valid cal_timeout vdd 0 pixel
 
+* sequencer's coarse output at the top level, for the tolerance changes
+Ecoarse coarse_seen 0 xpixel.coarse 0 1
+
 * next-stage loads
 Xlhit hit_l hit vddb 0 sg13g2_buf_1
 Xlvalid valid_l valid vddb 0 sg13g2_buf_1
@@ -116,39 +119,67 @@ Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
 * Cap the step at 1 ns: every edge sets its own fine steps, and a finer cap only adds
 * points to the quiet part of each cycle.
-.tran 100p {229*tclk} 0 1n uic
+.tran 100p {225*tclk} 0 1n uic
 
 .control
-save v(clk_s) v(hit) v(valid) v(vdd) v(q_vdd) v(q_reset_pair) v(q_threshold_step) v(q_core) v(q_output_latch) v(q_phase_gen) v(q_sequencer_buffers) v(q_comparator) v(q_vrst) v(q_vcal) v(q_vthr)
+save v(clk_s) v(hit) v(valid) v(vdd) v(q_vdd) v(q_reset_pair) v(q_threshold_step) v(q_core) v(q_output_latch) v(q_phase_gen) v(q_sequencer_buffers) v(q_comparator) v(q_vrst) v(q_vcal) v(q_vthr) v(coarse_seen)
 
 * The d_cosim sequencer makes ngspice cut trtol to 1 for the whole circuit. Leave it
 * there: xtrtol=7 halved the run time but changed the stream at fast_hot and stopped
 * the run at slow_hot with a time step too small.
-* reltol 1e-4 from 496n (cycle 124 at 4 ns), because
-* at the default tolerance one hit of the stream at typ went the wrong way, 2 mV from
-* the balance. At 333 MHz the stream's first 39 cycles still run at the default.
-stop when time > 496n
+* reltol 1e-4 over FINE alone, whose decisions lie near the balance. The stream's hits
+* of 0 and 1000 e lie 2.7 mV either side of it at 30 fF.
+* COARSE starts
+stop when v(coarse_seen) > 0.6
 run
+let last = length(time) - 1
+if not (v(coarse_seen)[last] gt 0.6)
+  let reached = time[last]
+  echo run ended or broke off at $&reached s before COARSE
+  quit 1
+end
+delete all
 
-* stop when the run broke off, because resume would start the co-simulated
-* sequencer again and hang
-let reached = time[length(time) - 1]
-if reached lt 491n
-  echo run broke off at $&reached s
+* FINE starts
+stop when v(coarse_seen) < 0.6
+resume
+let last = length(time) - 1
+if not (v(coarse_seen)[last] lt 0.6)
+  let reached = time[last]
+  echo run ended or broke off at $&reached s before FINE
   quit 1
 end
 delete all
 option reltol=1e-4
+
+* RUN starts
+stop when v(valid) > 0.6
+resume
+let last = length(time) - 1
+if not (v(valid)[last] gt 0.6)
+  let reached = time[last]
+  echo run ended or broke off at $&reached s before RUN
+  quit 1
+end
+delete all
+option reltol=1e-3
+
 resume
 
 * take the clock period from the run, so tclk needs no copy here
 meas tran tper trig v(clk_s) val=0.6 rise=10 targ v(clk_s) val=0.6 rise=11
 set period = "$&tper"
 
+* a run that broke off leaves no cycles to count, so it must fail
+let reached = time[length(time) - 1]
+if reached lt 224.75*$period
+  echo run broke off at $&reached s
+  quit 1
+end
 * power over the stream by block, the comparator within the core, with the references and the bias current
 * The sequencer's flip-flops run in d_cosim and draw no current, so only its buffers count.
-let from = 126*tper
-let to = 226*tper
+let from = 122*tper
+let to = 222*tper
 meas tran vsupply avg v(vdd) from=$&from to=$&to
 meas tran q_vdd_from find v(q_vdd) at=$&from
 meas tran q_vdd_to find v(q_vdd) at=$&to
@@ -209,7 +240,7 @@ let false_hits = 0
 let invalid = 0
 let k = 0
 while k lt 100
-  let at = floor((126+k+2)*$period/step + 0.5)
+  let at = floor((122+k+2)*$period/step + 0.5)
   let seen = v(hit)[at] gt 0.6
   let good = v(valid)[at] gt 0.6
   let want = expect[k]
@@ -230,11 +261,11 @@ while k lt 100
   let k = k + 1
 end
 * cycle at which valid was first seen
-let valid_cycle = 226
+let valid_cycle = 222
 let k = 0
-while k lt 226
+while k lt 222
   let at = floor(k*$period/step + 0.5)
-  if (v(valid)[at] gt 0.6) and (valid_cycle = 226)
+  if (v(valid)[at] gt 0.6) and (valid_cycle = 222)
     let valid_cycle = k
   end
   let k = k + 1

@@ -11,10 +11,10 @@ kutter-spark tail bias short
 Vclk clk_s 0 PULSE(0 {vdd} {tclk*floor(100n/tclk-2)} 30p 30p {tclk/2-30p} {tclk})
 Xbclk clk clk_s vddb 0 sg13g2_buf_4
 
-* cold start: rst_n low for 100 ns, en 3 cycles later
+* cold start: rst_n low for 100 ns, en 1 cycles later
 Vrstn rst_n_s 0 PWL(0 0 100n 0 100.05n {vdd})
 Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1
-Ven en_s 0 PWL(0 0 {100n+3*tclk+0.5n} 0 {100n+3*tclk+0.55n} {vdd})
+Ven en_s 0 PWL(0 0 {100n+1*tclk+0.5n} 0 {100n+1*tclk+0.55n} {vdd})
 Xben en en_s vddb 0 sg13g2_buf_1
 
 * trim code 8, static pins tied to the supply rails through 1 kohm
@@ -76,7 +76,7 @@ set period = "$&tper"
 
 * a run that broke off leaves no cycles to count, so it must fail
 let reached = time[length(time) - 1]
-if reached lt 491n
+if reached lt 122.75*$period
   echo run broke off at $&reached s
   quit 1
 end

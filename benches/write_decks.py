@@ -6,17 +6,21 @@ import pathlib
 
 HERE = pathlib.Path(__file__).parent
 ELECTRON = 1.602176634e-19
-RUN_CYCLE = 126
-# The staircase waits longer than the stream, because COARSE runs longest at
-# 40 fF, where valid rose at cycle 134 at slow_cold.
-STAIR_CYCLE = 150
+# Stream and staircase starts: the latest rise of valid and a margin of seven
+# and eight cycles. valid rose at cycle 115 in the stream at slow_hot, and at
+# cycle 126 in the staircase at slow_cold with 40 fF, where COARSE runs longest.
+# Cycles before the staircase run at the default tolerance, so margin is cheap.
+RUN_CYCLE = 122
+STAIR_CYCLE = 134
 STREAM_CYCLES = 100
 STREAM_SEED = 0x5A
 JITTER_SEED = 0x33
-STAIR_LOW, STAIR_HIGH, STAIR_STEP = 300, 700, 25
+# The staircase spans the threshold row alone, so a threshold outside 400 to
+# 600 e leaves an end of it reading the wrong way and gives no figure.
+STAIR_LOW, STAIR_HIGH, STAIR_STEP = 400, 600, 25
 RESET_NS = 100
-ENABLE_CYCLES = 3
-FINE_FIRST_CYCLE = 40  # before the earliest FINE: COARSE starts at cycle 39 and lasts at least three cycles
+# en one cycle after rst_n rises, because no edge before it acts but the preset's release
+ENABLE_CYCLES = 1
 BLOCKS = ["reset_pair", "threshold_step", "core", "output_latch", "phase_gen", "sequencer_buffers"]
 INNER_BLOCKS = [("comparator", "v.xpixel.xcore.vcomparator")]
 REFERENCES = [("vrst", "Vrst", 0.9), ("vcal", "Vcal", 0.8), ("vthr", "Vthr", 1.0)]
@@ -30,7 +34,8 @@ TMAX = "1n"
 SHORT_CYCLE = 110
 SHORT_READS = 4
 SHORT_WINDOW = 10
-COARSE_FIRST_CYCLE = 39  # en at cycle 28, two synchroniser edges, one to leave OFF, eight BIAS cycles
+# en at cycle 26 at 4 ns, two synchroniser edges, one to leave OFF, eight BIAS cycles
+COARSE_FIRST_CYCLE = RESET_NS // 4 + ENABLE_CYCLES + 11
 TIMEOUT_CYCLE = COARSE_FIRST_CYCLE + 256 + 1
 TIMEOUT_READS = 5
 
@@ -75,7 +80,7 @@ def pulse(name, cycle, electrons, share):
     return f"I{name} det 0 PULSE(0 {amps:.6g} {{{start}}} 100p 100p 900p 1)"
 
 
-def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, precise_cycle=None, precise_reason=(), ibias="ibias"):
+def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, legs=(), reason=(), ibias="ibias"):
     lines = [
         title,
         f"* Written by benches/write_decks.py ({origin}); edit the writer, not this file.",
@@ -106,6 +111,7 @@ def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, precise_cycle=N
         "",
         f"Xpixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr {ibias} hit valid cal_timeout vdd 0 pixel",
         "",
+        *(PROBE if legs else []),
         "* next-stage loads",
         "Xlhit hit_l hit vddb 0 sg13g2_buf_1",
         "Xlvalid valid_l valid vddb 0 sg13g2_buf_1",
@@ -116,40 +122,75 @@ def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, precise_cycle=N
         f".tran 100p {{{stop_cycle}*tclk}} 0 {TMAX} uic",
         "",
         ".control",
-        "save " + " ".join(saved),
+        "save " + " ".join(saved + sorted({condition.split()[0] for (condition, _, _), _ in legs} - set(saved))),
         "",
         "* The d_cosim sequencer makes ngspice cut trtol to 1 for the whole circuit. Leave it",
         "* there: xtrtol=7 halved the run time but changed the stream at fast_hot and stopped",
         "* the run at slow_hot with a time step too small.",
     ]
-    if precise_cycle is None:
+    if not legs:
         lines += ["run", ""]
     else:
-        at = f"{4 * precise_cycle}n"
-        lines += [
-            f"* reltol 1e-4 from {at} (cycle {precise_cycle} at 4 ns), because",
-            *precise_reason,
-            f"stop when time > {at}",
-            "run",
-            "",
-            "* stop when the run broke off, because resume would start the co-simulated",
-            "* sequencer again and hang",
-            "let reached = time[length(time) - 1]",
-            f"if reached lt {4 * precise_cycle - 5}n",
-            "  echo run broke off at $&reached s",
-            "  quit 1",
-            "end",
-            "delete all",
-            "option reltol=1e-4",
-            "resume",
-            "",
-        ]
+        lines += [*reason, *tolerance_legs(legs), "resume", ""]
     return lines + [
         "* take the clock period from the run, so tclk needs no copy here",
         "meas tran tper trig v(clk_s) val=0.6 rise=10 targ v(clk_s) val=0.6 rise=11",
         "set period = \"$&tper\"",
         "",
     ]
+
+# A stop condition cannot name a node inside the pixel, so the sequencer's
+# coarse output is copied to the top level.
+PROBE = [
+    "* sequencer's coarse output at the top level, for the tolerance changes",
+    "Ecoarse coarse_seen 0 xpixel.coarse 0 1",
+    "",
+]
+
+# Mode changes that the tolerance follows: the node, the sense of its edge and
+# the state that a stop on it must find.
+COARSE_STARTS = ("v(coarse_seen) > 0.6", "v(coarse_seen)[last] gt 0.6", "COARSE")
+FINE_STARTS = ("v(coarse_seen) < 0.6", "v(coarse_seen)[last] lt 0.6", "FINE")
+RUN_STARTS = ("v(valid) > 0.6", "v(valid)[last] gt 0.6", "RUN")
+STAIR_STARTS = ("v(stair_mark) > 0.6", "v(stair_mark)[last] gt 0.6", "the staircase")
+
+
+# Tolerance plans
+# FINE's decisions and the staircase's lie near the balance. At the default
+# tolerance FINE settled the hold 1.4 mV off at typ, and decisions up to 1.6 mV
+# from the balance went the wrong way at 40 fF.
+THRESHOLD_LEGS = [(COARSE_STARTS, None), (FINE_STARTS, "1e-4"), (RUN_STARTS, "1e-3"), (STAIR_STARTS, "1e-4")]
+THRESHOLD_REASON = [
+    "* reltol 1e-4 over FINE and the staircase, whose decisions lie near the balance. COARSE",
+    "* and the idle RUN cycles before the staircase run at the default.",
+]
+STREAM_LEGS = [(COARSE_STARTS, None), (FINE_STARTS, "1e-4"), (RUN_STARTS, "1e-3")]
+STREAM_REASON = [
+    "* reltol 1e-4 over FINE alone, whose decisions lie near the balance. The stream's hits",
+    "* of 0 and 1000 e lie 2.7 mV either side of it at 30 fF.",
+]
+
+
+def tolerance_legs(legs):
+    """Stop at each mode change, check that the run got there, then set the tolerance."""
+    lines = []
+    for k, ((condition, check, mode), reltol) in enumerate(legs):
+        lines += [
+            f"* {mode} starts",
+            f"stop when {condition}",
+            "resume" if k else "run",
+            "let last = length(time) - 1",
+            f"if not ({check})",
+            "  let reached = time[last]",
+            f"  echo run ended or broke off at $&reached s before {mode}",
+            "  quit 1",
+            "end",
+            "delete all",
+        ]
+        if reltol:
+            lines.append(f"option reltol={reltol}")
+        lines.append("")
+    return lines
 
 
 def charge_meters():
@@ -216,7 +257,7 @@ def reached(stop_cycle):
     return [
         "* a run that broke off leaves no cycles to count, so it must fail",
         "let reached = time[length(time) - 1]",
-        f"if reached lt {4 * stop_cycle - 1}n",
+        f"if reached lt {stop_cycle - 0.25}*$period",
         "  echo run broke off at $&reached s",
         "  quit 1",
         "end",
@@ -237,7 +278,8 @@ def sample_at(cycle_expression):
     ]
 
 
-def stream_deck(first_bit, hold=None):
+def stream_deck(first_bit, hold=None, legs=None):
+    legs = STREAM_LEGS if legs is None else legs
     bits, shares = stream_pattern(first_bit), jitter(STREAM_CYCLES)
     sources = [
         *STEP_STOPS,
@@ -249,13 +291,10 @@ def stream_deck(first_bit, hold=None):
     sources += ["", *charge_meters()]
     origin = f"first bit {first_bit}" + (f", hold at {hold}" if hold is not None else "")
     saved = SAVED + ["v(vdd)"] + [f"v(q_{name})" for name, _ in METERS]
-    reason = [
-        "* at the default tolerance one hit of the stream at typ went the wrong way, 2 mV from",
-        "* the balance. At 333 MHz the stream's first 39 cycles still run at the default.",
-    ]
-    lines = pixel_bench("kutter-spark hit stream", origin, sources, RUN_CYCLE + STREAM_CYCLES + 3, saved,
-                        precise_cycle=RUN_CYCLE - 2, precise_reason=reason)
+    stop = RUN_CYCLE + STREAM_CYCLES + 3
+    lines = pixel_bench("kutter-spark hit stream", origin, sources, stop, saved, legs=legs, reason=STREAM_REASON)
     lines += [
+        *reached(stop),
         *power_lines(f"{RUN_CYCLE}*tper", f"{RUN_CYCLE + STREAM_CYCLES}*tper"),
         *sampled(),
         "* pair each hit sample with the window two edges earlier",
@@ -294,19 +333,22 @@ def stream_deck(first_bit, hold=None):
 
 def threshold_deck():
     levels = list(range(STAIR_LOW, STAIR_HIGH + 1, STAIR_STEP))
-    sources = [f"* staircase from cycle {STAIR_CYCLE}: empty, level, 1000 e, level, for each level"]
+    sources = [
+        "* marker of the staircase's start, for the tolerance change a cycle before it",
+        f"Vstair stair_mark 0 PWL(0 0 {{{STAIR_CYCLE - 1}*tclk}} 0 {{{STAIR_CYCLE - 1}*tclk+50p}} 1)",
+        "",
+        f"* staircase from cycle {STAIR_CYCLE}: empty, level, 1000 e, level, for each level",
+    ]
     for k, electrons in enumerate(levels):
         base = STAIR_CYCLE + 4 * k
         sources.append(pulse(f"level{k}a", base + 1, electrons, 0.5))
         sources.append(pulse(f"prior{k}", base + 2, 1000, 0.5))
         sources.append(pulse(f"level{k}b", base + 3, electrons, 0.5))
-    lines = pixel_bench("kutter-spark threshold", "charge staircase", sources, STAIR_CYCLE + 4 * len(levels) + 3,
-                        precise_cycle=FINE_FIRST_CYCLE, precise_reason=[
-                            "* FINE's decisions and the staircase's lie near the balance. At the default",
-                            "* tolerance FINE settled the hold 1.4 mV off at typ, and decisions up to 1.6 mV",
-                            "* from the balance went the wrong way at 40 fF. The earliest FINE is after this.",
-                        ])
+    stop = STAIR_CYCLE + 4 * len(levels) + 2
+    lines = pixel_bench("kutter-spark threshold", "charge staircase", sources, stop,
+                        legs=THRESHOLD_LEGS, reason=THRESHOLD_REASON)
     lines += [
+        *reached(stop),
         *sampled(),
         "* count the levels that read no hit, after an empty window and after a hit",
         "compose level values " + " ".join(map(str, levels)),

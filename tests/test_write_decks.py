@@ -96,7 +96,7 @@ def test_rst_n_low_for_the_stated_minimum():
     reset = next(line for line in lines if line.startswith("Vrstn "))
     assert "PWL(0 0 100n 0 100.05n {vdd})" in reset
     enable = next(line for line in lines if line.startswith("Ven "))
-    assert "{100n+3*tclk+0.5n}" in enable
+    assert "{100n+1*tclk+0.5n}" in enable
 
 
 def test_clock_starts_on_a_cycle_boundary_before_reset_ends():
@@ -153,7 +153,7 @@ def test_comparator_is_metered_apart_from_its_core():
 
 def test_reached_quits_short_of_the_last_cycle():
     lines = write_decks.reached(100)
-    assert "if reached lt 399n" in lines
+    assert "if reached lt 99.75*$period" in lines
     assert "  quit 1" in lines
 
 
@@ -178,7 +178,6 @@ def test_ibias_open_deck_leaves_the_pin_open():
     assert sum("ibias_open" in line.split() for line in lines if not line.startswith("*")) == 1
     # HALT is entered at the edge after the 256th COARSE cycle and shows one edge later
     assert write_decks.TIMEOUT_CYCLE == write_decks.COARSE_FIRST_CYCLE + 257
-    assert write_decks.COARSE_FIRST_CYCLE < write_decks.FINE_FIRST_CYCLE
     stop = write_decks.TIMEOUT_CYCLE + write_decks.TIMEOUT_READS + 1
     assert f".tran 100p {{{stop}*tclk}} 0 1n uic" in lines
 
@@ -277,3 +276,79 @@ def test_ibias_open_counts_known_waveforms(tmp_path):
     assert figures["valid_reads"] == 3
     assert figures["timeout_reads"] == write_decks.TIMEOUT_READS - 2
     assert figures["timeout_cycle"] == write_decks.TIMEOUT_CYCLE + 2
+
+
+def test_staircase_spans_the_threshold_row():
+    levels = list(range(write_decks.STAIR_LOW, write_decks.STAIR_HIGH + 1, write_decks.STAIR_STEP))
+    assert levels[0] == 400 and levels[-1] == 600
+    # the figures that both ends allow stay inside the row
+    assert write_decks.STAIR_LOW + write_decks.STAIR_STEP / 2 > 400
+    assert write_decks.STAIR_HIGH - write_decks.STAIR_STEP / 2 < 600
+
+
+def tolerance_steps(lines):
+    """Each stop condition of the control section with the reltol set after it."""
+    steps, condition = [], None
+    for line in lines[lines.index(".control"):]:
+        if line.startswith("stop when "):
+            condition = line[len("stop when "):]
+            steps.append([condition, None])
+        elif line.startswith("option reltol=") and steps:
+            steps[-1][1] = line.split("=")[1]
+    return steps
+
+
+def test_threshold_is_precise_from_fine_on():
+    assert tolerance_steps(write_decks.threshold_deck()) == [
+        ["v(coarse_seen) > 0.6", None], ["v(coarse_seen) < 0.6", "1e-4"], ["v(valid) > 0.6", "1e-3"],
+        ["v(stair_mark) > 0.6", "1e-4"]]
+
+
+def test_stream_is_precise_over_fine_alone():
+    assert tolerance_steps(write_decks.stream_deck(0)) == [
+        ["v(coarse_seen) > 0.6", None], ["v(coarse_seen) < 0.6", "1e-4"], ["v(valid) > 0.6", "1e-3"]]
+
+
+def test_probe_follows_the_sequencer():
+    lines = write_decks.threshold_deck()
+    assert "Ecoarse coarse_seen 0 xpixel.coarse 0 1" in lines
+    saved = next(line for line in lines if line.startswith("save "))
+    assert "v(coarse_seen)" in saved.split()
+    assert not any(line.startswith("Ecoarse") for line in write_decks.ibias_open_deck())
+
+
+def staircase_levels(threshold, coarse_end=70):
+    """Waveforms of a pixel whose threshold lies at the given charge."""
+    levels = list(range(write_decks.STAIR_LOW, write_decks.STAIR_HIGH + 1, write_decks.STAIR_STEP))
+    cycles = write_decks.STAIR_CYCLE + 4 * len(levels) + 2
+    coarse = [int(write_decks.COARSE_FIRST_CYCLE <= k < coarse_end) for k in range(cycles)]
+    valid = [int(k >= write_decks.STAIR_CYCLE - 4) for k in range(cycles)]
+    hit = [0] * cycles
+    for k, electrons in enumerate(levels):
+        base = write_decks.STAIR_CYCLE + 4 * k
+        hit[base + 2 + 2] = 1
+        hit[base + 1 + 2] = hit[base + 3 + 2] = int(electrons > threshold)
+    stair = [int(k >= write_decks.STAIR_CYCLE - 1) for k in range(cycles)]
+    return {"coarse_seen": coarse, "hit": hit, "valid": valid, "stair_mark": stair}, cycles
+
+
+@pytest.mark.parametrize("threshold, figure", [(405, 412.5), (490, 487.5), (595, 587.5)])
+def test_threshold_reads_known_staircases(tmp_path, threshold, figure):
+    levels, cycles = staircase_levels(threshold)
+    code, figures = mock_run(write_decks.threshold_deck(), levels, cycles, tmp_path)
+    assert code == 0 and "errors" not in figures
+    assert figures["electrons"] == figure
+    assert figures["valid_cycle"] == write_decks.STAIR_CYCLE - 4
+
+
+@pytest.mark.parametrize("threshold", [390, 610])
+def test_threshold_outside_the_row_gives_no_figure(tmp_path, threshold):
+    levels, cycles = staircase_levels(threshold)
+    code, figures = mock_run(write_decks.threshold_deck(), levels, cycles, tmp_path)
+    assert "electrons" not in figures
+
+
+def test_threshold_without_fine_quits(tmp_path):
+    levels, cycles = staircase_levels(490, coarse_end=10 ** 6)
+    code, figures = mock_run(write_decks.threshold_deck(), levels, cycles, tmp_path)
+    assert code != 0 and "electrons" not in figures
