@@ -31,6 +31,11 @@ Rtrim0 0 trim0 1k
 * ibias left open: the pixel's pin has no connection, so the pump has no current
 * and COARSE cannot end before its limit.
 
+* reltol 3e-3, because the figures are the sequencer's count and no compare lies near
+* the balance. At typ it read the same edges in 3.6 CPU minutes, against 6.3 at the
+* default, and at 1e-2 the run stopped at 1077 ns with a time step too small.
+.options reltol=3e-3
+
 Xpixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr ibias_open hit valid cal_timeout vdd 0 pixel
 
 * next-stage loads

@@ -28,6 +28,11 @@ Rtrim0 0 trim0 1k
 * analog edge, and a co-simulation delay of 140 ps or reltol 8e-4 also moved it.
 .options abstol=1e-11
 
+* marker for the tolerance change two cycles before the stream, at 4 ns a cycle as
+* the power and the hits at 250 MHz need; at 333 MHz the stream's first 39 cycles
+* run at the default
+Vmark stream_mark 0 PWL(0 0 480n 0 480.05n 1)
+
 * hits of 1000 e in a pseudo-random pattern from cycle 122
 Ihit1 det 0 PULSE(0 1.60218e-07 {123*tclk+tclk/2+0.45n+0.2857*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 Ihit3 det 0 PULSE(0 1.60218e-07 {125*tclk+tclk/2+0.45n+1.0000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
@@ -122,13 +127,16 @@ Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 .tran 100p {225*tclk} 0 1n uic
 
 .control
-save v(clk_s) v(hit) v(valid) v(vdd) v(q_vdd) v(q_reset_pair) v(q_threshold_step) v(q_core) v(q_output_latch) v(q_phase_gen) v(q_sequencer_buffers) v(q_comparator) v(q_vrst) v(q_vcal) v(q_vthr) v(coarse_seen)
+save v(clk_s) v(hit) v(valid) v(vdd) v(q_vdd) v(q_reset_pair) v(q_threshold_step) v(q_core) v(q_output_latch) v(q_phase_gen) v(q_sequencer_buffers) v(q_comparator) v(q_vrst) v(q_vcal) v(q_vthr) v(coarse_seen) v(stream_mark)
 
 * The d_cosim sequencer makes ngspice cut trtol to 1 for the whole circuit. Leave it
 * there: xtrtol=7 halved the run time but changed the stream at fast_hot and stopped
 * the run at slow_hot with a time step too small.
-* reltol 1e-4 over FINE alone, whose decisions lie near the balance. The stream's hits
-* of 0 and 1000 e lie 2.7 mV either side of it at 30 fF.
+
+* reltol 1e-4 over FINE and the stream. The stream's hits of 0 and 1000 e lie 2.7 mV
+* either side of the balance at 30 fF, and with the stream at the default the hits read
+* the same at slow_hot, fast_hot and typ, but the power at typ read 0.8 % lower (the
+* comparator's 1.5 %). COARSE and the idle RUN cycles run at the default.
 * COARSE starts
 stop when v(coarse_seen) > 0.6
 run
@@ -163,6 +171,18 @@ if not (v(valid)[last] gt 0.6)
 end
 delete all
 option reltol=1e-3
+
+* the stream starts
+stop when v(stream_mark) > 0.6
+resume
+let last = length(time) - 1
+if not (v(stream_mark)[last] gt 0.6)
+  let reached = time[last]
+  echo run ended or broke off at $&reached s before the stream
+  quit 1
+end
+delete all
+option reltol=1e-4
 
 resume
 

@@ -28,14 +28,18 @@ Rtrim0 0 trim0 1k
 * analog edge, and a co-simulation delay of 140 ps or reltol 8e-4 also moved it.
 .options abstol=1e-11
 
-* tail bias shorted to ground in the low phase of cycle 110, after valid has risen
+* tail bias shorted to ground in the low phase of cycle 106, after valid has risen
 * The switch is the bench's, a kit NMOS on the core's vbt node, so the next compare has no tail current.
-Vshort short_s 0 PWL(0 0 {110*tclk+0.75*tclk} 0 {110*tclk+0.75*tclk+50p} {vdd})
+Vshort short_s 0 PWL(0 0 {106*tclk+0.75*tclk} 0 {106*tclk+0.75*tclk+50p} {vdd})
 Xbshort short short_s vddb 0 sg13g2_buf_1
 XMshort xpixel.xcore.vbt short 0 0 sg13_lv_nmos w=2u l=0.13u
 
-* 1000 e hits: every other window up to cycle 108, then every window
+* 1000 e hits: every other window up to cycle 104, then every window
+Ihit102 det 0 PULSE(0 1.60218e-07 {102*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit104 det 0 PULSE(0 1.60218e-07 {104*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit105 det 0 PULSE(0 1.60218e-07 {105*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 Ihit106 det 0 PULSE(0 1.60218e-07 {106*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ihit107 det 0 PULSE(0 1.60218e-07 {107*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 Ihit108 det 0 PULSE(0 1.60218e-07 {108*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 Ihit109 det 0 PULSE(0 1.60218e-07 {109*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 Ihit110 det 0 PULSE(0 1.60218e-07 {110*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
@@ -46,10 +50,6 @@ Ihit114 det 0 PULSE(0 1.60218e-07 {114*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.6
 Ihit115 det 0 PULSE(0 1.60218e-07 {115*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 Ihit116 det 0 PULSE(0 1.60218e-07 {116*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 Ihit117 det 0 PULSE(0 1.60218e-07 {117*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit118 det 0 PULSE(0 1.60218e-07 {118*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit119 det 0 PULSE(0 1.60218e-07 {119*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit120 det 0 PULSE(0 1.60218e-07 {120*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ihit121 det 0 PULSE(0 1.60218e-07 {121*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 
 Xpixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr ibias hit valid cal_timeout vdd 0 pixel
 
@@ -60,7 +60,7 @@ Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
 * Cap the step at 1 ns: every edge sets its own fine steps, and a finer cap only adds
 * points to the quiet part of each cycle.
-.tran 100p {123*tclk} 0 1n uic
+.tran 100p {119*tclk} 0 1n uic
 
 .control
 save v(clk_s) v(hit) v(valid)
@@ -76,19 +76,19 @@ set period = "$&tper"
 
 * a run that broke off leaves no cycles to count, so it must fail
 let reached = time[length(time) - 1]
-if reached lt 122.75*$period
+if reached lt 118.75*$period
   echo run broke off at $&reached s
   quit 1
 end
 linearize v(hit) v(valid)
 let step = time[1] - time[0]
 
-* reads of windows 105 to 109, before the short reaches a compare
+* reads of windows 101 to 105, before the short reaches a compare
 compose expect values 0 1 0 1 1
 let correct_before = 0
 let k = 0
 while k lt 5
-  let at = floor((105+k+2)*$period/step + 0.5)
+  let at = floor((101+k+2)*$period/step + 0.5)
   let seen = v(hit)[at] gt 0.6
   let good = v(valid)[at] gt 0.6
   if good and (seen = expect[k])
@@ -97,12 +97,12 @@ while k lt 5
   let k = k + 1
 end
 
-* window 110 is the first that a compare without tail current reads
+* window 106 is the first that a compare without tail current reads
 let hits_after = 0
 let valid_after = 0
 let k = 0
 while k lt 10
-  let at = floor((110+k+2)*$period/step + 0.5)
+  let at = floor((106+k+2)*$period/step + 0.5)
   let seen = v(hit)[at] gt 0.6
   let good = v(valid)[at] gt 0.6
   let hits_after = hits_after + seen
@@ -110,11 +110,11 @@ while k lt 10
   let k = k + 1
 end
 * cycle at which valid was first seen
-let valid_cycle = 110
+let valid_cycle = 106
 let k = 0
-while k lt 110
+while k lt 106
   let at = floor(k*$period/step + 0.5)
-  if (v(valid)[at] gt 0.6) and (valid_cycle = 110)
+  if (v(valid)[at] gt 0.6) and (valid_cycle = 106)
     let valid_cycle = k
   end
   let k = k + 1

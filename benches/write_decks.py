@@ -11,7 +11,7 @@ ELECTRON = 1.602176634e-19
 # cycle 126 in the staircase at slow_cold with 40 fF, where COARSE runs longest.
 # Cycles before the staircase run at the default tolerance, so margin is cheap.
 RUN_CYCLE = 122
-STAIR_CYCLE = 134
+STAIR_CYCLE = 180
 STREAM_CYCLES = 100
 STREAM_SEED = 0x5A
 JITTER_SEED = 0x33
@@ -31,7 +31,8 @@ TMAX = "1n"
 
 # Missing-decision benches: the cycle whose low phase shorts the tail bias, and
 # the first edge that can show cal_timeout, one after the 256th COARSE cycle.
-SHORT_CYCLE = 110
+# valid rose at cycle 99 at typ, four edges before the first read of SHORT_CYCLE - 5.
+SHORT_CYCLE = 106
 SHORT_READS = 4
 SHORT_WINDOW = 10
 # en at cycle 26 at 4 ns, two synchroniser edges, one to leave OFF, eight BIAS cycles
@@ -131,7 +132,7 @@ def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, legs=(), reason
     if not legs:
         lines += ["run", ""]
     else:
-        lines += [*reason, *tolerance_legs(legs), "resume", ""]
+        lines += ["", *reason, *tolerance_legs(legs), "resume", ""]
     return lines + [
         "* take the clock period from the run, so tclk needs no copy here",
         "meas tran tper trig v(clk_s) val=0.6 rise=10 targ v(clk_s) val=0.6 rise=11",
@@ -164,12 +165,14 @@ THRESHOLD_REASON = [
     "* reltol 1e-4 over FINE and the staircase, whose decisions lie near the balance. COARSE",
     "* and the idle RUN cycles before the staircase run at the default.",
 ]
-STREAM_LEGS = [(COARSE_STARTS, None), (FINE_STARTS, "1e-4"), (RUN_STARTS, "1e-3")]
+STREAM_STARTS = ("v(stream_mark) > 0.6", "v(stream_mark)[last] gt 0.6", "the stream")
+STREAM_LEGS = [(COARSE_STARTS, None), (FINE_STARTS, "1e-4"), (RUN_STARTS, "1e-3"), (STREAM_STARTS, "1e-4")]
 STREAM_REASON = [
-    "* reltol 1e-4 over FINE alone, whose decisions lie near the balance. The stream's hits",
-    "* of 0 and 1000 e lie 2.7 mV either side of it at 30 fF.",
+    "* reltol 1e-4 over FINE and the stream. The stream's hits of 0 and 1000 e lie 2.7 mV",
+    "* either side of the balance at 30 fF, and with the stream at the default the hits read",
+    "* the same at slow_hot, fast_hot and typ, but the power at typ read 0.8 % lower (the",
+    "* comparator's 1.5 %). COARSE and the idle RUN cycles run at the default.",
 ]
-
 
 def tolerance_legs(legs):
     """Stop at each mode change, check that the run got there, then set the tolerance."""
@@ -283,6 +286,11 @@ def stream_deck(first_bit, hold=None, legs=None):
     bits, shares = stream_pattern(first_bit), jitter(STREAM_CYCLES)
     sources = [
         *STEP_STOPS,
+        "* marker for the tolerance change two cycles before the stream, at 4 ns a cycle as",
+        "* the power and the hits at 250 MHz need; at 333 MHz the stream's first 39 cycles",
+        "* run at the default",
+        f"Vmark stream_mark 0 PWL(0 0 {4 * (RUN_CYCLE - 2)}n 0 {4 * (RUN_CYCLE - 2)}.05n 1)",
+        "",
         f"* hits of 1000 e in a pseudo-random pattern from cycle {RUN_CYCLE}",
     ]
     if hold is not None:
@@ -462,6 +470,11 @@ def ibias_open_deck():
         *STEP_STOPS,
         "* ibias left open: the pixel's pin has no connection, so the pump has no current",
         "* and COARSE cannot end before its limit.",
+        "",
+        "* reltol 3e-3, because the figures are the sequencer's count and no compare lies near",
+        "* the balance. At typ it read the same edges in 3.6 CPU minutes, against 6.3 at the",
+        "* default, and at 1e-2 the run stopped at 1077 ns with a time step too small.",
+        ".options reltol=3e-3",
     ]
     saved = SAVED + ["v(cal_timeout)"]
     lines = pixel_bench("kutter-spark ibias open", "COARSE limit", sources, stop, saved, ibias="ibias_open")
