@@ -6,10 +6,11 @@ import pathlib
 
 HERE = pathlib.Path(__file__).parent
 ELECTRON = 1.602176634e-19
-# Stream and staircase starts: the latest rise of valid and a margin of seven
-# and eight cycles. valid rose at cycle 115 in the stream at slow_hot, and at
-# cycle 126 in the staircase at slow_cold with 40 fF, where COARSE runs longest.
-# Cycles before the staircase run at the default tolerance, so margin is cheap.
+# Stream and staircase starts, after the latest rise of valid
+# In the stream valid rose at cycle 115 at slow_hot (99 at typ, 105 at 333 MHz).
+# In the staircase it rose at cycle 126 at slow_cold with 40 fF, and at 170 at
+# slow_hot with 40 fF, where FINE's first check failed and COARSE ran again.
+# Idle cycles before either run at the default tolerance, so margin is cheap.
 RUN_CYCLE = 122
 STAIR_CYCLE = 180
 STREAM_CYCLES = 100
