@@ -137,6 +137,7 @@ save v(clk_s) v(hit) v(valid) v(vdd) v(q_vdd) v(q_reset_pair) v(q_threshold_step
 * either side of the balance at 30 fF, and with the stream at the default the hits read
 * the same at slow_hot, fast_hot and typ, but the power at typ read 0.8 % lower (the
 * comparator's 1.5 %). COARSE and the idle RUN cycles run at the default.
+
 * COARSE starts
 stop when v(coarse_seen) > 0.6
 run

@@ -78,6 +78,7 @@ save v(clk_s) v(hit) v(valid) v(coarse_seen) v(stair_mark)
 
 * reltol 1e-4 over FINE and the staircase, whose decisions lie near the balance. COARSE
 * and the idle RUN cycles before the staircase run at the default.
+
 * COARSE starts
 stop when v(coarse_seen) > 0.6
 run

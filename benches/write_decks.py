@@ -133,7 +133,7 @@ def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, legs=(), reason
     if not legs:
         lines += ["run", ""]
     else:
-        lines += ["", *reason, *tolerance_legs(legs), "resume", ""]
+        lines += ["", *reason, "", *tolerance_legs(legs), "resume", ""]
     return lines + [
         "* take the clock period from the run, so tclk needs no copy here",
         "meas tran tper trig v(clk_s) val=0.6 rise=10 targ v(clk_s) val=0.6 rise=11",
