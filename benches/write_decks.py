@@ -141,6 +141,7 @@ def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, legs=(), reason
         "",
     ]
 
+
 # A stop condition cannot name a node inside the pixel, so the sequencer's
 # coarse output is copied to the top level.
 PROBE = [
@@ -174,6 +175,7 @@ STREAM_REASON = [
     "* the same at slow_hot, fast_hot and typ, but the power at typ read 0.8 % lower (the",
     "* comparator's 1.5 %). COARSE and the idle RUN cycles run at the default.",
 ]
+
 
 def tolerance_legs(legs):
     """Stop at each mode change, check that the run got there, then set the tolerance."""
