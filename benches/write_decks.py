@@ -9,7 +9,8 @@ ELECTRON = 1.602176634e-19
 # Stream and staircase starts, after the latest rise of valid
 # In the stream valid rose at cycle 115 at slow_hot (99 at typ, 105 at 333 MHz).
 # In the staircase it rose at cycle 126 at slow_cold with 40 fF, and at 170 at
-# slow_hot with 40 fF, where FINE's first check failed and COARSE ran again.
+# slow_hot with 40 fF and 146 at fast_hot with 20 fF, where FINE's first check
+# failed and COARSE ran again.
 # Idle cycles before either run at the default tolerance, so margin is cheap.
 RUN_CYCLE = 122
 STAIR_CYCLE = 180
