@@ -5,71 +5,38 @@ kutter-spark offset before and after compensation
 .param vdd=1.2 tclk=4n cdet=30f
 
 * tolerance and step cap
-* The search and COARSE run at the default reltol with trtol 1, because at trtol 7 the
-* run stopped at 201 ns with a time step too small on vrst. FINE and the staircase run
-* at reltol 1e-4 from cycle 133, because every FINE decision and every read of the
-* staircase lies within 100 uV of the balance. With FINE at the default tolerance the
-* hold settled 1.4 mV low at typ, and the staircase read +0.55 mV where it reads -0.05
-* mV now. KLU stalled in Newton iterations once COARSE began, so the default solver is
-* used. TMAX 1 ns is only felt over the idle start, because every clock edge is a
-* breakpoint.
-.options reltol=1e-3 trtol=1
+* The whole run is at reltol 1e-4, because at the default the Newton tolerance on the
+* 0.9 V nodes is larger than the 40 uV steps being resolved. The modes come from bench
+* sources, so trtol is not held at 1 as under the co-simulated sequencer. trtol 7 is
+* kept up to RUN, since it gave the same raw offset and a hold within a fine step of
+* trtol 1 at about 60 % of the time. The staircase runs at trtol 1, because at trtol 7
+* it read 0.1 mV lower in a sample at typ. KLU stalled in Newton iterations once COARSE
+* began, so the default solver is used. TMAX 1 ns is felt only over the idle start,
+* because every clock edge is a breakpoint.
+.options reltol=1e-4 trtol=7
 
 * clock held high until 18 ns, then rising at every multiple of tclk
-* The comparator decides once and the reset closes while the supplies and the bias come up. Eleven
-* cycles then run before the search, so the bias reaches its clocked level first.
 Vclk clk_s 0 PULSE({vdd} 0 {5*tclk-tclk/2} 30p 30p {tclk/2-30p} {tclk})
 Xbclk clk clk_s vddb 0 sg13g2_buf_4
 
-* modes, in cycles of 4 ns
-* Preset holds the hold at vcal up to the end of the search (cycle 37). The pump runs COARSE from
-* cycle 38 to 133 and FINE to 181, each level changing just after a rising edge as the sequencer does.
-* COARSE's 96 steps of about 1.7 mV reach 0.16 V of hold either way. With 64 steps, samples
-* whose raw offset was near -40 mV ran out of COARSE, and at -49.5 mV one still does.
-* The mode lines come from bench sources through 1 kohm, since a kit buffer on each adds a tenth of the devices.
+* modes from bench sources, each set by the control block 0.2 ns after a rising edge
+* as the sequencer sets it, after its rules for COARSE, FINE and ARM
+* Preset holds the hold at vcal until COARSE starts at edge 17. The mode lines go
+* through 1 kohm, since a kit buffer on each adds a tenth of the devices.
 Rclken vddb clk_en 1k
 Rbias vddb bias_en 1k
 Rstep step_en 0 1k
-Vpreset preset_s 0 PWL(0 {vdd} 148.3n {vdd} 148.35n 0)
+Vpreset preset_s 0 PWL(0 {vdd} 68.3n {vdd} 68.35n 0)
 Rpreset preset_s preset 1k
-Vpump pump_s 0 PWL(0 0 152.3n 0 152.35n {vdd} 728.3n {vdd} 728.35n 0)
+Vpump pump_s 0 0
 Rpump pump_s pump_en 1k
-Vcoarse coarse_s 0 PWL(0 0 152.3n 0 152.35n {vdd} 536.3n {vdd} 536.35n 0)
+Vcoarse coarse_s 0 0
 Rcoarse coarse_s coarse 1k
 
-* raw offset: successive approximation of det's reset level, one bit every two cycles
-* Bit k is decided at edge 16 + 2k and moves acc by 80 mV / 2^(k+1), up when hit is high, while hit
-* holds that decision.
-* The cycle in between resets det to the new level, so its own decision is not used.
-Vwin win 0 PWL(0 0
-+ 66.00n 0 66.05n 40m 67.75n 40m 67.80n 0
-+ 74.00n 0 74.05n 20m 75.75n 20m 75.80n 0
-+ 82.00n 0 82.05n 10m 83.75n 10m 83.80n 0
-+ 90.00n 0 90.05n 5m 91.75n 5m 91.80n 0
-+ 98.00n 0 98.05n 2.5m 99.75n 2.5m 99.80n 0
-+ 106.00n 0 106.05n 1.25m 107.75n 1.25m 107.80n 0
-+ 114.00n 0 114.05n 0.625m 115.75n 0.625m 115.80n 0
-+ 122.00n 0 122.05n 0.3125m 123.75n 0.3125m 123.80n 0
-+ 130.00n 0 130.05n 0.15625m 131.75n 0.15625m 131.80n 0
-+ 138.00n 0 138.05n 0.078125m 139.75n 0.078125m 139.80n 0
-+ 146.00n 0 146.05n 0.0390625m 147.75n 0.0390625m 147.80n 0)
-Bsar 0 acc I=1p/1.75n*v(win)*tanh((v(hit)-{vdd/2})/20m)
-Cacc acc 0 1p
-Racc acc 0 1T
-
-* residual: staircase of 100 uV a cycle from -1.0 mV, from cycle 184
-Vstair stair 0 PWL(0 0 737.40n 0 737.45n -1.0m 741.40n -1.0m 741.45n -0.9m 745.40n -0.9m
-+ 745.45n -0.8m 749.40n -0.8m 749.45n -0.7m 753.40n -0.7m 753.45n -0.6m 757.40n -0.6m
-+ 757.45n -0.5m 761.40n -0.5m 761.45n -0.4m 765.40n -0.4m 765.45n -0.3m 769.40n -0.3m
-+ 769.45n -0.2m 773.40n -0.2m 773.45n -0.1m 777.40n -0.1m 777.45n 0.0m 781.40n 0.0m
-+ 781.45n 0.1m 785.40n 0.1m 785.45n 0.2m 789.40n 0.2m 789.45n 0.3m 793.40n 0.3m
-+ 793.45n 0.4m 797.40n 0.4m 797.45n 0.5m 801.40n 0.5m 801.45n 0.6m 805.40n 0.6m
-+ 805.45n 0.7m 809.40n 0.7m 809.45n 0.8m 813.40n 0.8m 813.45n 0.9m 817.40n 0.9m
-+ 817.45n 1.0m)
-
-* det's reset level: the search result until cycle 37, then vrst and the staircase
-Vsaron saron 0 PWL(0 1 148.3n 1 148.35n 0)
-Bdet vrst_det vrst V=v(acc)*v(saron)+v(stair)
+* det's reset level above vrst, the search level and then the staircase
+* acc is a source that the control block sets while the reset is closed.
+Vsar acc 0 0
+Bdet vrst_det vrst V=v(acc)
 
 * hold starts at vcal, where the preset holds it, since the transient starts from zero
 * The kit capacitor takes its initial condition on its inner node.
@@ -78,54 +45,213 @@ Xfix det vrst_det vrst vcal ibias clk clk_en bias_en preset step_en pump_en coar
 Xlstep step_load step_hi vddb 0 sg13g2_inv_1
 Xlhit hit_l hit vddb 0 sg13g2_buf_1
 
-.tran 50p 825n 0 1n uic
+.tran 50p 6u 0 1n uic
 
 .control
-save v(hit) v(det) v(xfix.ref) v(xfix.xcore.vhold) v(vcal) v(acc) v(xfix.xcore.vbo)
-stop when time > 534n
-run
+save v(hit) v(det) v(xfix.ref) v(xfix.xcore.vhold) v(vcal) v(xfix.xcore.vbo) v(vdd)
+let tclk = 4n
+let first = 8
+let bits = 9
 
-* stop when the run broke off, because resume would start it again
-let reached = time[length(time) - 1]
-if reached lt 533n
-  echo run broke off at $&reached s
+* raw offset: successive approximation of det's reset level, one compare a bit
+* Compare first + k reads bit k. Its decision is in by 1.6 ns, while the reset is
+* closed, so the new level reaches det before the next compare.
+let level = 0
+let size = 20m
+let n = 0
+let next = first*tclk + 1.6n
+stop when time > $&next
+run
+while n lt bits
+  delete all
+  let last = length(time) - 1
+  if time[last] lt (first + n)*tclk + 1.5n
+    echo run broke off in the search at $&time[last] s
+    quit 1
+  end
+  if n = 0
+    let vbo_first = v(xfix.xcore.vbo)[last]
+  end
+  if v(hit)[last] gt v(vdd)[last]/2
+    let level = level + size
+  else
+    let level = level - size
+  end
+  let size = size/2
+  let n = n + 1
+  if n lt bits
+    alter Vsar dc = $&level
+    let next = (first + n)*tclk + 1.6n
+    stop when time > $&next
+    resume
+  end
+end
+let raw_mv = 1e3*level
+let vbo_v = vbo_first
+let vbo_drift_mv = 1e3*(v(xfix.xcore.vbo)[length(time) - 1] - vbo_first)
+let high = v(vdd)[length(time) - 1]
+alter Vsar dc = 0
+
+* calibration, one edge at a time
+* At each edge the sequencer samples hit, which still holds the decision of the
+* compare before. COARSE ends when four samples alternate, or in HALT after 256
+* cycles. FINE lasts 40 cycles, and ARM follows only if FINE's last 16 samples hold
+* at most 12 of one sign, else COARSE runs again, at most three times.
+let mode = 1
+let count = 0
+let seen = 0
+let last1 = 0
+let last2 = 0
+let last3 = 0
+let ones = 0
+let retry = 0
+let coarse_edge = first + bits
+let fine_edge = 0
+let next = coarse_edge*tclk + 0.2n
+stop when time > $&next
+resume
+delete all
+alter Vpump dc = $&high
+alter Vcoarse dc = $&high
+let n = coarse_edge + 1
+while mode lt 3
+  let next = n*tclk + 0.2n
+  stop when time > $&next
+  resume
+  delete all
+  let last = length(time) - 1
+  if time[last] lt next
+    echo run broke off in calibration at $&time[last] s
+    quit 1
+  end
+  let sample = v(hit)[last] gt high/2
+  if mode = 1
+    if (seen = 3) and (last3 ne last2) and (last2 ne last1) and (last1 ne sample)
+      alter Vcoarse dc = 0
+      let mode = 2
+      let count = 0
+      let ones = 0
+      if fine_edge = 0
+        let fine_edge = n
+      end
+    else
+      if count = 255
+        echo HALT: COARSE ran out of cycles
+        quit 1
+      end
+      let last3 = last2
+      let last2 = last1
+      let last1 = sample
+      let seen = seen + (seen lt 3)
+      let count = count + 1
+    end
+  else
+    if count ge 24
+      let ones = ones + sample
+    end
+    if count = 39
+      if (ones le 12) and (ones ge 4)
+        alter Vpump dc = 0
+        let mode = 3
+      else
+        if retry = 3
+          echo HALT: FINE unbalanced after three retries
+          quit 1
+        end
+        alter Vcoarse dc = $&high
+        let mode = 1
+        let retry = retry + 1
+        let count = 0
+        let seen = 0
+      end
+    else
+      let count = count + 1
+    end
+  end
+  let n = n + 1
+end
+
+* staircase in RUN, which starts at the next edge
+* The levels are 50 uV apart near the balance and wider out, so the S-curve is
+* resolved where the residuals fall and still reads high at the bottom and low at
+* the top. Level k is set 1.6 ns into compare armed + k, and hit at edge
+* armed + 2 + k holds its decision.
+let armed = n
+* A compose list reads negative numbers as one sum, so the levels are set one by one.
+let steps = 0*vector(9)
+let steps[0] = -0.4m
+let steps[1] = -0.2m
+let steps[2] = -0.1m
+let steps[3] = -0.05m
+let steps[5] = 0.05m
+let steps[6] = 0.1m
+let steps[7] = 0.2m
+let steps[8] = 0.4m
+let levels = length(steps)
+let k = 0
+while k lt levels
+  let next = (armed + k)*tclk + 1.6n
+  stop when time > $&next
+  resume
+  delete all
+  let last = length(time) - 1
+  if time[last] lt next
+    echo run broke off in the staircase at $&time[last] s
+    quit 1
+  end
+  if k = 0
+    option trtol=1
+  end
+  let level = steps[k]
+  alter Vsar dc = $&level
+  let k = k + 1
+end
+let finish = (armed + levels + 1)*tclk + 0.1n
+stop when time > $&finish
+resume
+let last = length(time) - 1
+if time[last] lt finish - 0.05n
+  echo run broke off in the staircase at $&time[last] s
   quit 1
 end
-delete all
-option reltol=1e-4
-resume
 
-* search result and the bias over the search
-meas tran acc_end find v(acc) at=148.2n
-meas tran vbo_first find v(xfix.xcore.vbo) at=64n
-meas tran vbo_last find v(xfix.xcore.vbo) at=144n
+let coarse_cycles = fine_edge - coarse_edge
+let fine_cycles = armed - fine_edge - 1
+let fine_retries = retry
 
 * hold after COARSE and after FINE, and what is left on det and ref once the reset opens
-meas tran hold_coarse find v(xfix.xcore.vhold) at=536.3n
-meas tran hold_fine find v(xfix.xcore.vhold) at=728.3n
-meas tran vcal_fine find v(vcal) at=728.3n
-meas tran det_open find v(det) at=734.5n
-meas tran ref_open find v(xfix.ref) at=734.5n
-let raw_mv = 1e3*acc_end
-let vbo_drift_mv = 1e3*(vbo_last - vbo_first)
+let after_coarse = fine_edge*tclk + 0.3n
+let after_fine = (armed - 1)*tclk + 0.3n
+let opened = (armed - 1)*tclk + 2.5n
+meas tran hold_coarse find v(xfix.xcore.vhold) at=$&after_coarse
+meas tran hold_fine find v(xfix.xcore.vhold) at=$&after_fine
+meas tran vcal_fine find v(vcal) at=$&after_fine
+meas tran det_open find v(det) at=$&opened
+meas tran ref_open find v(xfix.ref) at=$&opened
 let hold_shift_mv = 1e3*(hold_fine - vcal_fine)
 let det_ref_mv = 1e3*(det_open - ref_open)
-set kept = ( "$&raw_mv" "$&vbo_first" "$&vbo_drift_mv" "$&hold_coarse" "$&hold_fine" "$&hold_shift_mv" "$&det_ref_mv" )
+set kept = ( "$&raw_mv" "$&vbo_v" "$&vbo_drift_mv" "$&hold_coarse" "$&hold_fine" "$&hold_shift_mv" "$&det_ref_mv" "$&coarse_cycles" "$&fine_cycles" "$&fine_retries" )
+set edges = ( "$&coarse_edge" "$&fine_edge" "$&armed" "$&levels" )
 
 * pump steps: hold sampled 0.3 ns after each edge, one pump pulse between samples
 * Later in the cycle the offset pair's tail kicks the hold by up to 0.3 mV after the decision.
 linearize v(hit) v(xfix.xcore.vhold)
+let tclk = 4n
+let coarse_edge = $edges[1]
+let fine_edge = $edges[2]
+let armed = $edges[3]
+let levels = $edges[4]
 let step = time[1] - time[0]
 let hold = v(xfix.xcore.vhold)
 let sums = vector(4)
 let counts = vector(4)
-let n = 38
-while n lt 182
-  let now = hold[floor((n*4n + 0.3n)/step + 0.5)]
-  let next = hold[floor(((n + 1)*4n + 0.3n)/step + 0.5)]
+let n = coarse_edge
+while n lt armed - 1
+  let now = hold[floor((n*tclk + 0.3n)/step + 0.5)]
+  let next = hold[floor(((n + 1)*tclk + 0.3n)/step + 0.5)]
   let change = 1e3*(next - now)
   let slot = 0
-  if n gt 133
+  if n ge fine_edge
     let slot = 2
   end
   if change lt 0
@@ -136,30 +262,37 @@ while n lt 182
   let n = n + 1
 end
 
-* residual: hit at edge 186 + k holds the decision on staircase level k
+* residual: the S-curve's mean by the trapezoid rule over the levels
+let steps = 0*vector(9)
+let steps[0] = -0.4m
+let steps[1] = -0.2m
+let steps[2] = -0.1m
+let steps[3] = -0.05m
+let steps[5] = 0.05m
+let steps[6] = 0.1m
+let steps[7] = 0.2m
+let steps[8] = 0.4m
+let seen = vector(levels)
 let flips = 0
-let last = 1
-let ones = 0
 let k = 0
-while k lt 21
-  let at = floor((186 + k)*4n/step + 0.5)
-  let seen = v(hit)[at] gt 0.6
-  let flips = flips + (seen ne last)
-  let ones = ones + seen
-  if k = 0
-    let bottom = seen
+while k lt levels
+  let seen[k] = v(hit)[floor((armed + 2 + k)*tclk/step + 0.5)] gt 0.6
+  if k gt 0
+    let flips = flips + (seen[k] ne seen[k - 1])
   end
-  if k = 20
-    let top = seen
-  end
-  let last = seen
+  let k = k + 1
+end
+let balance = steps[0]
+let k = 1
+while k lt levels
+  let balance = balance + (steps[k] - steps[k - 1])*(seen[k] + seen[k - 1])/2
   let k = k + 1
 end
 
 * print the figures
-* The residual is the mean of the staircase's S-curve, from the count of levels
-* read as low, because near the balance a decision can scatter over a level or
-* two. The staircase must read high at its first level and low at its last.
+* The residual is the mean of the staircase's S-curve, from the levels read as
+* high, because near the balance a decision can scatter over a level or two. The
+* staircase must read high at its first level and low at its last.
 let raw_mv = $kept[1]
 let vbo_v = $kept[2]
 let vbo_drift_mv = $kept[3]
@@ -167,7 +300,11 @@ let hold_coarse_v = $kept[4]
 let hold_v = $kept[5]
 let hold_shift_mv = $kept[6]
 let det_ref_mv = $kept[7]
+let coarse_cycles = $kept[8]
+let fine_cycles = $kept[9]
+let fine_retries = $kept[10]
 print raw_mv vbo_v vbo_drift_mv hold_coarse_v hold_v hold_shift_mv det_ref_mv
+print coarse_cycles fine_cycles fine_retries
 if counts[0] gt 0
   let pump_up_coarse_mv = sums[0]/counts[0]
   print pump_up_coarse_mv
@@ -185,8 +322,8 @@ if counts[3] gt 0
   print pump_down_fine_mv
 end
 print flips
-if bottom = 1 and top = 0
-  let residual_mv = -1.0 + 0.1*ones - 0.05
+if seen[0] = 1 and seen[levels - 1] = 0
+  let residual_mv = 1e3*balance
   print residual_mv
 end
 .endc

@@ -7,45 +7,40 @@ kutter-spark cold start, power-down and wake
 .param vdd=1.2 tclk=4n cdet=30f
 
 * tolerance and step cap
-* The cold start, the power-down and BIAS after the wake run at the default tolerance.
-* From 10840 ns, before the earliest FINE after the wake, the run goes on at reltol 1e-4,
-* because FINE's decisions and the staircase's lie near the balance and FINE at the
-* default tolerance settled the hold 1.4 mV off in the offset deck at typ. The
-* co-simulated sequencer holds trtol at 1 throughout.
-* Every clock edge is a breakpoint, so TMAX 2 ns is felt only over the power-down, where
-* nothing but leakage moves and 2 ns still resolves the supply currents averaged there.
-* abstol 1e-11 moved a time step too small at 256 ns at fast_hot. Such stops fall where
-* an event of the co-simulation meets an analog edge, and they are not cured.
+* The cold start, the power-down, the wake's BIAS and COARSE and the first 16 cycles of
+* its FINE run at the default tolerance. The rest of FINE and the staircase run at
+* reltol 1e-4, because their decisions lie within a few fine steps of the balance, and
+* at the default the Newton tolerance on the 0.9 V nodes is larger than the steps being
+* resolved. The 24 cycles left leave FINE room to walk the hold to where it balances
+* at 1e-4 (about 1.5 fine steps away at fast_hot) before its last 16 decisions are
+* checked. The co-simulated sequencer holds trtol at 1 throughout. Every clock edge is a
+* breakpoint, so TMAX 2 ns is felt only over the power-down, where nothing but leakage
+* moves and 2 ns still resolves the supply currents averaged there. abstol 1e-11 let
+* an earlier fast_hot run past a time step too small at 256 ns.
 .options reltol=1e-3 abstol=1e-11
 
-* rst_n low for its 100 ns minimum, cold start at 108.5 ns, power-down from 800.5 ns, wake at 10800.5 ns
-* en falls 692 ns after it rose, which leaves a sample's COARSE about 110 cycles. A
-* fall at 560.5 ns cut the cold start of samples whose raw offset is near 40 mV. The bench
-* quits if valid is still low when en falls.
+* rst_n low for its 100 ns minimum, cold start at 108.5 ns
+* The control block takes en low one cycle after valid rises, and high again 10 us
+* later, through Vdown.
 Vrstn rst_n_s 0 PWL(0 0 100n 0 100.05n {vdd})
 Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1
-Ven en_s 0 PWL(0 0 108.5n 0 108.55n {vdd} 800.5n {vdd} 800.55n 0 10800.5n 0 10800.55n {vdd})
+Ven en_a 0 PWL(0 0 108.5n 0 108.55n {vdd})
+Vdown en_s en_a 0
 Xben en en_s vddb 0 sg13g2_buf_1
 
-* clock in two bursts, stopped at its source while the pixel is off
-* A gated clock would still put a breakpoint at every edge of the power-down.
-* The first burst runs from edge 24 (96 ns) to edge 210 (840 ns), the second starts at edge 2690 (10760 ns).
-Vclk clk_a 0 PULSE(0 {vdd} 96n 30p 30p {tclk/2-30p} {tclk} 187)
-Vclkw clk_s clk_a PULSE(0 {vdd} 10760n 30p 30p {tclk/2-30p} {tclk})
+* clock from edge 24 (96 ns)
+* The control block stops it at its source over the power-down, by moving its start
+* to 3 cycles before the wake, because a gated clock would still put a breakpoint at
+* every edge.
+Vclk clk_s 0 PULSE(0 {vdd} 96n 30p 30p {tclk/2-30p} {tclk})
 Xbclk clk_pin clk_s vddb 0 sg13g2_buf_4
 
 * bias current into the pin, measured
 Vibias ibias ibias_pin 0
 
-* input: a staircase of 100 uV a cycle from -1.0 mV, from cycle 2776 (304 ns after the wake)
-Vstair vrst_det vrst PWL(0 0 11105.40n 0 11105.45n -1.0m 11109.40n -1.0m 11109.45n -0.9m 11113.40n -0.9m
-+ 11113.45n -0.8m 11117.40n -0.8m 11117.45n -0.7m 11121.40n -0.7m 11121.45n -0.6m 11125.40n -0.6m
-+ 11125.45n -0.5m 11129.40n -0.5m 11129.45n -0.4m 11133.40n -0.4m 11133.45n -0.3m 11137.40n -0.3m
-+ 11137.45n -0.2m 11141.40n -0.2m 11141.45n -0.1m 11145.40n -0.1m 11145.45n 0.0m 11149.40n 0.0m
-+ 11149.45n 0.1m 11153.40n 0.1m 11153.45n 0.2m 11157.40n 0.2m 11157.45n 0.3m 11161.40n 0.3m
-+ 11161.45n 0.4m 11165.40n 0.4m 11165.45n 0.5m 11169.40n 0.5m 11169.45n 0.6m 11173.40n 0.6m
-+ 11173.45n 0.7m 11177.40n 0.7m 11177.45n 0.8m 11181.40n 0.8m 11181.45n 0.9m 11185.40n 0.9m
-+ 11185.45n 1.0m)
+* input: det's reset level above vrst, a staircase that the control block sets
+* once valid is high after the wake
+Vstair vrst_det vrst 0
 Xfix det vrst_det vrst vcal ibias_pin clk_pin clk_en bias_en preset step_en pump_en coarse hit step_hi vdd 0 fixture
 * the sequencer reads the missing-decision flag inside the fixture
 Xseq clk_pin rst_n en hit xfix.undecided bias_en clk_en pump_en coarse step_en valid cal_timeout preset vdd 0 sequencer
@@ -64,86 +59,226 @@ Xlhit hit_l hit vddb 0 sg13g2_buf_1
 Xlvalid valid_l valid vddb 0 sg13g2_buf_1
 Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
-.tran 50p 11200n 0 2n uic
+.tran 50p 20u 0 2n uic
 
 .control
-save v(en) v(valid) v(hit) v(coarse) v(vcal) v(xfix.xcore.vhold) v(xfix.xcore.vbo) i(Vdd) i(Vrst) i(Vcal) i(Vthr) i(Vibias)
-stop when time > 10840n
-run
+save v(en) v(valid) v(hit) v(coarse) v(cal_timeout) v(vdd) v(vcal) v(xfix.xcore.vhold)
++ v(xfix.xcore.vbo) i(Vdd) i(Vrst) i(Vcal) i(Vthr) i(Vibias)
+let tclk = 4n
 
-* stop here when the run broke off, because resume would start the
-* co-simulated sequencer again and hang
-let reached = time[length(time) - 1]
-if reached lt 10830n
-  echo wake run broke off at $&reached s
+* cold start to valid
+* Each stop is checked, because resume after a run that broke off would start
+* the co-simulated sequencer again and hang.
+stop when v(valid) > 0.6
+stop when v(cal_timeout) > 0.6
+run
+delete all
+let last = length(time) - 1
+if v(valid)[last] lt 0.6
+  echo valid did not rise in the cold start, run ended at $&time[last] s
   quit 1
 end
-delete all
-option reltol=1e-4
+let ready = floor(time[last]/tclk)
+let high = v(vdd)[last]
+
+* en low one cycle after valid rose
+let down = (ready + 1)*tclk + 0.5n
+stop when time > $&down
 resume
+delete all
+let last = length(time) - 1
+if time[last] lt down
+  echo run broke off at $&time[last] s
+  quit 1
+end
+let drop = -high
+alter Vdown dc = $&drop
+
+* clock stopped once the sequencer is in OFF, 4 edges after en fell, and started
+* again 3 cycles before the wake
+let halt = (ready + 5)*tclk + 3n
+stop when time > $&halt
+resume
+delete all
+let last = length(time) - 1
+if time[last] lt halt
+  echo run broke off at $&time[last] s
+  quit 1
+end
+let restart = (ready + 1)*tclk + 10u - 3*tclk
+alter @Vclk[pulse] = [ 0 $&high $&restart 30p 30p 1.97n 4n ]
+
+* wake 10 us after en fell
+let up = down + 10u
+stop when time > $&up
+resume
+delete all
+let last = length(time) - 1
+if time[last] lt up
+  echo run broke off in the power-down at $&time[last] s
+  quit 1
+end
+alter Vdown dc = 0
+
+* wake's BIAS and COARSE at the default tolerance
+let begun = up + 45n
+stop when time > $&begun
+resume
+delete all
+let last = length(time) - 1
+if v(coarse)[last] lt 0.6
+  echo COARSE had not started after the wake at $&time[last] s
+  quit 1
+end
+stop when v(coarse) < 0.6
+resume
+delete all
+let last = length(time) - 1
+if v(coarse)[last] gt 0.6
+  echo run broke off in COARSE at $&time[last] s
+  quit 1
+end
+
+* the last 24 cycles of FINE, ARM and the staircase at reltol 1e-4
+let tight = (floor(time[last]/tclk) + 16)*tclk + 0.2n
+stop when time > $&tight
+resume
+delete all
+let last = length(time) - 1
+if time[last] lt tight
+  echo run broke off in FINE at $&time[last] s
+  quit 1
+end
+option reltol=1e-4
+stop when v(valid) > 0.6
+stop when v(cal_timeout) > 0.6
+resume
+delete all
+let last = length(time) - 1
+if v(valid)[last] lt 0.6
+  echo valid did not rise after the wake, run ended at $&time[last] s
+  quit 1
+end
+
+* staircase in RUN
+* The levels are 50 uV apart near the balance and wider out, so the S-curve is
+* resolved where the residuals fall and still reads high at the bottom and low at
+* the top. Level k is set 1.6 ns into compare armed + k, and hit at edge
+* armed + 2 + k holds its decision.
+let armed = floor(time[last]/tclk)
+* A compose list reads negative numbers as one sum, so the levels are set one by one.
+let steps = 0*vector(9)
+let steps[0] = -0.4m
+let steps[1] = -0.2m
+let steps[2] = -0.1m
+let steps[3] = -0.05m
+let steps[5] = 0.05m
+let steps[6] = 0.1m
+let steps[7] = 0.2m
+let steps[8] = 0.4m
+let levels = length(steps)
+let k = 0
+while k lt levels
+  let next = (armed + k)*tclk + 1.6n
+  stop when time > $&next
+  resume
+  delete all
+  let last = length(time) - 1
+  if time[last] lt next
+    echo run broke off in the staircase at $&time[last] s
+    quit 1
+  end
+  let level = steps[k]
+  alter Vstair dc = $&level
+  let k = k + 1
+end
+let finish = (armed + levels + 1)*tclk + 0.1n
+stop when time > $&finish
+resume
+let last = length(time) - 1
+if time[last] lt finish - 0.05n
+  echo run broke off in the staircase at $&time[last] s
+  quit 1
+end
 
 * cold start and wake, from en to valid
 meas tran tcold trig v(en) val=0.6 rise=1 targ v(valid) val=0.6 rise=1
-meas tran twake trig v(en) val=0.6 rise=2 targ v(valid) val=0.6 rise=1 td=10800n
+meas tran twake trig v(en) val=0.6 rise=2 targ v(valid) val=0.6 rise=1 td=$&up
 let cold_start_ns = 1e9*tcold
+let valid_ns = 1e9*twake
 
 * the power-down must find the pixel calibrated and in RUN
-meas tran valid_down find v(valid) at=800n
+let before = down - 0.1n
+meas tran valid_down find v(valid) at=$&before
 if valid_down lt 0.6
   echo valid was low when en fell, so the cold start had not ended
   quit 1
 end
-let valid_ns = 1e9*twake
 
 * bias at the first COARSE compare after the wake, and settled in RUN
-meas tran tcoarse when v(coarse)=0.6 rise=1 td=10800n
+meas tran tcoarse when v(coarse)=0.6 rise=1 td=$&up
 meas tran vbo_coarse find v(xfix.xcore.vbo) at=$&tcoarse
-meas tran vbo_run find v(xfix.xcore.vbo) at=11100n
+meas tran vbo_run find v(xfix.xcore.vbo) at=$&finish
 
-* power-down current from every supply and reference, after 2 us off
-meas tran idd avg i(Vdd) from=2.8u to=10.7u
-meas tran irst avg i(Vrst) from=2.8u to=10.7u
-meas tran ical avg i(Vcal) from=2.8u to=10.7u
-meas tran ithr avg i(Vthr) from=2.8u to=10.7u
-meas tran ibias_off avg i(Vibias) from=2.8u to=10.7u
+* power-down current from every supply and reference, from 2 us after en fell
+let quiet = down + 2u
+let woken = up - 0.1u
+meas tran idd avg i(Vdd) from=$&quiet to=$&woken
+meas tran irst avg i(Vrst) from=$&quiet to=$&woken
+meas tran ical avg i(Vcal) from=$&quiet to=$&woken
+meas tran ithr avg i(Vthr) from=$&quiet to=$&woken
+meas tran ibias_off avg i(Vibias) from=$&quiet to=$&woken
 let pd_current_na = 1e9*(abs(idd) + abs(irst) + abs(ical) + abs(ithr) + abs(ibias_off))
 
 * hold against vcal at the release of rst_n, and its droop over the power-down
+let settled = down + 60n
+let waking = up - 50n
 meas tran hold_release find v(xfix.xcore.vhold) at=100n
 meas tran vcal_release find v(vcal) at=100n
-meas tran hold_down find v(xfix.xcore.vhold) at=860n
-meas tran hold_up find v(xfix.xcore.vhold) at=10750n
+meas tran hold_down find v(xfix.xcore.vhold) at=$&settled
+meas tran hold_up find v(xfix.xcore.vhold) at=$&waking
 let hold_droop_mv = 1e3*(hold_up - hold_down)
 let preset_error_mv = 1e3*(hold_release - vcal_release)
 let vbo_settle_mv = 1e3*(vbo_run - vbo_coarse)
 set kept = ( "$&valid_ns" "$&cold_start_ns" "$&pd_current_na" "$&hold_droop_mv" "$&vbo_coarse" "$&vbo_settle_mv" "$&preset_error_mv" )
+set edges = ( "$&armed" "$&levels" )
 
-* residual offset after the wake: hit at edge 2778 + k holds the decision on level k
+* residual offset after the wake: the S-curve's mean by the trapezoid rule over the levels
 linearize v(hit)
+let tclk = 4n
+let armed = $edges[1]
+let levels = $edges[2]
 let step = time[1] - time[0]
+let steps = 0*vector(9)
+let steps[0] = -0.4m
+let steps[1] = -0.2m
+let steps[2] = -0.1m
+let steps[3] = -0.05m
+let steps[5] = 0.05m
+let steps[6] = 0.1m
+let steps[7] = 0.2m
+let steps[8] = 0.4m
+let seen = vector(levels)
 let flips = 0
-let last = 1
-let ones = 0
 let k = 0
-while k lt 21
-  let at = floor((2778 + k)*4n/step + 0.5)
-  let seen = v(hit)[at] gt 0.6
-  let flips = flips + (seen ne last)
-  let ones = ones + seen
-  if k = 0
-    let bottom = seen
+while k lt levels
+  let seen[k] = v(hit)[floor((armed + 2 + k)*tclk/step + 0.5)] gt 0.6
+  if k gt 0
+    let flips = flips + (seen[k] ne seen[k - 1])
   end
-  if k = 20
-    let top = seen
-  end
-  let last = seen
+  let k = k + 1
+end
+let balance = steps[0]
+let k = 1
+while k lt levels
+  let balance = balance + (steps[k] - steps[k - 1])*(seen[k] + seen[k - 1])/2
   let k = k + 1
 end
 
 * print the figures
-* The residual is the mean of the staircase's S-curve, from the count of levels
-* read as low, because near the balance a decision can scatter over a level or
-* two. The staircase must read high at its first level and low at its last.
+* The residual is the mean of the staircase's S-curve, from the levels read as
+* high, because near the balance a decision can scatter over a level or two. The
+* staircase must read high at its first level and low at its last.
 let valid_ns = $kept[1]
 let cold_start_ns = $kept[2]
 let pd_current_na = $kept[3]
@@ -153,8 +288,8 @@ let vbo_settle_mv = $kept[6]
 let preset_error_mv = $kept[7]
 print valid_ns cold_start_ns pd_current_na hold_droop_mv vbo_coarse_v vbo_settle_mv preset_error_mv
 print flips
-if bottom = 1 and top = 0
-  let residual_mv = -1.0 + 0.1*ones - 0.05
+if seen[0] = 1 and seen[levels - 1] = 0
+  let residual_mv = 1e3*balance
   print residual_mv
 end
 .endc
