@@ -243,8 +243,10 @@ let armed = $edges[3]
 let levels = $edges[4]
 let step = time[1] - time[0]
 let hold = v(xfix.xcore.vhold)
-let sums = vector(4)
-let counts = vector(4)
+let sums = 0*vector(4)
+let counts = 0*vector(4)
+* Only the first COARSE and the last FINE are counted, so a FINE that failed its
+* check and the COARSE after it are left out.
 let n = coarse_edge
 while n lt armed - 1
   let now = hold[floor((n*tclk + 0.3n)/step + 0.5)]
@@ -257,8 +259,10 @@ while n lt armed - 1
   if change lt 0
     let slot = slot + 1
   end
-  let sums[slot] = sums[slot] + abs(change)
-  let counts[slot] = counts[slot] + 1
+  if (n lt fine_edge) or (n ge armed - 41)
+    let sums[slot] = sums[slot] + abs(change)
+    let counts[slot] = counts[slot] + 1
+  end
   let n = n + 1
 end
 
