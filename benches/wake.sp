@@ -7,16 +7,17 @@ kutter-spark cold start, power-down and wake
 .param vdd=1.2 tclk=4n cdet=30f
 
 * tolerance and step cap
-* The cold start, the power-down, the wake's BIAS and COARSE and the first 16 cycles of
-* its FINE run at the default tolerance. The rest of FINE and the staircase run at
-* reltol 1e-4, because their decisions lie within a few fine steps of the balance, and
-* at the default the Newton tolerance on the 0.9 V nodes is larger than the steps being
-* resolved. The 24 cycles left leave FINE room to walk the hold to where it balances
-* at 1e-4 (about 1.5 fine steps away at fast_hot) before its last 16 decisions are
-* checked. The co-simulated sequencer holds trtol at 1 throughout. Every clock edge is a
-* breakpoint, so TMAX 2 ns is felt only over the power-down, where nothing but leakage
-* moves and 2 ns still resolves the supply currents averaged there. abstol 1e-11 let
-* an earlier fast_hot run past a time step too small at 256 ns.
+* The cold start up to valid and the power-down run at the default tolerance. From the
+* wake on the run goes on at reltol 1e-4, because the decisions of COARSE's end, FINE
+* and the staircase lie near the balance, and at the default the Newton tolerance on
+* the 0.9 V nodes is larger than the steps being resolved. With the wake's COARSE at
+* the default, one sample of 20 at fast_hot ended it too far from the balance for FINE
+* and calibrated again. The RUN cycles of the cold start, from valid until the clock
+* stops, also run at 1e-4, because a sample at fast_hot stopped there with a time step
+* too small at the default. The co-simulated sequencer holds trtol at 1 throughout.
+* Every clock edge is a breakpoint, so TMAX 2 ns is felt only over the power-down,
+* where nothing but leakage moves and 2 ns still resolves the supply currents averaged
+* there. abstol 1e-11 let an earlier fast_hot run past a time step too small at 256 ns.
 .options reltol=1e-3 abstol=1e-11
 
 * rst_n low for its 100 ns minimum, cold start at 108.5 ns
@@ -80,6 +81,7 @@ if v(valid)[last] lt 0.6
 end
 let ready = floor(time[last]/tclk)
 let high = v(vdd)[last]
+option reltol=1e-4
 
 * en low one cycle after valid rose
 let down = (ready + 1)*tclk + 0.5n
@@ -107,6 +109,7 @@ if time[last] lt halt
 end
 let restart = (ready + 1)*tclk + 10u - 3*tclk
 alter @Vclk[pulse] = [ 0 $&high $&restart 30p 30p 1.97n 4n ]
+option reltol=1e-3
 
 * wake 10 us after en fell
 let up = down + 10u
@@ -119,8 +122,9 @@ if time[last] lt up
   quit 1
 end
 alter Vdown dc = 0
+option reltol=1e-4
 
-* wake's BIAS and COARSE at the default tolerance
+* wake's BIAS and COARSE
 let begun = up + 45n
 stop when time > $&begun
 resume
@@ -139,17 +143,7 @@ if v(coarse)[last] gt 0.6
   quit 1
 end
 
-* the last 24 cycles of FINE, ARM and the staircase at reltol 1e-4
-let tight = (floor(time[last]/tclk) + 16)*tclk + 0.2n
-stop when time > $&tight
-resume
-delete all
-let last = length(time) - 1
-if time[last] lt tight
-  echo run broke off in FINE at $&time[last] s
-  quit 1
-end
-option reltol=1e-4
+* FINE and ARM
 stop when v(valid) > 0.6
 stop when v(cal_timeout) > 0.6
 resume
