@@ -95,7 +95,7 @@ alter Vsar dc = 0
 * calibration, one edge at a time
 * At each edge the sequencer samples hit, which still holds the decision of the
 * compare before. COARSE ends when four samples alternate, or in HALT after 256
-* cycles. FINE lasts 40 cycles, and ARM follows only if FINE's last 16 samples hold
+* cycles. FINE lasts 48 cycles, and ARM follows only if FINE's last 16 samples hold
 * at most 12 of one sign, else COARSE runs again, at most three times.
 let mode = 1
 let count = 0
@@ -146,10 +146,10 @@ while mode lt 3
       let count = count + 1
     end
   else
-    if count ge 24
+    if count ge 32
       let ones = ones + sample
     end
-    if count = 39
+    if count = 47
       if (ones le 12) and (ones ge 4)
         alter Vpump dc = 0
         let mode = 3
@@ -259,7 +259,7 @@ while n lt armed - 1
   if change lt 0
     let slot = slot + 1
   end
-  if (n lt fine_edge) or (n ge armed - 41)
+  if (n lt fine_edge) or (n ge armed - 49)
     let sums[slot] = sums[slot] + abs(change)
     let counts[slot] = counts[slot] + 1
   end

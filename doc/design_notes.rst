@@ -864,5 +864,4 @@ a confirmed sign change, four decisions alternating. The pump steps back after
 every decision, so the decision two compares on is taken at the same hold and
 repeats a real crossing, while a lone upset reads a b a a. ARM follows FINE
 only when its last 16 decisions hold at most 12 of one sign, so hits through
-FINE's window start COARSE again. FINE was shortened from 48 to 40 cycles,
-because COARSE now ends within one coarse step of the balance.
+FINE's window start COARSE again.

@@ -277,7 +277,7 @@ module tb_wake_sequencer;
         start_from_off(what);
         expect_len(M_BIAS, 8, M_COARSE, what);
         expect_len(M_COARSE, coarse_len, M_FINE, what);
-        expect_len(M_FINE, 40, M_ARM, what);
+        expect_len(M_FINE, 48, M_ARM, what);
         expect_len(M_ARM, 1, M_RUN, what);
         check(out_bits[5] === 1'b1, {what, ": valid not 1 in RUN"});
     endtask
@@ -309,11 +309,11 @@ module tb_wake_sequencer;
         fine_runs = 0;
         while (mode == M_FINE && fine_runs < 5) begin
             n = 0;
-            while (mode == M_FINE && n < 50) begin
+            while (mode == M_FINE && n < 60) begin
                 @(sampled);
                 n++;
             end
-            check(n == 40, $sformatf("%s: FINE lasted %0d cycles, expected 40", what, n));
+            check(n == 48, $sformatf("%s: FINE lasted %0d cycles, expected 48", what, n));
             $display("  %-28s FINE   %4d cycles, %6d uV off -> %s at %0t ps", what, n,
                      hold_uv, mname(mode), $time);
             fine_runs++;
@@ -396,7 +396,7 @@ module tb_wake_sequencer;
         clear_upsets();
 
         // 7. One hit in FINE's check window: the window stays balanced.
-        upset(M_FINE, 30, 1'b1);
+        upset(M_FINE, 38, 1'b1);
         calibrate(-8_000, "hit in FINE");
         check(fine_runs == 1, $sformatf("hit in FINE: %0d FINE runs, expected 1", fine_runs));
         en_set(1'b0);
@@ -404,7 +404,7 @@ module tb_wake_sequencer;
         clear_upsets();
 
         // 8. Hits through FINE's whole window: COARSE again, then RUN.
-        for (int k = 26; k <= 40; k++) upset(M_FINE, k, 1'b1);
+        for (int k = 34; k <= 48; k++) upset(M_FINE, k, 1'b1);
         calibrate(-8_000, "hits through FINE");
         check(fine_runs == 2, $sformatf("hits through FINE: %0d FINE runs, expected 2", fine_runs));
         en_set(1'b0);
@@ -419,7 +419,7 @@ module tb_wake_sequencer;
         start_from_off("unbalanced FINE");
         for (int r = 0; r < 4; r++) begin
             wait_mode(M_FINE, 300, "unbalanced FINE");
-            expect_len(M_FINE, 40, r < 3 ? M_COARSE : M_HALT, "unbalanced FINE");
+            expect_len(M_FINE, 48, r < 3 ? M_COARSE : M_HALT, "unbalanced FINE");
         end
         check(out_bits[6:4] === 3'b101, $sformatf("HALT: cal_timeout/valid/step %b", out_bits[6:4]));
         expect_quiet(M_HALT, 20, "HALT after retries");

@@ -5,7 +5,7 @@
 module wake_sequencer_core #(
     parameter int BIAS_CYCLES   = 8,
     parameter int COARSE_MAX    = 256,
-    parameter int FINE_CYCLES   = 40,
+    parameter int FINE_CYCLES   = 48,
     parameter int CHECK_CYCLES  = 16,
     parameter int CHECK_MAX     = 12,
     parameter int RETRIES       = 3

@@ -179,7 +179,7 @@ its charge arrived.
 | threshold step | 0.16 to 0.41 ns after the reset opens |
 | hit pulses may start | 2.45 to 2.8 ns |
 
-After `en` rises, the sequencer runs BIAS (8 cycles), COARSE, FINE (40
+After `en` rises, the sequencer runs BIAS (8 cycles), COARSE, FINE (48
 cycles), ARM (one cycle with the step on) and then RUN with `valid` high.
 COARSE pumps at 16 times the fine charge and ends on a confirmed sign change.
 The pump steps back after every decision, so at the balance the decisions
