@@ -24,36 +24,36 @@ Rtrim1 0 trim1 1k
 Rtrim0 0 trim0 1k
 
 * marker of the staircase's start, for the tolerance change a cycle before it
-Vstair stair_mark 0 PWL(0 0 {179*tclk} 0 {179*tclk+50p} 1)
+Vstair stair_mark 0 PWL(0 0 {185*tclk} 0 {185*tclk+50p} 1)
 
-* staircase from cycle 180: empty, level, 1000 e, level, for each level
-Ilevel0a det 0 PULSE(0 6.40871e-08 {181*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior0 det 0 PULSE(0 1.60218e-07 {182*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel0b det 0 PULSE(0 6.40871e-08 {183*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel1a det 0 PULSE(0 6.80925e-08 {185*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior1 det 0 PULSE(0 1.60218e-07 {186*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel1b det 0 PULSE(0 6.80925e-08 {187*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel2a det 0 PULSE(0 7.20979e-08 {189*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior2 det 0 PULSE(0 1.60218e-07 {190*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel2b det 0 PULSE(0 7.20979e-08 {191*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel3a det 0 PULSE(0 7.61034e-08 {193*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior3 det 0 PULSE(0 1.60218e-07 {194*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel3b det 0 PULSE(0 7.61034e-08 {195*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel4a det 0 PULSE(0 8.01088e-08 {197*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior4 det 0 PULSE(0 1.60218e-07 {198*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel4b det 0 PULSE(0 8.01088e-08 {199*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel5a det 0 PULSE(0 8.41143e-08 {201*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior5 det 0 PULSE(0 1.60218e-07 {202*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel5b det 0 PULSE(0 8.41143e-08 {203*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel6a det 0 PULSE(0 8.81197e-08 {205*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior6 det 0 PULSE(0 1.60218e-07 {206*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel6b det 0 PULSE(0 8.81197e-08 {207*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel7a det 0 PULSE(0 9.21252e-08 {209*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior7 det 0 PULSE(0 1.60218e-07 {210*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel7b det 0 PULSE(0 9.21252e-08 {211*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel8a det 0 PULSE(0 9.61306e-08 {213*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Iprior8 det 0 PULSE(0 1.60218e-07 {214*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
-Ilevel8b det 0 PULSE(0 9.61306e-08 {215*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+* staircase from cycle 186: empty, level, 1000 e, level, for each level
+Ilevel0a det 0 PULSE(0 6.40871e-08 {187*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior0 det 0 PULSE(0 1.60218e-07 {188*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel0b det 0 PULSE(0 6.40871e-08 {189*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel1a det 0 PULSE(0 6.80925e-08 {191*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior1 det 0 PULSE(0 1.60218e-07 {192*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel1b det 0 PULSE(0 6.80925e-08 {193*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel2a det 0 PULSE(0 7.20979e-08 {195*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior2 det 0 PULSE(0 1.60218e-07 {196*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel2b det 0 PULSE(0 7.20979e-08 {197*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel3a det 0 PULSE(0 7.61034e-08 {199*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior3 det 0 PULSE(0 1.60218e-07 {200*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel3b det 0 PULSE(0 7.61034e-08 {201*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel4a det 0 PULSE(0 8.01088e-08 {203*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior4 det 0 PULSE(0 1.60218e-07 {204*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel4b det 0 PULSE(0 8.01088e-08 {205*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel5a det 0 PULSE(0 8.41143e-08 {207*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior5 det 0 PULSE(0 1.60218e-07 {208*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel5b det 0 PULSE(0 8.41143e-08 {209*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel6a det 0 PULSE(0 8.81197e-08 {211*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior6 det 0 PULSE(0 1.60218e-07 {212*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel6b det 0 PULSE(0 8.81197e-08 {213*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel7a det 0 PULSE(0 9.21252e-08 {215*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior7 det 0 PULSE(0 1.60218e-07 {216*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel7b det 0 PULSE(0 9.21252e-08 {217*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel8a det 0 PULSE(0 9.61306e-08 {219*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Iprior8 det 0 PULSE(0 1.60218e-07 {220*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
+Ilevel8b det 0 PULSE(0 9.61306e-08 {221*tclk+tclk/2+0.45n+0.5000*max(0,tclk/2-1.65n)} 100p 100p 900p 1)
 
 Xpixel det clk rst_n en trim3 trim2 trim1 trim0 vrst vcal vthr ibias hit valid cal_timeout vdd 0 pixel
 
@@ -67,7 +67,7 @@ Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 
 * Cap the step at 1 ns: every edge sets its own fine steps, and a finer cap only adds
 * points to the quiet part of each cycle.
-.tran 100p {218*tclk} 0 1n uic
+.tran 100p {224*tclk} 0 1n uic
 
 .control
 save v(clk_s) v(hit) v(valid) v(coarse_seen) v(stair_mark)
@@ -134,7 +134,7 @@ set period = "$&tper"
 
 * a run that broke off leaves no cycles to count, so it must fail
 let reached = time[length(time) - 1]
-if reached lt 217.75*$period
+if reached lt 223.75*$period
   echo run broke off at $&reached s
   quit 1
 end
@@ -152,7 +152,7 @@ let last_hit = 0
 let invalid = 0
 let k = 0
 while k lt 9
-  let at = floor((180+4*k+1+2)*$period/step + 0.5)
+  let at = floor((186+4*k+1+2)*$period/step + 0.5)
   let seen = v(hit)[at] gt 0.6
   let good = v(valid)[at] gt 0.6
   let invalid = invalid + (good = 0)
@@ -162,7 +162,7 @@ while k lt 9
   end
   let flips_empty = flips_empty + (seen ne last_empty)
   let last_empty = seen
-  let at = floor((180+4*k+3+2)*$period/step + 0.5)
+  let at = floor((186+4*k+3+2)*$period/step + 0.5)
   let seen = v(hit)[at] gt 0.6
   let good = v(valid)[at] gt 0.6
   let invalid = invalid + (good = 0)
@@ -177,11 +177,11 @@ while k lt 9
   let k = k + 1
 end
 * cycle at which valid was first seen
-let valid_cycle = 216
+let valid_cycle = 222
 let k = 0
-while k lt 216
+while k lt 222
   let at = floor(k*$period/step + 0.5)
-  if (v(valid)[at] gt 0.6) and (valid_cycle = 216)
+  if (v(valid)[at] gt 0.6) and (valid_cycle = 222)
     let valid_cycle = k
   end
   let k = k + 1

@@ -7,13 +7,14 @@ import pathlib
 HERE = pathlib.Path(__file__).parent
 ELECTRON = 1.602176634e-19
 # Stream and staircase starts, after the latest rise of valid
-# In the stream valid rose at cycle 115 at slow_hot (99 at typ, 105 at 333 MHz).
-# In the staircase it rose at cycle 126 at slow_cold with 40 fF, and at 170 at
-# slow_hot with 40 fF and 146 at fast_hot with 20 fF, where FINE's first check
-# failed and COARSE ran again.
+# In the stream valid rose at cycle 107 at slow_hot, the latest corner. In the
+# staircase it rose at cycle 120 at slow_hot with 40 fF (107 at fast_hot with
+# 20 fF, 93 at slow_cold with 40 fF). The staircase waits for one failed FINE
+# check too, which adds about 60 cycles. With FINE at 40 cycles such retries
+# came at slow_hot with 40 fF and at fast_hot with 20 fF.
 # Idle cycles before either run at the default tolerance, so margin is cheap.
 RUN_CYCLE = 122
-STAIR_CYCLE = 180
+STAIR_CYCLE = 186
 STREAM_CYCLES = 100
 STREAM_SEED = 0x5A
 JITTER_SEED = 0x33

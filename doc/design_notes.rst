@@ -865,3 +865,110 @@ every decision, so the decision two compares on is taken at the same hold and
 repeats a real crossing, while a lone upset reads a b a a. ARM follows FINE
 only when its last 16 decisions hold at most 12 of one sign, so hits through
 FINE's window start COARSE again.
+
+Offset range short above vcal
+-----------------------------
+
+With vcal at 0.80 V the pump lifted the hold only 0.1 to 0.2 V above it at
+slow_cold and 1.08 V, so one side of the correction range was short there.
+The ``pump_span`` bench sets the hold at levels 20 mV apart and lets the pump
+take one COARSE step up and one down at each. The steps keep half their
+mid-range size from 0.128 to 0.983 V at slow_cold, 0.139 to 0.953 V at
+slow_hot, 0.197 to 1.073 V at typ, 0.214 to 1.079 V at fast_hot and 0.244 to
+1.174 V at fast_cold (``signoff sim`` of the bench, one run a corner). vcal
+is now 0.56 V, 5 mV above the middle of the slow_cold span.
+
+At that vcal the offset pair needs about 0.45 V of gate-source voltage at
+slow_cold. The pair is now 12/0.5 um on 20 times the replica current (was 8/0.5
+um on 12 times), with an 8 um switch, so the range below the balance reaches
+5.45 sigma of the raw offset at slow_cold: the systematic part is -22.6 mV at
+hold = vcal, the raw sigma 7.88 mV over 6 samples, and the hold at the span's
+bottom moves the balance to +65.6 mV. Three first tries failed:
+
+* A 16/1 um pair with its tail held at vrst between compares: the tail fell
+  through most of the integration, and the range at slow_cold was 20 mV.
+* The same tail left floating: its level after the reset followed the last
+  decision, and a 0.25 mV compare of the delay bench went wrong at fast_hot.
+* A 16/0.5 um pair: its decision-dependent kick on the hold, tied to vcal
+  through the preset switch, turned a 0.25 mV compare at slow_cold. 12 um
+  passes.
+
+The tail is now preset between compares by an NMOS follower with its gate at
+vcal, one threshold below vcal. Its mirror still runs at 0.06 to 0.09 V of
+drain voltage at slow_cold, below the 0.117 V that it needs to stay
+saturated, so the offset tail's current falls with the hold at the bottom of
+the span. A wider pair would free more headroom but kicked the hold, and a
+tail on its own low-density bias lowered the saturation voltage only to about
+0.09 V. The item stays on the pending list. The wider tail costs noise: the
+comparator gives 326 to 465 uV over the corners against 300 to 442 uV before
+(``signoff sim`` of comparator_noise, one run a corner), with the offset pair
+at 16 to 22 % of the noise power.
+
+Fine pump steps 2 to 1 apart
+----------------------------
+
+The fine sink was one 0.5/10 um device on the ibias diode's gate. It carried
+twice the fine source's current (202 against 101 nA at typ), because the long
+channel's threshold does not follow the 0.5 um diode's over the corners. At
+the balance the share of each sign follows the ratio of the two steps, so
+FINE's check (at most 12 of 16 of one sign) had little margin. The fine sink
+and source are now stacks of 0.5/0.5 um devices, the diodes' own length, and
+the sink carries about 20 % more than the source. That offsets the lift of the
+steering switches at the fast corners, where vcal at 0.56 V gives the NMOS
+switch about 0.45 V of overdrive and the PMOS about 0.2 V (doubling the PMOS
+switches made the lift worse). With det held 60 mV either side for 28 cycles
+the fine steps are 0.061/0.074 mV (up/down) at slow_cold, 0.091/0.093 mV at
+typ and 0.140/0.119 mV at fast_hot, within 23 % at every corner.
+
+FINE check failed after a COARSE at the default tolerance
+---------------------------------------------------------
+
+With FINE at 40 cycles, the threshold deck at slow_hot with 40 fF and at
+fast_hot with 20 fF failed FINE's check and ran COARSE again (valid at cycle
+170 and 146), and one wake sample of 20 at fast_hot did so too (valid 424 ns
+after en). COARSE ran at the default tolerance, where the balance lies up to
+4.2 mV of hold away from the balance at reltol 1e-4, and 24 cycles of fine
+steps of 0.06 to 0.14 mV could not cross that before the check window. FINE
+now lasts 48 cycles, so its first 32 take the hold across a whole coarse step
+at the smallest fine step. The wake deck runs at reltol 1e-4 from the wake
+onward, and the threshold deck's staircase starts late enough to follow one
+retry.
+
+Staircase levels summed by compose
+----------------------------------
+
+``compose v values -0.4m -0.2m 0 ...`` reads the negative numbers as one sum,
+so the offset deck's first staircase level was -0.75 mV followed by 0, and
+one sample read -0.375 mV. The levels are now set one by one.
+
+Pump-step averages started from 0, 1, 2 and 3
+---------------------------------------------
+
+``let sums = vector(4)`` holds 0, 1, 2, 3, not zeros, so the offset deck's
+average pump steps were biased. The sums now start from ``0*vector(4)``, and
+the fine steps in the loop read about 0.09 to 0.14 mV of hold, not 0.2.
+
+Time step too small in the cold start's RUN cycles
+--------------------------------------------------
+
+Wake sample 8 of 20 at fast_hot stopped with a time step too small at 424 ns,
+in a RUN cycle of the cold start at reltol 1e-3. Every such stop seen, in CI
+and here, fell in a default-tolerance stretch of the cold start. The wake
+deck now runs the cold start's RUN cycles at reltol 1e-4, and sample 8 then
+gives a figure. Samples 1 and 13, which stopped in the CI run of 0917c9c,
+give figures with the shorter cold start of the confirmed COARSE end.
+
+Stream power moved with the tolerance
+-------------------------------------
+
+With the stream at the default tolerance the hits read the same at slow_hot,
+fast_hot and typ (100 of 100), but the power at typ read 264.1 uW against
+266.1 uW at reltol 1e-4, and the comparator's 132.4 against 134.4 uW. The
+stream stays at reltol 1e-4, which costs about 3.5 CPU minutes a run.
+
+Droop read after a short COARSE
+-------------------------------
+
+With COARSE in the droop deck shortened from 80 to 56 cycles, the droop read
+35 % higher. The hold does not settle straight after the pump stops, so the
+droop deck keeps 80 cycles of COARSE before RUN.
