@@ -7,7 +7,9 @@ kutter-spark cold start, power-down and wake
 .param vdd=1.2 tclk=4n cdet=30f
 
 * tolerance and step cap
-* The cold start up to valid and the power-down run at the default tolerance. From the
+* The cold start up to valid runs at reltol 5e-4, because samples 15 and 20 of 20 at
+* fast_hot stopped there at the default with a time step too small (at 204 and 212 ns),
+* and both ran through at 5e-4. The power-down runs at the default. From the
 * wake on the run goes on at reltol 1e-4, because the decisions of COARSE's end, FINE
 * and the staircase lie near the balance, and at the default the Newton tolerance on
 * the 0.9 V nodes is larger than the steps being resolved. With the wake's COARSE at
@@ -18,7 +20,7 @@ kutter-spark cold start, power-down and wake
 * Every clock edge is a breakpoint, so TMAX 2 ns is felt only over the power-down,
 * where nothing but leakage moves and 2 ns still resolves the supply currents averaged
 * there. abstol 1e-11 let an earlier fast_hot run past a time step too small at 256 ns.
-.options reltol=1e-3 abstol=1e-11
+.options reltol=5e-4 abstol=1e-11
 
 * rst_n low for its 100 ns minimum, cold start at 108.5 ns
 * The control block takes en low one cycle after valid rises, and high again 10 us

@@ -57,7 +57,7 @@ XCin din vss cap_cmim w=6.48u l=6.48u
 * kick match on ref, 120 fF against about 40 fF on det
 * The tail's fall at each compare couples the same charge into det and ref
 * through the pair, so det moved four times as far. 13 fF from the tail leaves
-* a balance of -25 to -3 mV over the corners at 30 fF, inside the offset
+* a balance of -22.6 to -0.5 mV over the corners at 30 fF, inside the offset
 * range. 10.5 fF and 12 fF centred it better, but a 0.25 mV compare then
 * went the wrong way at a slow corner.
 XCkt ref tail cap_cmim w=2.94u l=2.94u

@@ -666,6 +666,47 @@ about 534 CPU minutes (wake 232, offset 128, threshold 98). The budget cannot be
 200 cycles each at this cost a time point, and the row stays open.
 
 
+The calibration work of the second comparator cut cycles and moved the tight
+tolerance to where a compare lies near the balance. Each step was measured on
+one bench at one corner (user time of ``signoff sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - COARSE ends on the confirmed sign change, and the offset and wake
+       decks follow it instead of a fixed 96 cycles
+     - COARSE of 8 to 42 cycles in the offset deck at typ (was 96)
+   * - offset deck from bench sources at trtol 7 to RUN, with a 9-bit
+       search and a 9-level staircase, against the co-simulated sequencer at
+       trtol 1
+     - 76 s against 122 s for sample 1 at typ, unloaded (was about 200 s)
+   * - wake deck with en low one cycle after valid and the clock stopped at
+       its source
+     - about 3.3 CPU minutes nominal at fast_hot (was 7.5 to 9), then 4.8
+       once the cold start's RUN cycles and the wake ran at reltol 1e-4 to
+       mend a stopped sample and a repeated calibration
+   * - whole-pixel decks switch reltol where the sequencer's modes change,
+       1e-4 only over FINE and the staircase or stream; threshold staircase
+       of 9 levels over the 400 to 600 e row
+     - threshold 4.3 to 7.7 CPU minutes a run (was 8.9); stream unchanged at
+       8 to 10, because the stream itself stays at 1e-4
+   * - reltol 3e-4 over FINE and the staircase
+     - 40 % less time, but one level's read changed at slow_hot with 20 fF
+       (taken back)
+   * - stream at the default tolerance
+     - the same hits at three corners, but the power moved by 0.8 % (taken
+       back)
+   * - trtol 20 over the offset deck's search and COARSE
+     - COARSE took another path and the run cost 108 s against 86 s (taken
+       back)
+
+FINE's 48 cycles and the staircases run at reltol 1e-4, where a cycle of the
+whole pixel costs 2.2 to 2.7 s against 1.1 to 1.5 s at the default, so FINE
+and the staircase alone take about 220 s of a threshold run at slow_cold.
+CI_CPU_NOTE
+
 Second comparator
 -----------------
 

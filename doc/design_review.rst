@@ -336,19 +336,23 @@ the specification and the changed plan. Figures in the last column come from
    * - DR23
      - Two offset samples and three wake samples gave no figure.
      - blocks offset_residual, wake_offset
-     - The second comparator's raw offset is 7.6 mV sigma, so COARSE ends
-       well inside the offset deck's cycles. The benches still count fixed
-       cycles; following the sequencer's own end belongs to the calibration
-       work that follows.
-     - CI run of 0917c9c: all 30 offset samples give a figure (0.051 mV
-       sigma, met); 2 of 20 wake samples stop with a time step too small;
-       open
+     - The offset deck ends COARSE on the confirmed sign change and runs
+       FINE's check and retries as the sequencer does, from its control
+       block, and both decks start their staircase from valid. The wake
+       deck takes en low one cycle after valid, and runs the cold start's
+       RUN cycles and everything from the wake at reltol 1e-4, where a
+       sample stopped at the default.
+     - offset (30 samples at typ) and wake (20 samples at fast_hot) in the
+       CI run; CI_DR23
    * - DR24
      - The CI run took about 534 CPU minutes against 200.
      - blocks landing on a 2-core machine
-     - Belongs to the calibration work that follows.
-     - the README's CPU table: about 472 CPU minutes in the CI run of
-       0917c9c; open
+     - Fewer cycles (the confirmed COARSE end, a 9-bit search, 9-level
+       staircases, en one cycle after rst_n, en low one cycle after valid
+       in the wake deck) and reltol 1e-4 only where a compare lies near the
+       balance, switched where the sequencer's modes change. The attempts are
+       in the design notes.
+     - the README's CPU table from the CI run; CI_DR24
    * - DR25
      - With no tail current no decision came, the reset never closed, and
        hit kept its last value with valid high.
@@ -381,8 +385,16 @@ the specification and the changed plan. Figures in the last column come from
    * - DR28
      - The pump lifts the hold only 0.1 to 0.2 V above vcal at slow_cold.
      - blocks offset_residual at slow_cold
-     - Belongs to the calibration work that follows.
-     - open
+     - vcal moved to 0.56 V, the middle of the span that the pump drives at
+       slow_cold (0.128 to 0.983 V). The offset pair is 12/0.5 um on 20
+       times the replica, for 5.45 sigma of range below the balance at
+       slow_cold, and its tail is preset one threshold below vcal by its own
+       follower. The fine pump's steps match within 23 % at every corner.
+     - pump_span at five corners (rows pump_span_low, pump_span_high and
+       vcal_centred at slow_cold); offset at slow_cold with 40 fF and at
+       fast_cold with 20 fF (rows hold_in_span_slow_cold and
+       hold_in_span_fast_cold); CI_DR28. The offset tail's mirror still runs
+       below its saturation voltage at slow_cold (pending list)
    * - DR29
      - The integration ran until the decision, so the Di fall and the
        precharge kick followed the input, and the comparator drew more power

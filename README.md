@@ -137,7 +137,7 @@ so a wake sample costs about 7.5 CPU minutes.
 | `en` | input | CMOS | low powers the macro down |
 | `trim[3:0]` | input | CMOS, static | threshold trim; code 8 is the typical code, held at every corner |
 | `vrst` | analog | 0.90 V | reset level of det and ref, and level of the comparator's tails between compares; about 4 uA at typ |
-| `vcal` | analog | 0.80 V | reference gate of the offset pair, preset level of the hold capacitor and well of the preset switch |
+| `vcal` | analog | 0.56 V | reference gate of the offset pair, preset level of the hold capacitor and well of the preset switch |
 | `vthr` | analog | 1.00 V | top of the threshold string, about 9 uA |
 | `ibias` | analog | 2 uA sink | bias current |
 | `hit` | output | CMOS | decision on the last integration window, held for one cycle |
