@@ -7,13 +7,13 @@ kutter-spark offset before and after compensation
 * tolerance and step cap
 * The whole run is at reltol 1e-4, because at the default the Newton tolerance on the
 * 0.9 V nodes is larger than the 40 uV steps being resolved. The modes come from bench
-* sources, so trtol is not held at 1 as under the co-simulated sequencer. trtol 7 is
-* kept up to RUN, since it gave the same raw offset and a hold within a fine step of
-* trtol 1 at about 60 % of the time. The staircase runs at trtol 1, because at trtol 7
-* it read 0.1 mV lower in a sample at typ. KLU stalled in Newton iterations once COARSE
+* sources, but trtol stays at 1, because at trtol 7 sample 14 of 30 at typ stopped in
+* calibration with a time step too small on vrst. trtol 7 had given the same raw offset
+* and a hold within a fine step at about 60 % of the time, and its staircase read 0.1 mV
+* lower in a sample at typ. KLU stalled in Newton iterations once COARSE
 * began, so the default solver is used. TMAX 1 ns is felt only over the idle start,
 * because every clock edge is a breakpoint.
-.options reltol=1e-4 trtol=7
+.options reltol=1e-4 trtol=1
 
 * clock held high until 18 ns, then rising at every multiple of tclk
 Vclk clk_s 0 PULSE({vdd} 0 {5*tclk-tclk/2} 30p 30p {tclk/2-30p} {tclk})
@@ -198,9 +198,6 @@ while k lt levels
   if time[last] lt next
     echo run broke off in the staircase at $&time[last] s
     quit 1
-  end
-  if k = 0
-    option trtol=1
   end
   let level = steps[k]
   alter Vsar dc = $&level
