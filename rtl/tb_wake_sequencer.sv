@@ -302,6 +302,13 @@ module tb_wake_sequencer;
         settle(what);
     endtask
 
+    // Calibrate, then take en low back to OFF.
+    task automatic wake_and_off(input int start_uv, input string what);
+        calibrate(start_uv, what);
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+    endtask
+
     // FINE and the checks that follow it, through retries, up to RUN.
     int fine_runs;
     task automatic settle(input string what);
@@ -365,34 +372,22 @@ module tb_wake_sequencer;
         expect_stay(M_OFF, 10, "OFF holds");
 
         // 4. From above the balance, and from next to it.
-        calibrate(12_000, "wake from +12 mV");
-        en_set(1'b0);
-        wait_mode(M_OFF, 4, "en low");
-        calibrate(300, "wake from +0.3 mV");
-        en_set(1'b0);
-        wait_mode(M_OFF, 4, "en low");
+        wake_and_off(12_000, "wake from +12 mV");
+        wake_and_off(300, "wake from +0.3 mV");
 
         // 5. A hit in COARSE, far from the balance and one step from it, and
         //    a spike the other way: COARSE still ends at the balance.
         upset(M_COARSE, 3, 1'b1);
-        calibrate(15_000, "hit early in COARSE");
-        en_set(1'b0);
-        wait_mode(M_OFF, 4, "en low");
+        wake_and_off(15_000, "hit early in COARSE");
         upset(M_COARSE, 4, 1'b1);
-        calibrate(6_000, "hit late in COARSE");
-        en_set(1'b0);
-        wait_mode(M_OFF, 4, "en low");
+        wake_and_off(6_000, "hit late in COARSE");
         upset(M_COARSE, 3, 1'b0);
-        calibrate(-6_000, "spike late in COARSE");
-        en_set(1'b0);
-        wait_mode(M_OFF, 4, "en low");
+        wake_and_off(-6_000, "spike late in COARSE");
 
         // 6. Two sign changes from one hit no longer end COARSE: the hold
         //    starts 6.4 mV above, and a hit lands where the old rule ended.
         upset(M_COARSE, 1, 1'b1);
-        calibrate(6_400, "hit at the start of COARSE");
-        en_set(1'b0);
-        wait_mode(M_OFF, 4, "en low");
+        wake_and_off(6_400, "hit at the start of COARSE");
         clear_upsets();
 
         // 7. One hit in FINE's check window: the window stays balanced.
@@ -427,9 +422,7 @@ module tb_wake_sequencer;
         fine_down = 270;
         en_set(1'b0);
         wait_mode(M_OFF, 4, "en low");
-        calibrate(-3_000, "after retries, new en rise");
-        en_set(1'b0);
-        wait_mode(M_OFF, 4, "en low");
+        wake_and_off(-3_000, "after retries, new en rise");
 
         // 10. The history restarts with COARSE: a BIAS sample of 1 and COARSE
         //     samples 0 1 0 would alternate, but COARSE ends only at 12.

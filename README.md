@@ -35,27 +35,29 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and from
-a clean-clone CI run of commit 0917c9c (`.ci/run` with an empty HOME, 8 cores,
-63 minutes, `SIGNOFF OPEN`), unless the run column says otherwise. The later
-commits change comments, documents and the pending list only.
+a clean-clone CI run of commit adf0b89 (`.ci/run` with an empty HOME, 8 cores,
+CI_WALL minutes, `SIGNOFF OPEN`), unless the run column says otherwise. The later
+commits change documents and the pending list only.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | Hit stream at typ | 100 of 100 | 100 | CI, typ |
 | Hit stream at every corner | 100 of 100 | 100 at all five corners | CI |
 | Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | CI, typ |
-| Threshold, 20 and 40 fF | 400 to 600 e | 412.5 (slow_hot, 40 fF) to 537.5 e | CI |
-| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.510 (fast_cold) to 1.048 ns (slow_cold) | CI |
-| Residual offset, 30 samples | at most 0.25 mV sigma | 0.051 mV sigma, every sample within 0.05 mV | CI, typ |
-| Raw offset (reported) | none | 7.6 mV sigma, -22.0 to +7.2 mV | CI, typ |
-| Comparator noise | at most 250 uV | 299.9 (fast_cold) to 441.5 uV (slow_hot) | CI |
-| Total noise at 30 fF, 125 C | at most 110 e | 148.4 to 151.4 e | CI, noise_model |
-| Wake time after 10 us off | at most 400 ns | 251.7 ns | CI, fast_hot |
-| Wake offset, 20 samples | at most 0.25 mV sigma | 2 samples give no figure; 0.050 mV sigma over the other 18 | CI, fast_hot |
-| Power-down current (reported) | none | 6.4 nA at typ, 0.41 (slow_cold) to 1143 nA (fast_hot) | CI |
-| Cold start (reported) | none | 255.7 (fast_cold) to 347.8 ns (slow_cold, slow_hot) | CI |
-| Active power | at most 300 uW | 266.2 uW, without the sequencer's flip-flops | CI, typ |
-| Longest RUN time (own row) | at least 10 us | 19.1 us | CI, fast_hot, droop |
+| Threshold, 20 and 40 fF | 400 to 600 e | 437.5 (slow_hot, 40 fF) to 587.5 e (slow_cold, 20 fF) | CI |
+| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.508 (fast_cold) to 1.048 ns (slow_cold) | CI |
+| Residual offset, 30 samples | at most 0.25 mV sigma | CI_RES | CI, typ |
+| Raw offset (reported) | none | CI_RAW | CI, typ |
+| Hold after COARSE within the pump's span (own rows) | 0.128 to 0.983 V at slow_cold, 0.244 to 1.174 V at fast_cold | CI_HOLD | CI, offset |
+| vcal from the middle of the pump's span (own row) | at most 10 mV | CI_VCAL | CI, slow_cold, pump_span |
+| Comparator noise | at most 250 uV | 325.9 (fast_cold) to 464.6 uV (fast_hot) | CI |
+| Total noise at 30 fF, 125 C | at most 110 e | 151.1 to 156.9 e | CI, noise_model |
+| Wake time after 10 us off | at most 400 ns | CI_WAKE | CI, fast_hot |
+| Wake offset, 20 samples | at most 0.25 mV sigma | CI_WOFF | CI, fast_hot |
+| Power-down current (reported) | none | CI_PD | CI |
+| Cold start (reported) | none | CI_COLD | CI |
+| Active power | at most 300 uW | 271.1 uW, without the sequencer's flip-flops | CI, typ |
+| Longest RUN time (own row) | at least 10 us | CI_DROOP | CI, fast_hot, droop |
 | No decision without tail current (own rows) | valid and hit low after the short | 0 of 10 windows with valid high, 0 of 10 hits | CI, typ, tail_short |
 | ibias open (own rows) | cal_timeout high, valid never high | 5 of 5 edges with cal_timeout, valid never high | CI, typ, ibias_open |
 | Model agreement | at most 50 e | the model is not built yet | none |
@@ -63,23 +65,24 @@ commits change comments, documents and the pending list only.
 | Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
 
 The comparator noise is the root sum of five terms that the bench prints
-apart. At slow_hot, the worst corner, they are 246.9 uV for the input pair,
-143.2 uV for the offset pair, 314.7 uV for the latch referred through a
-pre-amplifier gain of 2.7, 118.5 uV for the Di precharge and 18.6 uV for the
-rest (``signoff sim`` at slow_hot, same netlist). The design notes explain why
-the row is out of reach in this architecture within the power row.
+apart. At fast_hot, the worst corner, they are 260.3 uV for the input pair,
+184.6 uV for the offset pair, 316.9 uV for the latch referred through the
+pre-amplifier's gain, 111.8 uV for the Di precharge and 34.0 uV for the rest
+(CI run). The offset pair's share grew with the wider offset tail that the
+range at slow_cold needs. The design notes explain why the row is out of
+reach in this architecture within the power row.
 
-The two wake samples without a figure (1 and 13) stopped with a time step
-too small at 648 and 348 ns. The other 18 became valid 251.7 ns after en,
-and their cold starts took up to 387.7 ns.
+CI_WAKE_PARA
 
-Both planted faults (Di capacitors left at the first comparator's size, tail
-mirror width per finger) were caught by the delay row in the same run. Every
-row not met stands in `signoff/pending` with its figure.
+The three planted faults (Di capacitors left at the first comparator's size
+and tail mirror width per finger, caught by the delay row, and COARSE
+confirmed on three decisions, caught by the sequencer bench) failed their
+rows in the same run. Every row not met stands in `signoff/pending` with its
+figure.
 
-Power by block at typ in the same run: comparator 134.5 uW (budget 130 uW),
-phase generator 92.0 uW (budget 70 uW), bias and pump 11.3 uW, vthr string
-9.9 uW, vrst 6.7 uW, threshold step 5.3 uW, output latch 4.0 uW, ibias
+Power by block at typ in the same run: comparator 139.3 uW (budget 130 uW),
+phase generator 94.0 uW (budget 70 uW), bias and pump 11.3 uW, vthr string
+9.9 uW, threshold step 5.3 uW, vrst 4.9 uW, output latch 4.0 uW, ibias
 2.4 uW.
 
 ## Set-up and use
@@ -101,30 +104,7 @@ fast_hot, and `make -j4 crossings` runs each block's shortest bench at the
 crossings of the supply, temperature and passive ranges. Both stay outside
 CI.
 
-That CI run took about 472 CPU minutes, which is over the budget of 200
-CPU minutes and would not fit CI's two hours on a 2-core machine. The table
-sums the time of each simulation run of it (one thread each, eight at a time
-on eight cores).
-
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| stream | 6 | 47.8 |
-| threshold | 10 | 89.2 |
-| delay | 5 | 4.4 |
-| comparator_noise | 5 | 0.4 |
-| noise_model | 5 | 5.1 |
-| offset | 30 | 109.5 |
-| wake | 25 | 188.6 |
-| droop | 1 | 6.6 |
-| tail_short | 1 | 1.8 |
-| ibias_open | 1 | 6.3 |
-| faults (delay at five corners, twice, with its clean run) | 12 | 12.5 |
-| sequencer bench and reset test | 2 | under 0.1 |
-| total | | about 472 |
-
-FINE, the staircases and the stream compare near the balance at reltol 1e-4,
-and the co-simulated sequencer holds ngspice's truncation-error tolerance at 1,
-so a wake sample costs about 7.5 CPU minutes.
+CI_CPU_TABLE
 
 ## Ports
 
@@ -152,10 +132,10 @@ moves the balance that the loop finds.
 
 The hold capacitor is not corrected in RUN, and its leakage moves the
 threshold. A RUN may last at most 10 us. At fast_hot with 40 fF, where the
-leakage is largest, the hold droops by 0.039 mV/us (0.013 mV/us at the
-input) and the threshold starts at 537.5 e, which leaves 19.1 us before it
-reaches 600 e (droop bench in the CI run). For a longer scan line, take en low and high
-again between lines, which recalibrates in about 250 ns.
+leakage is largest, the hold droops by CI_SLOPE mV/us (CI_DROOPIN mV/us at the
+input), which leaves CI_DROOP before the threshold reaches 600 e (droop bench
+in the CI run). For a longer scan line, take en low and high again between
+lines, which recalibrates in about 250 ns.
 
 ## Operation
 
