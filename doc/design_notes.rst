@@ -705,7 +705,7 @@ one bench at one corner (user time of ``signoff sim``):
 FINE's 48 cycles and the staircases run at reltol 1e-4, where a cycle of the
 whole pixel costs 2.2 to 2.7 s against 1.1 to 1.5 s at the default, so FINE
 and the staircase alone take about 220 s of a threshold run at slow_cold.
-CI_CPU_NOTE
+The CI run of adf0b89 took about 370 CPU minutes by the README's table, against 472 before this work and 200 allowed. The wake samples hold the largest share, so the row stays open with these attempts recorded.
 
 Second comparator
 -----------------

@@ -343,7 +343,7 @@ the specification and the changed plan. Figures in the last column come from
        RUN cycles and everything from the wake at reltol 1e-4, where a
        sample stopped at the default.
      - offset (30 samples at typ) and wake (20 samples at fast_hot) in the
-       CI run; CI_DR23
+       CI run; CI run of adf0b89: offset 0.044 mV sigma, 30 of 30 samples give a figure, -0.075 to +0.075 mV; wake 0.047 mV sigma, 20 of 20 samples give a figure; met
    * - DR24
      - The CI run took about 534 CPU minutes against 200.
      - blocks landing on a 2-core machine
@@ -352,7 +352,7 @@ the specification and the changed plan. Figures in the last column come from
        in the wake deck) and reltol 1e-4 only where a compare lies near the
        balance, switched where the sequencer's modes change. The attempts are
        in the design notes.
-     - the README's CPU table from the CI run; CI_DR24
+     - the README's CPU table from the CI run; about 370 CPU minutes by the README's table in the CI run of adf0b89 (was 472); open, ci_cpu_time on the pending list
    * - DR25
      - With no tail current no decision came, the reset never closed, and
        hit kept its last value with valid high.
@@ -393,7 +393,7 @@ the specification and the changed plan. Figures in the last column come from
      - pump_span at five corners (rows pump_span_low, pump_span_high and
        vcal_centred at slow_cold); offset at slow_cold with 40 fF and at
        fast_cold with 20 fF (rows hold_in_span_slow_cold and
-       hold_in_span_fast_cold); CI_DR28. The offset tail's mirror still runs
+       hold_in_span_fast_cold); CI run of adf0b89: vcal 5.1 mV from the middle of the slow_cold span, hold after COARSE 0.529 V at slow_cold, 0.580 V at fast_cold; met. The offset tail's mirror still runs
        below its saturation voltage at slow_cold (pending list)
    * - DR29
      - The integration ran until the decision, so the Di fall and the

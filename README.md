@@ -36,7 +36,7 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 
 Every figure below is from the schematic (no layout is drawn yet) and from
 a clean-clone CI run of commit adf0b89 (`.ci/run` with an empty HOME, 8 cores,
-CI_WALL minutes, `SIGNOFF OPEN`), unless the run column says otherwise. The later
+51 minutes, `SIGNOFF OPEN`), unless the run column says otherwise. The later
 commits change documents and the pending list only.
 
 | Row | Limit | Result | Run |
@@ -46,18 +46,18 @@ commits change documents and the pending list only.
 | Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | CI, typ |
 | Threshold, 20 and 40 fF | 400 to 600 e | 437.5 (slow_hot, 40 fF) to 587.5 e (slow_cold, 20 fF) | CI |
 | Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.508 (fast_cold) to 1.048 ns (slow_cold) | CI |
-| Residual offset, 30 samples | at most 0.25 mV sigma | CI_RES | CI, typ |
-| Raw offset (reported) | none | CI_RAW | CI, typ |
-| Hold after COARSE within the pump's span (own rows) | 0.128 to 0.983 V at slow_cold, 0.244 to 1.174 V at fast_cold | CI_HOLD | CI, offset |
-| vcal from the middle of the pump's span (own row) | at most 10 mV | CI_VCAL | CI, slow_cold, pump_span |
+| Residual offset, 30 samples | at most 0.25 mV sigma | 0.044 mV sigma, 30 of 30 samples give a figure, -0.075 to +0.075 mV | CI, typ |
+| Raw offset (reported) | none | 9.2 mV sigma, -25.2 to +14.3 mV | CI, typ |
+| Hold after COARSE within the pump's span (own rows) | 0.128 to 0.983 V at slow_cold, 0.244 to 1.174 V at fast_cold | 0.529 V at slow_cold, 0.580 V at fast_cold | CI, offset |
+| vcal from the middle of the pump's span (own row) | at most 10 mV | 5.1 mV | CI, slow_cold, pump_span |
 | Comparator noise | at most 250 uV | 325.9 (fast_cold) to 464.6 uV (fast_hot) | CI |
 | Total noise at 30 fF, 125 C | at most 110 e | 151.1 to 156.9 e | CI, noise_model |
-| Wake time after 10 us off | at most 400 ns | CI_WAKE | CI, fast_hot |
-| Wake offset, 20 samples | at most 0.25 mV sigma | CI_WOFF | CI, fast_hot |
-| Power-down current (reported) | none | CI_PD | CI |
-| Cold start (reported) | none | CI_COLD | CI |
+| Wake time after 10 us off | at most 400 ns | 255.7 ns | CI, fast_hot |
+| Wake offset, 20 samples | at most 0.25 mV sigma | 0.047 mV sigma, 20 of 20 samples give a figure | CI, fast_hot |
+| Power-down current (reported) | none | 6.5 nA at typ, 0.53 to 1169 nA | CI |
+| Cold start (reported) | none | 259.7 (fast_cold) to 315.8 ns (slow_hot) | CI |
 | Active power | at most 300 uW | 271.1 uW, without the sequencer's flip-flops | CI, typ |
-| Longest RUN time (own row) | at least 10 us | CI_DROOP | CI, fast_hot, droop |
+| Longest RUN time (own row) | at least 10 us | 46.2 us | CI, fast_hot, droop |
 | No decision without tail current (own rows) | valid and hit low after the short | 0 of 10 windows with valid high, 0 of 10 hits | CI, typ, tail_short |
 | ibias open (own rows) | cal_timeout high, valid never high | 5 of 5 edges with cal_timeout, valid never high | CI, typ, ibias_open |
 | Model agreement | at most 50 e | the model is not built yet | none |
@@ -72,7 +72,7 @@ pre-amplifier's gain, 111.8 uV for the Di precharge and 34.0 uV for the rest
 range at slow_cold needs. The design notes explain why the row is out of
 reach in this architecture within the power row.
 
-CI_WAKE_PARA
+255.7 ns_PARA
 
 The three planted faults (Di capacitors left at the first comparator's size
 and tail mirror width per finger, caught by the delay row, and COARSE
@@ -104,7 +104,27 @@ fast_hot, and `make -j4 crossings` runs each block's shortest bench at the
 crossings of the supply, temperature and passive ranges. Both stay outside
 CI.
 
-CI_CPU_TABLE
+That CI run took about 374 CPU minutes of user and system time, against the budget of 200 CPU minutes, so it would not fit CI's two hours on a 2-core machine. The table sums the wall time of each simulation run of it (one thread each, eight at a time on eight cores), which counts some waiting for a shared core.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| stream | 6 | 52.3 |
+| threshold | 10 | 71.9 |
+| delay | 5 | 4.6 |
+| comparator_noise | 5 | 0.4 |
+| pump_span | 5 | 2.3 |
+| offset | 32 | 80.7 |
+| wake | 25 | 137.7 |
+| droop | 1 | 4.3 |
+| tail_short | 1 | 2.1 |
+| ibias_open | 1 | 4.2 |
+| faults | 10 | 9.4 |
+| total | | 369.9 |
+
+The noise_model command and the sequencer tests write no deck of their own per run, so
+they are in the 374 minutes of user time but not in the table's sum.
+
+FINE, the staircases and the stream compare near the balance at reltol 1e-4, and the co-simulated sequencer holds ngspice's truncation-error tolerance at 1, so a wake sample still costs about 5.5 CPU minutes.
 
 ## Ports
 
@@ -132,8 +152,8 @@ moves the balance that the loop finds.
 
 The hold capacitor is not corrected in RUN, and its leakage moves the
 threshold. A RUN may last at most 10 us. At fast_hot with 40 fF, where the
-leakage is largest, the hold droops by CI_SLOPE mV/us (CI_DROOPIN mV/us at the
-input), which leaves CI_DROOP before the threshold reaches 600 e (droop bench
+leakage is largest, the hold droops by 0.0113 mV/us (46.2 usIN mV/us at the
+input), which leaves 46.2 us before the threshold reaches 600 e (droop bench
 in the CI run). For a longer scan line, take en low and high again between
 lines, which recalibrates in about 250 ns.
 
