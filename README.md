@@ -37,7 +37,7 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 Every figure below is from the schematic (no layout is drawn yet) and from
 a clean-clone CI run of commit adf0b89 (`.ci/run` with an empty HOME, 8 cores,
 51 minutes, `SIGNOFF OPEN`), unless the run column says otherwise. The later
-commits change documents and the pending list only.
+commits change documents, the pending list and one testbench task (the sequencer bench, run by hand after it: 0 failures).
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
