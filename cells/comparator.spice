@@ -41,7 +41,7 @@ XMotail otailm vbt vss vss sg13_lv_nmos w=20u l=0.26u ng=10  $ 20 times the repl
 * decision, and a 0.25 mV compare went the wrong way at fast_hot. Held at vrst,
 * the tail of a 16/1 pair fell for most of the integration before the pair
 * conducted, and the correction at slow_cold was only 20 mV.
-XPotp oclamp clkc vrst vdd sg13_lv_pmos w=1u l=0.13u
+XPotp oclamp clkc vrst vdd sg13_lv_pmos w=1u l=0.13u  $ only feeds the 1 um follower, half of XPtp
 XNotf oclamp vcal otail vss sg13_lv_nmos w=1u l=0.5u  $ follower from vcal, charged from vrst
 
 * Di precharge, from the decision while the reset is closed
