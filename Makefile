@@ -8,13 +8,31 @@ VVP      ?= vvp
 BUILD    := build
 RTLB     := $(BUILD)/rtl
 
-.PHONY: all rtl decks sim long crossings test unit sequencer-bench sequencer-reset signoff clean
+.PHONY: all rtl layout layout-picture decks sim long crossings test unit sequencer-bench sequencer-reset signoff clean
 
 PYTHON   ?= python3
 VENV     := $(BUILD)/venv
 SIGNOFF  ?= signoff
 
-all: rtl
+all: rtl layout
+
+# ---- Layout ------------------------------------------------------------------
+
+KLAYOUT  ?= klayout
+PDK_ROOT ?= /opt/pdk
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# Draw the core from the kit's PCells. The PCell library only registers inside
+# KLayout itself, so the script runs under klayout -zz.
+layout: $(BUILD)/gds/core.gds
+
+$(BUILD)/gds/core.gds: layout/core.py layout/comparator.py layout/offset_pump.py layout/draw.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
+
+# Write the datasheet's picture of the core from its GDS.
+layout-picture: $(BUILD)/gds/core.gds
+	$(LAYOUT_PYTHON) layout/picture.py $< doc/core_layout.png
 
 # ---- Benches -----------------------------------------------------------------
 
@@ -68,10 +86,11 @@ $(VENV)/bin/pytest:
 unit: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/pixel.toml
 
-test: rtl unit sequencer-bench sequencer-reset signoff
+test: rtl layout unit sequencer-bench sequencer-reset signoff
 	@echo "pending items:"
 	@cat signoff/pending
 

@@ -36,17 +36,18 @@ Cin vrst_det 0 10p
 .ic v(vrst_det)=0.9
 
 * hold starts at vcal, where the preset holds it, since the transient starts from zero
-* The kit capacitor takes its initial condition on its inner node.
-.ic v(xfix.xcore.vhold)=0.56 v(xfix.xcore.xpump.xchold.1)=0.56
+* The operating point at zero supply carries it to the kit capacitor's inner node,
+* which uic would leave at zero.
+.ic v(xfix.xcore.vhold)=0.56
 Xfix det vrst_det vrst vcal ibias clk clk_en bias_en preset step_en pump_en coarse hit step_hi vdd 0 fixture
 Xlstep step_load step_hi vddb 0 sg13g2_inv_1
 Xlhit hit_l hit vddb 0 sg13g2_buf_1
 
-.tran 10p 112n 0 50p uic
+.tran 10p 112n 0 50p
 
 .control
-save v(clk) v(hit) v(vdd) v(xfix.clkc) v(xfix.xcore.xcomp.dip) v(xfix.xcore.xcomp.din)
-+ v(xfix.xcore.xcomp.lp) v(xfix.xcore.xcomp.ln) v(xfix.xcore.vbo) v(xfix.xcore.vbt) v(xfix.rstb)
+save v(clk) v(hit) v(vdd) v(xfix.clkc) v(xfix.xcore.xcomp_dip) v(xfix.xcore.xcomp_din)
++ v(xfix.xcore.xcomp_lp) v(xfix.xcore.xcomp_ln) v(xfix.xcore.vbo) v(xfix.xcore.vbt) v(xfix.rstb)
 
 * Compare k starts at k*tclk. BIAS takes the first 8 cycles after the wake, and
 * the search starts after compare 9. The input is changed 1.6 ns into a compare,
@@ -130,10 +131,10 @@ meas tran dminus4 trig v(clk) val=$&half rise=1 td=$&tm4 targ v(hit) val=$&half 
 let quarter = half/2
 meas tran tpin when v(clk)=$&half rise=1 td=$&tp1
 meas tran tclkc when v(xfix.clkc)=$&half rise=1 td=$&tp1
-let lmax = (v(xfix.xcore.xcomp.lp) + v(xfix.xcore.xcomp.ln) + abs(v(xfix.xcore.xcomp.lp) - v(xfix.xcore.xcomp.ln)))/2
+let lmax = (v(xfix.xcore.xcomp_lp) + v(xfix.xcore.xcomp_ln) + abs(v(xfix.xcore.xcomp_lp) - v(xfix.xcore.xcomp_ln)))/2
 meas tran tpart when lmax=$&quarter rise=1 td=$&tp1
-meas tran dip_part find v(xfix.xcore.xcomp.dip) at=$&tpart
-meas tran din_part find v(xfix.xcore.xcomp.din) at=$&tpart
+meas tran dip_part find v(xfix.xcore.xcomp_dip) at=$&tpart
+meas tran din_part find v(xfix.xcore.xcomp_din) at=$&tpart
 
 * reset on the slowest compare: closing after the decision, opening after the falling edge
 meas tran thit when v(hit)=$&half rise=1 td=$&tm4

@@ -75,13 +75,14 @@ Vsaron2 saron2 0 PWL(0 0 472.3n 0 472.35n 1 564.3n 1 564.35n 0)
 Bdet vrst_det vrst V=v(acc1)*v(saron1)+v(acc2)*v(saron2)+(v(acc1)-30m)*(1-v(saron1)-v(saron2))
 
 * hold starts at vcal, where the preset holds it, since the transient starts from zero
-* The kit capacitor takes its initial condition on its inner node.
-.ic v(xfix.xcore.vhold)=0.56 v(xfix.xcore.xpump.xchold.1)=0.56 v(acc1)=0 v(acc2)=0
+* The operating point at zero supply carries it to the kit capacitor's inner node,
+* which uic would leave at zero.
+.ic v(xfix.xcore.vhold)=0.56 v(acc1)=0 v(acc2)=0
 Xfix det vrst_det vrst vcal ibias clk clk_en bias_en preset step_en pump_en coarse hit step_hi vdd 0 fixture
 Xlstep step_load step_hi vddb 0 sg13g2_inv_1
 Xlhit hit_l hit vddb 0 sg13g2_buf_1
 
-.tran 50p 836n 0 1n uic
+.tran 50p 836n 0 1n
 
 .control
 save v(hit) v(xfix.xcore.vhold) v(vcal) v(acc1) v(acc2)

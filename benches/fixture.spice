@@ -9,7 +9,7 @@
 .subckt fixture det vrst_det vrst vcal ibias clk clk_en bias_en preset step_en pump_en coarse hit step_hi vdd vss
 Xrdet det det_side vrst_det rstb vdd vss reset_pair
 Xrref ref_side ref vrst rstb vdd vss reset_pair
-Xcore det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd vss core
+Xcore det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd vdd vss core
 Xlatch outp outn clear hit vdd vss output_latch
 Xphase clk clk_en outp outn step_en pump_en clkc rstb step_hi pump undecided clear vdd vss phase_gen
 

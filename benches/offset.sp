@@ -39,13 +39,14 @@ Vsar acc 0 0
 Bdet vrst_det vrst V=v(acc)
 
 * hold starts at vcal, where the preset holds it, since the transient starts from zero
-* The kit capacitor takes its initial condition on its inner node.
-.ic v(xfix.xcore.vhold)=0.56 v(xfix.xcore.xpump.xchold.1)=0.56 v(acc)=0
+* The operating point at zero supply carries it to the kit capacitor's inner node,
+* which uic would leave at zero.
+.ic v(xfix.xcore.vhold)=0.56 v(acc)=0
 Xfix det vrst_det vrst vcal ibias clk clk_en bias_en preset step_en pump_en coarse hit step_hi vdd 0 fixture
 Xlstep step_load step_hi vddb 0 sg13g2_inv_1
 Xlhit hit_l hit vddb 0 sg13g2_buf_1
 
-.tran 50p 6u 0 1n uic
+.tran 50p 6u 0 1n
 
 .control
 save v(hit) v(det) v(xfix.ref) v(xfix.xcore.vhold) v(vcal) v(xfix.xcore.vbo) v(vdd)

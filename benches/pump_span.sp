@@ -52,10 +52,12 @@ Vclkc clkc 0 0
 Rdet det vrst 1k
 
 * hold starts at the first level
-.ic v(xcore.vhold)=20m v(xcore.xpump.xchold.1)=20m
-Xcore det vrst vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd 0 core
+* The operating point at zero supply carries it to the kit capacitor's inner node,
+* which uic would leave at zero.
+.ic v(xcore.vhold)=20m
+Xcore det vrst vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd vdd 0 core
 
-.tran 0.1n {tstop} 0 1n uic
+.tran 0.1n {tstop} 0 1n
 
 .control
 save v(xcore.vhold) v(vdd) v(vcal)

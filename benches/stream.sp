@@ -97,14 +97,14 @@ Fq_threshold_step 0 q_threshold_step v.xpixel.vthreshold_step 1
 Cq_threshold_step q_threshold_step 0 1n
 Fq_core 0 q_core v.xpixel.vcore 1
 Cq_core q_core 0 1n
+Fq_comparator 0 q_comparator v.xpixel.vcomparator 1
+Cq_comparator q_comparator 0 1n
 Fq_output_latch 0 q_output_latch v.xpixel.voutput_latch 1
 Cq_output_latch q_output_latch 0 1n
 Fq_phase_gen 0 q_phase_gen v.xpixel.vphase_gen 1
 Cq_phase_gen q_phase_gen 0 1n
 Fq_sequencer_buffers 0 q_sequencer_buffers v.xpixel.vsequencer_buffers 1
 Cq_sequencer_buffers q_sequencer_buffers 0 1n
-Fq_comparator 0 q_comparator v.xpixel.xcore.vcomparator 1
-Cq_comparator q_comparator 0 1n
 Fq_vrst 0 q_vrst Vrst 1
 Cq_vrst q_vrst 0 1n
 Fq_vcal 0 q_vcal Vcal 1
@@ -127,7 +127,7 @@ Xltimeout timeout_l cal_timeout vddb 0 sg13g2_buf_1
 .tran 100p {225*tclk} 0 1n uic
 
 .control
-save v(clk_s) v(hit) v(valid) v(vdd) v(q_vdd) v(q_reset_pair) v(q_threshold_step) v(q_core) v(q_output_latch) v(q_phase_gen) v(q_sequencer_buffers) v(q_comparator) v(q_vrst) v(q_vcal) v(q_vthr) v(coarse_seen) v(stream_mark)
+save v(clk_s) v(hit) v(valid) v(vdd) v(q_vdd) v(q_reset_pair) v(q_threshold_step) v(q_core) v(q_comparator) v(q_output_latch) v(q_phase_gen) v(q_sequencer_buffers) v(q_vrst) v(q_vcal) v(q_vthr) v(coarse_seen) v(stream_mark)
 
 * The d_cosim sequencer makes ngspice cut trtol to 1 for the whole circuit. Leave it
 * there: xtrtol=7 halved the run time but changed the stream at fast_hot and stopped
@@ -197,7 +197,7 @@ if reached lt 224.75*$period
   echo run broke off at $&reached s
   quit 1
 end
-* power over the stream by block, the comparator within the core, with the references and the bias current
+* power over the stream by block, the comparator apart from the rest of the core, with the references and the bias current
 * The sequencer's flip-flops run in d_cosim and draw no current, so only its buffers count.
 let from = 122*tper
 let to = 222*tper
@@ -210,14 +210,14 @@ meas tran q_threshold_step_from find v(q_threshold_step) at=$&from
 meas tran q_threshold_step_to find v(q_threshold_step) at=$&to
 meas tran q_core_from find v(q_core) at=$&from
 meas tran q_core_to find v(q_core) at=$&to
+meas tran q_comparator_from find v(q_comparator) at=$&from
+meas tran q_comparator_to find v(q_comparator) at=$&to
 meas tran q_output_latch_from find v(q_output_latch) at=$&from
 meas tran q_output_latch_to find v(q_output_latch) at=$&to
 meas tran q_phase_gen_from find v(q_phase_gen) at=$&from
 meas tran q_phase_gen_to find v(q_phase_gen) at=$&to
 meas tran q_sequencer_buffers_from find v(q_sequencer_buffers) at=$&from
 meas tran q_sequencer_buffers_to find v(q_sequencer_buffers) at=$&to
-meas tran q_comparator_from find v(q_comparator) at=$&from
-meas tran q_comparator_to find v(q_comparator) at=$&to
 meas tran q_vrst_from find v(q_vrst) at=$&from
 meas tran q_vrst_to find v(q_vrst) at=$&to
 meas tran q_vcal_from find v(q_vcal) at=$&from
@@ -228,27 +228,27 @@ let i_vdd = 1n*(q_vdd_to - q_vdd_from)/(to - from)
 let i_reset_pair = 1n*(q_reset_pair_to - q_reset_pair_from)/(to - from)
 let i_threshold_step = 1n*(q_threshold_step_to - q_threshold_step_from)/(to - from)
 let i_core = 1n*(q_core_to - q_core_from)/(to - from)
+let i_comparator = 1n*(q_comparator_to - q_comparator_from)/(to - from)
 let i_output_latch = 1n*(q_output_latch_to - q_output_latch_from)/(to - from)
 let i_phase_gen = 1n*(q_phase_gen_to - q_phase_gen_from)/(to - from)
 let i_sequencer_buffers = 1n*(q_sequencer_buffers_to - q_sequencer_buffers_from)/(to - from)
-let i_comparator = 1n*(q_comparator_to - q_comparator_from)/(to - from)
 let i_vrst = 1n*(q_vrst_to - q_vrst_from)/(to - from)
 let i_vcal = 1n*(q_vcal_to - q_vcal_from)/(to - from)
 let i_vthr = 1n*(q_vthr_to - q_vthr_from)/(to - from)
 let power_reset_pair_uw = 1e6*i_reset_pair*vsupply
 let power_threshold_step_uw = 1e6*i_threshold_step*vsupply
 let power_core_uw = 1e6*i_core*vsupply
+let power_comparator_uw = 1e6*i_comparator*vsupply
 let power_output_latch_uw = 1e6*i_output_latch*vsupply
 let power_phase_gen_uw = 1e6*i_phase_gen*vsupply
 let power_sequencer_buffers_uw = 1e6*i_sequencer_buffers*vsupply
-let power_comparator_uw = 1e6*i_comparator*vsupply
 let power_vrst_uw = -1e6*i_vrst*0.9
 let power_vcal_uw = -1e6*i_vcal*0.56
 let power_vthr_uw = -1e6*i_vthr*1.0
 let power_ibias_uw = 1e6*2u*vsupply
 let power_uw = -1e6*i_vdd*vsupply + power_vrst_uw + power_vcal_uw + power_vthr_uw + power_ibias_uw
-* the comparator is part of the core and is not added again
-print power_reset_pair_uw power_threshold_step_uw power_core_uw power_output_latch_uw power_phase_gen_uw power_sequencer_buffers_uw power_comparator_uw power_vrst_uw power_vcal_uw power_vthr_uw power_ibias_uw power_uw
+* the total is the bench supply's own current, so no block is added twice
+print power_reset_pair_uw power_threshold_step_uw power_core_uw power_comparator_uw power_output_latch_uw power_phase_gen_uw power_sequencer_buffers_uw power_vrst_uw power_vcal_uw power_vthr_uw power_ibias_uw power_uw
 
 linearize v(hit) v(valid)
 let step = time[1] - time[0]

@@ -24,10 +24,9 @@ STAIR_LOW, STAIR_HIGH, STAIR_STEP = 400, 600, 25
 RESET_NS = 100
 # en one cycle after rst_n rises, because no edge before it acts but the preset's release
 ENABLE_CYCLES = 1
-BLOCKS = ["reset_pair", "threshold_step", "core", "output_latch", "phase_gen", "sequencer_buffers"]
-INNER_BLOCKS = [("comparator", "v.xpixel.xcore.vcomparator")]
+BLOCKS = ["reset_pair", "threshold_step", "core", "comparator", "output_latch", "phase_gen", "sequencer_buffers"]
 REFERENCES = [("vrst", "Vrst", 0.9), ("vcal", "Vcal", 0.56), ("vthr", "Vthr", 1.0)]
-METERS = [("vdd", "Vdd")] + [(block, f"v.xpixel.v{block}") for block in BLOCKS] + INNER_BLOCKS
+METERS = [("vdd", "Vdd")] + [(block, f"v.xpixel.v{block}") for block in BLOCKS]
 METERS += [(name, source) for name, source, _ in REFERENCES]
 SAVED = ["v(clk_s)", "v(hit)", "v(valid)"]
 TMAX = "1n"
@@ -216,7 +215,7 @@ def charge_meters():
 def power_lines(start, stop):
     """Average power of each block and reference over the stream."""
     lines = [
-        "* power over the stream by block, the comparator within the core, with the references and the bias current",
+        "* power over the stream by block, the comparator apart from the rest of the core, with the references and the bias current",
         "* The sequencer's flip-flops run in d_cosim and draw no current, so only its buffers count.",
         f"let from = {start}",
         f"let to = {stop}",
@@ -229,15 +228,15 @@ def power_lines(start, stop):
         ]
     for name, _ in METERS:
         lines.append(f"let i_{name} = 1n*(q_{name}_to - q_{name}_from)/(to - from)")
-    for block in BLOCKS + [name for name, _ in INNER_BLOCKS]:
+    for block in BLOCKS:
         lines.append(f"let power_{block}_uw = 1e6*i_{block}*vsupply")
     for name, _, level in REFERENCES:
         lines.append(f"let power_{name}_uw = -1e6*i_{name}*{level}")
     lines += [
         "let power_ibias_uw = 1e6*2u*vsupply",
         "let power_uw = -1e6*i_vdd*vsupply + " + " + ".join(f"power_{name}_uw" for name, _, _ in REFERENCES) + " + power_ibias_uw",
-        "* the comparator is part of the core and is not added again",
-        "print " + " ".join(f"power_{name}_uw" for name in BLOCKS + [name for name, _ in INNER_BLOCKS]
+        "* the total is the bench supply's own current, so no block is added twice",
+        "print " + " ".join(f"power_{name}_uw" for name in BLOCKS
                             + [name for name, _, _ in REFERENCES] + ["ibias"]) + " power_uw",
         "",
     ]

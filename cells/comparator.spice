@@ -8,9 +8,9 @@ XNck clkcb clkc vss vss sg13_lv_nmos w=2u l=0.13u
 
 * input pair
 * 6/0.13 at about 15 uA/um, where gm/Id is near 10 at 125 C; each micron adds
-* about 1.3 fF to det.
-XM1 dip det tail vss sg13_lv_nmos w=6u l=0.13u ng=3
-XM2 din ref tail vss sg13_lv_nmos w=6u l=0.13u ng=3
+* about 1.3 fF to det. Four fingers each, drawn as two halves in a common centroid.
+XM1 dip det tail vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM2 din ref tail vss sg13_lv_nmos w=6u l=0.13u ng=4
 
 * clocked tail, 36 times the latch-enable replica in core
 * The switch is a quarter of the mirror's width to keep the clock load small.
@@ -50,9 +50,10 @@ XM4 din clkc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 
 * integration capacitance on Di, 63 fF beside the latch input gates
 * The latch input devices load each Di node too, and the fall to the latch's
-* parting point must fit about 0.43 ns at slow_hot.
-XCip dip vss cap_cmim w=6.48u l=6.48u
-XCin din vss cap_cmim w=6.48u l=6.48u
+* parting point must fit about 0.43 ns at slow_hot. Two units a side, placed
+* A B over B A.
+XCip dip vss cap_cmim w=4.57u l=4.57u m=2
+XCin din vss cap_cmim w=4.57u l=4.57u m=2
 
 * kick match on ref, 120 fF against about 40 fF on det
 * The tail's fall at each compare couples the same charge into det and ref

@@ -3,7 +3,7 @@
 .include comparator.spice
 .include offset_pump.spice
 
-.subckt core det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd vss
+.subckt core det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd_comparator vdd vss
 
 * enable
 * kick rises four gate delays after bias_en, once the grounding switches are off.
@@ -31,8 +31,7 @@ XNbooff vbo bias_enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XCkt kick vbt cap_cmim w=8u l=8u  $ 96 fF on about 0.2 pF of mirror gate, a 0.4 V lift
 XCkb kick vbo cap_cmim w=6u l=6u  $ 54 fF on about 0.11 pF of pump mirror gate, a 0.4 V lift
 
-* comparator supply ammeter, apart from the pump and bias
-Vcomparator vdd vdd_comparator 0
+* comparator on its own supply pin, so that its current can be metered apart from the pump and bias
 Xcomp det ref vhold vcal vrst clkc outp outn vbt vdd_comparator vss comparator
 Xpump vhold vcal hit pump coarse preset vbo vdd vss offset_pump
 

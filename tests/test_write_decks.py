@@ -141,10 +141,10 @@ def test_valid_cycle_defaults_to_the_stop():
 
 def test_comparator_is_metered_apart_from_its_core():
     core = (write_decks.HERE.parent / "cells" / "core.spice").read_text()
-    assert "Vcomparator vdd vdd_comparator 0" in core
+    assert re.search(r"^\.subckt core .* vdd_comparator vdd vss$", core, re.MULTILINE)
     assert re.search(r"^Xcomp .* vdd_comparator vss comparator$", core, re.MULTILINE)
     lines = write_decks.stream_deck(0)
-    assert "Fq_comparator 0 q_comparator v.xpixel.xcore.vcomparator 1" in lines
+    assert "Fq_comparator 0 q_comparator v.xpixel.vcomparator 1" in lines
     printed = next(line for line in lines if line.startswith("print power_"))
     assert "power_comparator_uw" in printed.split() and "power_phase_gen_uw" in printed.split()
     total = next(line for line in lines if line.startswith("let power_uw = "))
