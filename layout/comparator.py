@@ -558,8 +558,8 @@ def draw(layout, labels=False):
     s.via(ref_x, spur_y, "Metal3", "Metal4")
 
     # place the Di units, dip and din on the diagonals
-    pitch = 6.0
     unit_c = 4.57
+    pitch = unit_c + 1.43
     cap_y = 19.5
     corners = {}
     for row, y in ((0, cap_y - pitch / 2), (1, cap_y + pitch / 2)):
