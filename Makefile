@@ -41,12 +41,12 @@ decks:
 	$(PYTHON) benches/write_decks.py
 
 # Whole-pixel stream at the typical corner.
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/pixel.toml stream --corner typ
 
 # Stream variants outside CI, logs in build/long: the first bit a hit, and the
 # hold started at 0 V and at vdd, at the typical and the two far corners.
-long: rtl
+long: rtl layout
 	@mkdir -p $(BUILD)/long
 	$(PYTHON) benches/write_decks.py --first-bit 1 --out benches/stream_first_hit.sp
 	$(PYTHON) benches/write_decks.py --first-bit 0 --hold 0 --out benches/stream_hold_low.sp
@@ -66,7 +66,7 @@ CROSSINGS := slow_cold_high fast_hot_low fast_wcs slow_bcs
 
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
-crossing-%: rtl
+crossing-%: rtl layout
 	@mkdir -p $(BUILD)/crossings
 	@status=0; \
 	for bench in delay comparator_noise threshold; do \

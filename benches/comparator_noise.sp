@@ -7,8 +7,8 @@ kutter-spark comparator noise, estimated from .noise of the frozen comparator
 * of the integration time, and the latch where its nodes part, referred to the
 * Di nodes and divided by the pre-amplifier's gain there. The Di precharge
 * leaves kT/C on each Di node, which the same gain refers to det. The
-* pre-amplifier's run keeps each device's noise, which splits the input pair
-* and the offset pair from the rest.
+* pre-amplifier's run keeps each device's noise, from which the bench's post
+* script splits the input pair and the offset pair from the rest.
 
 * The default tolerance is kept, and the step is capped at 5 ps. At typ and
 * fast_hot the figures stay within 0.5 % of a run capped at 1 ps (10 ps gave
@@ -70,7 +70,7 @@ Vfh forceh 0 DC 0.56 AC {vac_hold}
 * temperature for the kT/C term
 Bcelsius celsius 0 V=temper
 
-Xcore det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd 0 core
+Xcore det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd vdd 0 core
 Cload_p outp 0 2f
 Cload_n outn 0 2f
 
@@ -151,24 +151,20 @@ end
 let x = pi*frequency*$tint_v
 let window = trapezoid*(sin(x)/x)^2
 
-* split the input pair and the offset pair from the rest, referred to det
-* Each device's output density is divided by the gain from det at its own
-* frequency. The rest (tails, switches, the bench's vcal source) is kept.
-let gain_sq = (onoise_spectrum/inoise_spectrum)^2
-let pair_density = (onoise_n.xcore.xcomp.xm1.nsg13_lv_nmos^2 + onoise_n.xcore.xcomp.xm2.nsg13_lv_nmos^2)/gain_sq
-let offset_density = (onoise_n.xcore.xcomp.xm5.nsg13_lv_nmos^2 + onoise_n.xcore.xcomp.xm6.nsg13_lv_nmos^2)/gain_sq
-let other_density = inoise_spectrum^2 - pair_density - offset_density
-let pair_sq = mean(pair_density*window)*length(window)
-let offset_sq = mean(offset_density*window)*length(window)
-let other_sq = mean(other_density*window)*length(window)
-if other_sq < 0
-  echo Error: the input and offset pairs make more noise than the whole pre-amplifier
-end
-set pair_sq_v = "$&pair_sq"
-set offset_sq_v = "$&offset_sq"
-set other_sq_v = "$&other_sq"
+* whole pre-amplifier, referred to det
+let stage_sq = mean(inoise_spectrum^2*window)*length(window)
+set stage_sq_v = "$&stage_sq"
 let density_det = inoise_spectrum[60]
 set density_v = "$&density_det"
+
+* write the spectra for the split of the pairs from the rest
+* Extraction renumbers the devices and splits each into fingers, so the post
+* script finds the pairs in the netlist by their nets and sums their noise from
+* this file. Each device's density is divided by the gain from det at its own
+* frequency.
+let gain_sq = (onoise_spectrum/inoise_spectrum)^2
+set filetype = ascii
+write preamp_noise.raw
 
 * offset pair's transconductance over the input pair's, at 1 GHz
 alterparam vac_det = 0
@@ -204,33 +200,26 @@ set di_cap_v = "$&di_cap"
 let di_precharge_sq = 2*1.380649e-23*($celsius_v + 273.15)/$di_cap_v/($gain_v)^2
 
 * terms and their shares
-let preamp_sq = $pair_sq_v
-let offset_sq = $offset_sq_v
-let other_sq = $other_sq_v
+let stage_sq = $stage_sq_v
 let latch_sq = $latch_di_sq_v/($gain_v)^2
-let all_sq = preamp_sq + offset_sq + other_sq + latch_sq + di_precharge_sq
+let all_sq = stage_sq + latch_sq + di_precharge_sq
 let input_uv = 1e6*sqrt(all_sq)
-let preamp_uv = 1e6*sqrt(preamp_sq)
-let offset_uv = 1e6*sqrt(offset_sq)
-let other_uv = 1e6*sqrt(other_sq)
+let preamp_stage_uv = 1e6*sqrt(stage_sq)
 let latch_uv = 1e6*sqrt(latch_sq)
 let di_precharge_uv = 1e6*sqrt(di_precharge_sq)
-let preamp_share_pct = 100*preamp_sq/all_sq
-let offset_share_pct = 100*offset_sq/all_sq
-let other_share_pct = 100*other_sq/all_sq
+let preamp_stage_share_pct = 100*stage_sq/all_sq
 let latch_share_pct = 100*latch_sq/all_sq
 let di_precharge_share_pct = 100*di_precharge_sq/all_sq
 let offset_gm_ratio = $ratio_v
-let offset_pair_share_pct = 100*offset_sq/(preamp_sq + offset_sq)
 let offset_gm_share_pct = 100*offset_gm_ratio/(1 + offset_gm_ratio)
 let integration_ns = 1e9*$tint_v
 let regeneration_ns = 1e9*$tregen_v
 let gain_at_part = $gain_v
 let di_swing_v = $supply_v - $vpart_v
 let di_cap_ff = 1e15*$di_cap_v
-print input_uv preamp_uv offset_uv other_uv latch_uv di_precharge_uv
-print preamp_share_pct offset_share_pct other_share_pct latch_share_pct di_precharge_share_pct
-print offset_gm_ratio offset_pair_share_pct offset_gm_share_pct
+print input_uv preamp_stage_uv latch_uv di_precharge_uv
+print preamp_stage_share_pct latch_share_pct di_precharge_share_pct
+print offset_gm_ratio offset_gm_share_pct
 print integration_ns regeneration_ns gain_at_part di_swing_v di_cap_ff
 .endc
 .end

@@ -7,6 +7,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import typing
 
 import numpy as np
 
@@ -20,6 +21,10 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 WIDTH_FACTORS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 # The ammeters make the devices add up exactly, so a gap means a device was missed.
 ADD_UP_TOLERANCE = 0.005
+MOS_MODEL = re.compile(r"sg13_(?:lv|hv)_[np]mos")
+# gate and Di node of each side, with the nets named as in the extracted core
+INPUT_PAIR = (("det", "xcomp_dip"), ("ref", "xcomp_din"))
+OFFSET_PAIR = (("vhold", "xcomp_dip"), ("vcal", "xcomp_din"))
 
 
 class MeasureError(Exception):
@@ -264,41 +269,142 @@ class Circuit:
             texts.append("\n".join(lines) + "\n")
         return texts[0], texts[1], probes
 
+    def is_flat(self, cell):
+        """True when the subcircuit holds kit devices only, as an extracted cell does."""
+        if cell not in self.subckts:
+            raise MeasureError(f"no subcircuit {cell} in the netlist")
+        for part, index in self.subckts[cell][1]:
+            line = self.parts[part][index]
+            if line[0].lower() == "x" and connections(line)[2].lower() in self.subckts:
+                return False
+        return True
+
+    def devices(self, cell):
+        """Every kit device in a subcircuit, with its nets named as in the extracted cell (xcomp_dip)."""
+        if cell not in self.subckts:
+            raise MeasureError(f"no subcircuit {cell} in the netlist")
+        found = []
+
+        def visit(name, nets, path, depth):
+            if depth > 20:
+                raise MeasureError("subcircuits nest too deep")
+            _, inner = self.subckts[name]
+            for part, index in inner:
+                line = self.parts[part][index]
+                if line.startswith("."):
+                    continue
+                instance, nodes, model = connections(line)
+                local = [nets.get(node.lower(), node if node == "0" else "_".join(path + [node.lower()]))
+                         for node in nodes]
+                if instance[0] in "Xx" and model.lower() in self.subckts:
+                    inner_ports = self.subckts[model.lower()][0]
+                    if len(inner_ports) != len(nodes):
+                        raise MeasureError(f"{instance} has {len(nodes)} nodes, {model} has {len(inner_ports)} ports")
+                    visit(model.lower(), dict(zip(inner_ports, local)), path + [instance.lower()], depth + 1)
+                else:
+                    found.append(Device(".".join(path + [instance.lower()]), model.lower(), tuple(local), part, index))
+
+        visit(cell, {port: port for port in self.subckts[cell][0]}, [], 0)
+        return found
+
+
+class Device(typing.NamedTuple):
+    path: str
+    model: str
+    nodes: tuple
+    part: str
+    index: int
+
+
+def channel_devices(devices, gate, channel):
+    """Transistors with the gate on one net and the drain or source on another."""
+    # Extraction names drain and source by position, so a finger can have them swapped.
+    return [device for device in devices if MOS_MODEL.fullmatch(device.model) and device.nodes[1] == gate
+            and channel in (device.nodes[0], device.nodes[2])]
+
+
+def side_devices(netlist_text, sides, cell="core"):
+    """The devices of a pair in a cell, one list for each (gate, Di node) side; an empty side fails."""
+    devices = Circuit(netlist_text, "").devices(cell)
+    found = []
+    for gate, channel in sides:
+        side = channel_devices(devices, gate, channel)
+        if not side:
+            raise MeasureError(f"{cell} has no transistor with its gate on {gate} and its drain on {channel}")
+        found.append(side)
+    return found
+
+
+def flat_names(text, netlist_text, instance="xcore", cell="core"):
+    """Inner nets of the core as the deck must name them: xcore.xcomp.dip becomes xcore.xcomp_dip once extracted."""
+    if not Circuit(netlist_text, "").is_flat(cell):
+        return text
+    return re.sub(rf"(?i)(?<![\w.])({re.escape(instance)}\.)((?:x[\w\[\]]*\.)+)",
+                  lambda match: match[1] + match[2].replace(".", "_"), text)
+
 
 def pair_width(netlist_text):
-    """Width of the input pair, XM1 and XM2 of the comparator, which must match."""
-    widths = [spice_number(width) for _, width in pair_lines(netlist_text)]
-    if widths[0] != widths[1]:
+    """Width of each side of the input pair, summed over its devices; the two sides must match."""
+    widths = [sum(device_width(line) for _, line in side) for side in pair_lines(netlist_text)]
+    if not math.isclose(widths[0], widths[1], rel_tol=1e-9):
         raise MeasureError(f"the input pair's widths differ: {widths[0]:.4g} and {widths[1]:.4g} m")
     return widths[0]
 
 
 def pair_lines(netlist_text):
+    """(index, line) of the input pair's devices in the netlist, det side first."""
     circuit = Circuit(netlist_text, "")
-    if "comparator" not in circuit.subckts:
-        raise MeasureError("no subcircuit comparator in the netlist")
-    found = {}
-    for part, index in circuit.subckts["comparator"][1]:
-        line = circuit.parts[part][index]
-        name = line.split()[0].lower()
-        if name in ("xm1", "xm2"):
-            width = re.search(r"(?:^|\s)w=(\S+)", line, re.IGNORECASE)
-            if not width:
-                raise MeasureError(f"{name} has no w=")
-            found[name] = (index, width[1])
-    if set(found) != {"xm1", "xm2"}:
-        raise MeasureError("the comparator has no input pair XM1 and XM2")
-    return [found["xm1"], found["xm2"]]
+    sides = side_devices(netlist_text, INPUT_PAIR)
+    found = []
+    for side in sides:
+        indices = sorted({device.index for device in side})
+        found.append([(index, circuit.parts["netlist"][index]) for index in indices])
+    return found
+
+
+def parameter(line, name):
+    match = re.search(rf"(?:^|\s){name}=(\S+)", line, re.IGNORECASE)
+    return match[1] if match else None
+
+
+def device_width(line):
+    width = parameter(line, "w")
+    if width is None:
+        raise MeasureError(f"{line.split()[0]} has no w=")
+    return spice_number(width) * spice_number(parameter(line, "m") or "1")
+
+
+def set_parameter(line, name, value):
+    return re.sub(rf"(^|\s){name}=\S+", lambda match: f"{match[1]}{name}={value:.6g}", line, count=1, flags=re.IGNORECASE)
+
+
+def scaled_line(line, factor):
+    """One device widened by factor, with its diffusion areas and perimeters where the line gives them."""
+    width = spice_number(parameter(line, "w") or "")
+    scaled = set_parameter(line, "w", width * factor)
+    for area_name, perimeter_name in (("ad", "pd"), ("as", "ps")):
+        area, perimeter = parameter(line, area_name), parameter(line, perimeter_name)
+        if area is None and perimeter is None:
+            continue
+        if area is None or perimeter is None:
+            raise MeasureError(f"{line.split()[0]} gives {area_name} or {perimeter_name} without the other")
+        area, perimeter = spice_number(area), spice_number(perimeter)
+        # The edges along the width grow with it, the two across the diffusion stay.
+        along = perimeter - 2 * area / width
+        if along < 0:
+            raise MeasureError(f"{line.split()[0]}: {perimeter_name} is shorter than its diffusion's ends")
+        scaled = set_parameter(scaled, area_name, area * factor)
+        scaled = set_parameter(scaled, perimeter_name, perimeter + along * (factor - 1))
+    return scaled
 
 
 def scaled_pair(netlist_text, factor):
-    """The netlist with both devices of the input pair widened by factor, all else as it was."""
+    """The netlist with every device of the input pair widened by factor, all else as it was."""
     circuit = Circuit(netlist_text, "")
     lines = list(circuit.parts["netlist"])
-    for index, width in pair_lines(netlist_text):
-        value = spice_number(width) * factor
-        lines[index] = re.sub(r"(^|\s)w=\S+", lambda match: f"{match[1]}w={value:.6g}", lines[index],
-                              count=1, flags=re.IGNORECASE)
+    for side in pair_lines(netlist_text):
+        for index, line in side:
+            lines[index] = scaled_line(line, factor)
     return "\n".join(lines) + "\n"
 
 
@@ -362,7 +468,7 @@ Vtrim0 trim0 0 0
 
 Xreset det ref vrst rstb vdd 0 reset_pair
 Xstep det vthr trim3 trim2 trim1 trim0 step_hi bias_en vdd 0 threshold_step
-Xcore det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd 0 core
+Xcore det ref vcal vrst ibias clkc hit pump coarse preset bias_en outp outn vdd vdd 0 core
 
 * detector, wire loads of the pixel, output latch inputs
 Cdet det 0 {cdet}
@@ -375,10 +481,11 @@ Cwoutn outn 0 2f
 
 def deck(title, parameters, body, control, netlist=None):
     header = environment("SIGNOFF_HEADER")
-    return "\n".join([
+    netlist = netlist or environment("SIGNOFF_NETLIST")
+    text = "\n".join([
         title,
         f".include {header}",
-        f".include {netlist or environment('SIGNOFF_NETLIST')}",
+        f".include {netlist}",
         f".param {parameters}",
         "",
         body,
@@ -388,6 +495,7 @@ def deck(title, parameters, body, control, netlist=None):
         ".end",
         "",
     ])
+    return flat_names(text, pathlib.Path(netlist).read_text())
 
 
 def reset_noise_deck():
@@ -498,8 +606,9 @@ def comparator_deck(path, netlist=None):
             # The deck runs in the run folder, so its own includes need their full path.
             line = f".include {(path.parent / include[1]).resolve()}"
         body.append(line)
+    netlist_text = netlist.read_text()
     extra = kit_cells({name for name in used_subcircuits("\n".join(body)) if name.startswith("sg13g2_")}
-                      - defined_subcircuits(netlist.read_text()))
+                      - defined_subcircuits(netlist_text))
     text = "\n".join([
         lines[0],
         f".include {environment('SIGNOFF_HEADER')}",
@@ -511,7 +620,7 @@ def comparator_deck(path, netlist=None):
         ".end",
         "",
     ])
-    return text
+    return flat_names(text, netlist_text)
 
 
 def run(directory, name, text):

@@ -1013,3 +1013,69 @@ Droop read after a short COARSE
 With COARSE in the droop deck shortened from 80 to 56 cycles, the droop read
 35 % higher. The hold does not settle straight after the pump stops, so the
 droop deck keeps 80 cycles of COARSE before RUN.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/core.py`` from the kit's PCells, with the
+comparator, the offset pump and the bias as their own routines, and checked
+with the kit's KLayout DRC deck and Magic and netgen LVS through signoff. The
+failures below were met on the way to a clean core.
+
+Comparator ammeter refused by LVS
+---------------------------------
+
+The core's schematic held a 0 V source in series with the comparator's supply,
+so that the stream could meter the comparator apart from the pump and bias.
+LVS refuses ideal elements, and a drawn wire has no such source. The core now
+has its own supply pin for the comparator (vdd_comparator), and the ammeter
+sits in the pixel beside the other blocks' ammeters.
+
+rppd bends multiply the length
+------------------------------
+
+The kit's rppd PCell with b = 11 and l = 236 um drew twelve segments of
+236 um each, a 237 um tall cell of about twelve times the resistance. The
+tail reference resistor is now four straight 59 um PCells in series, joined
+by Metal1 at alternate ends, which LVS merges into the schematic's one 236 um
+device.
+
+Metal1 area on narrow drains
+----------------------------
+
+The first bias block had two Metal1 minimum-area errors (M1.d, 0.09 um2) on
+the drains of the 0.3 um wide off switches, where the via landing and the
+0.3 um strip together cover less than 0.09 um2. The drain landings of every
+drawn device are now 0.32 um wide.
+
+Metal3 risers too close
+-----------------------
+
+The first assembled core had three Metal3 spacing errors (M3.b) where the
+bias block's vdd and vss risers ran 0.4 um apart down to the tracks under the
+pump. They now run 0.8 um apart, clear of the drain risers beside them.
+
+Comparator drawing
+------------------
+
+An early drawing of the comparator had 18 Metal1 minimum-area errors on via
+landings and two Metal3 spacing errors between risers (DRC of the comparator
+alone). Both were mended in the drawing before its first clean run. To draw the input
+pair as two halves in a common centroid, XM1 and XM2 now have four fingers
+(same 6 um), and the Di capacitors are two 4.57 um units a side, about
+64.1 fF a side by the kit's area and perimeter terms against 64.0 fF for the
+former single 6.48 um square.
+
+Hold capacitor's inner node gone after extraction
+-------------------------------------------------
+
+The delay, offset, droop and pump_span decks started the hold at vcal with an
+initial condition on the kit capacitor's inner node, because the transient
+ran with uic. The extracted netlist numbers its devices anew, so that node no
+longer exists, ngspice ignored the condition, and the hold started at 0 V. In
+the delay run at typ the hold was still settling through the preset switch
+during the search, and the 0.25 mV compare then went the wrong way. These
+decks now start from an operating point, taken at zero supply because the
+supplies ramp from 0 V, which carries the hold's level to the inner node.
+Probes of the comparator's inner nets now use the extracted names (xcomp_dip
+for the schematic's xcomp.dip).

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import comparator_split  # noqa: E402
 import noise_model  # noqa: E402
 
 KELVIN_125C = 398.15
@@ -116,7 +117,7 @@ def fake_signoff(tmp_path, ngspice):
         "NGSPICE": ngspice,
     }
     (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "cells.spice").write_text(".subckt core det ref\n.ends core\n")
     return subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
 
 
@@ -269,7 +270,8 @@ def test_pair_is_scaled_and_nothing_else():
 
 @pytest.mark.parametrize("old, new", [
     ("XM2 din ref tail vss sg13_lv_nmos w = 3u", "XM2 din ref tail vss sg13_lv_nmos w=4u"),
-    ("XM2 din ref tail vss sg13_lv_nmos w = 3u", "XM3 din ref tail vss sg13_lv_nmos w=3u"),
+    ("XM2 din ref tail vss sg13_lv_nmos w = 3u", "XM2 din vcal tail vss sg13_lv_nmos w=3u"),
+    ("XM2 din ref tail vss sg13_lv_nmos w = 3u", "XM2 dip ref tail vss sg13_lv_nmos w=3u"),
     ("XM1 dip det tail vss sg13_lv_nmos w=3u l=0.13u $", "XM1 dip det tail vss sg13_lv_nmos l=0.13u $"),
     ("XM1 dip det tail vss sg13_lv_nmos w=3u l=0.13u $", "XM1 dip det tail vss sg13_lv_nmos w={wpair} l=0.13u $"),
 ])
@@ -343,3 +345,240 @@ def test_di_precharge_term_from_a_known_capacitor(tmp_path):
         "let di_uv = 1e6*sqrt(di_precharge_sq)", "print di_cap di_uv", ".endc", ".end", ""]))
     assert noise_model.figure(output, "di_cap") == pytest.approx(250e-15, rel=1e-3)
     assert noise_model.figure(output, "di_uv") == pytest.approx(69.90, rel=2e-3)
+
+
+# Pairs found by their nets in the extracted core
+
+def extracted():
+    return (CASES / "core_extracted.spice").read_text()
+
+
+def side_paths(text, sides):
+    return [{device.path for device in side} for side in noise_model.side_devices(text, sides)]
+
+
+def test_extracted_pairs_are_found_by_gate_and_drain():
+    # X4 and X5 have drain and source swapped, X11 has its gate on det but no Di node, X13 is a resistor
+    assert side_paths(extracted(), noise_model.INPUT_PAIR) == [{"x3", "x4"}, {"x1", "x5"}]
+    assert side_paths(extracted(), noise_model.OFFSET_PAIR) == [{"x2", "x7"}, {"x6", "x8"}]
+
+
+def test_pairs_do_not_depend_on_the_line_order():
+    lines = extracted().splitlines()
+    start, end = lines.index(next(line for line in lines if line.startswith(".subckt"))), lines.index(".ends core")
+    reversed_text = "\n".join(lines[:start + 1] + lines[end - 1:start:-1] + lines[end:]) + "\n"
+    assert reversed_text != extracted()
+    assert side_paths(reversed_text, noise_model.INPUT_PAIR) == [{"x3", "x4"}, {"x1", "x5"}]
+    assert side_paths(reversed_text, noise_model.OFFSET_PAIR) == [{"x2", "x7"}, {"x6", "x8"}]
+
+
+def test_schematic_pair_is_found_through_the_hierarchy():
+    text = (CASES / "det_hierarchy.spice").read_text()
+    assert side_paths(text, noise_model.INPUT_PAIR) == [{"xcomp.xm1"}, {"xcomp.xm2"}]
+    devices = {device.path: device for device in noise_model.Circuit(text, "").devices("core")}
+    assert devices["xcomp.xm1"].nodes == ("xcomp_dip", "det", "xcomp_tail", "vss")
+    assert devices["xclamp2.xmd"].nodes == ("det", "det", "vss", "vss")
+
+
+@pytest.mark.parametrize("changes", [
+    [("X1 xcomp_din ref", "X1 xcomp_din vcal"), ("X5 xcomp_tail ref", "X5 xcomp_tail vcal")],
+    [("X1 xcomp_din ref xcomp_tail", "X1 xcomp_dip ref xcomp_tail"), ("ref xcomp_din vss", "ref xcomp_dip vss")],
+])
+def test_missing_side_fails(changes):
+    text = extracted()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    with pytest.raises(noise_model.MeasureError):
+        noise_model.side_devices(text, noise_model.INPUT_PAIR)
+
+
+def test_missing_core_fails():
+    with pytest.raises(noise_model.MeasureError):
+        noise_model.side_devices(extracted().replace("core", "other"), noise_model.INPUT_PAIR)
+
+
+def test_extracted_pair_width_sums_the_fingers():
+    assert noise_model.pair_width(extracted()) == pytest.approx(3e-6)
+    with pytest.raises(noise_model.MeasureError):
+        noise_model.pair_width(extracted().replace("X5 xcomp_tail ref xcomp_din vss sg13_lv_nmos ad=0.51p pd=3.68u "
+                                                   "as=0.285p ps=1.88u w=1.5u", "X5 xcomp_tail ref xcomp_din vss "
+                                                   "sg13_lv_nmos ad=0.51p pd=3.68u as=0.285p ps=1.88u w=1u"))
+
+
+def test_extracted_pair_scales_with_its_diffusions():
+    # at twice the width: ad 0.285p to 0.57p, pd 1.88u to 3.38u (one edge along the width), ps 3.68u to 6.68u (two)
+    scaled = noise_model.scaled_pair(extracted(), 2.0)
+    lines = scaled.splitlines()
+    assert noise_model.pair_width(scaled) == pytest.approx(6e-6)
+    x3 = next(line for line in lines if line.startswith("X3 "))
+    x4 = next(line for line in lines if line.startswith("X4 "))
+    assert x3 == "X3 xcomp_dip det xcomp_tail vss sg13_lv_nmos ad=5.7e-13 pd=3.38e-06 as=1.02e-12 ps=6.68e-06 w=3e-06 l=0.13u pre_layout=0"
+    assert x4 == "X4 xcomp_tail det xcomp_dip vss sg13_lv_nmos ad=1.02e-12 pd=6.68e-06 as=5.7e-13 ps=3.38e-06 w=3e-06 l=0.13u pre_layout=0"
+    narrow = noise_model.scaled_pair(extracted(), 0.5).splitlines()
+    assert next(line for line in narrow if line.startswith("X3 ")).startswith(
+        "X3 xcomp_dip det xcomp_tail vss sg13_lv_nmos ad=1.425e-13 pd=1.13e-06 as=2.55e-13 ps=2.18e-06 w=7.5e-07")
+    # the offset pair, the decoys and the wiring are left alone
+    original = noise_model.statements(extracted())
+    untouched = [line for line in original if not line.split()[0] in ("X1", "X3", "X4", "X5")]
+    assert all(line in lines for line in untouched)
+
+
+def test_area_without_perimeter_fails():
+    text = extracted().replace("X3 xcomp_dip det xcomp_tail vss sg13_lv_nmos ad=0.285p pd=1.88u",
+                               "X3 xcomp_dip det xcomp_tail vss sg13_lv_nmos ad=0.285p")
+    with pytest.raises(noise_model.MeasureError):
+        noise_model.scaled_pair(text, 2.0)
+
+
+def test_deck_names_follow_the_netlist():
+    deck = "Rfp xcore.xcomp.dip forcep 1\nlet l = v(xcore.xcomp.lp)\nRfh xcore.vhold forceh 1m\nlet n = onoise_n.xcore.xcomp.xm1.x\n"
+    flat = noise_model.flat_names(deck, extracted())
+    assert flat == "Rfp xcore.xcomp_dip forcep 1\nlet l = v(xcore.xcomp_lp)\nRfh xcore.vhold forceh 1m\nlet n = onoise_n.xcore.xcomp.xm1.x\n"
+    assert noise_model.flat_names(deck, (CASES / "det_hierarchy.spice").read_text()) == deck
+    with pytest.raises(noise_model.MeasureError):
+        noise_model.flat_names(deck, "* no core\n")
+
+
+# Split of the pre-amplifier's noise, the post script of the comparator noise bench
+
+def write_raw(path, vectors, points):
+    """An ASCII raw file as ngspice writes one."""
+    names = list(vectors)
+    lines = ["Title: check", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n\n")
+
+
+def known_spectra(points=10):
+    # Gain 2 from det, a flat window of 1 GHz in all: the input pair's two devices of
+    # 20 nV/rtHz give 2e-7 V^2 at det, the offset device of 10 nV/rtHz 2.5e-8 V^2,
+    # and 1e-8 V^2 is left for the rest.
+    flat = np.ones(points)
+    return {
+        "frequency": np.logspace(3, 11, points),
+        "gain_sq": 4 * flat,
+        "window": 1e8 * flat,
+        "inoise_spectrum": np.sqrt((2 * 4e-16 + 1e-16) / 4 + 1e-17) * flat,
+        "onoise_n.xcore.x3.nsg13_lv_nmos": 2e-8 * flat,
+        "onoise_n.xcore.x4.nsg13_lv_nmos": 2e-8 * flat,
+        "onoise_n.xcore.x7.nsg13_lv_nmos": 1e-8 * flat,
+    }
+
+
+PAIR_NAMES = ["onoise_n.xcore.x3.nsg13_lv_nmos", "onoise_n.xcore.x4.nsg13_lv_nmos"]
+OFFSET_NAMES = ["onoise_n.xcore.x7.nsg13_lv_nmos"]
+
+
+def test_split_of_known_spectra():
+    figures = comparator_split.split(known_spectra(), PAIR_NAMES, OFFSET_NAMES, 2.35e-7, 4e-7)
+    assert figures["preamp_uv"] == pytest.approx(447.21, rel=1e-4)
+    assert figures["offset_uv"] == pytest.approx(158.11, rel=1e-4)
+    assert figures["other_uv"] == pytest.approx(100.0, rel=1e-4)
+    assert figures["preamp_share_pct"] == pytest.approx(50.0)
+    assert figures["offset_share_pct"] == pytest.approx(6.25)
+    assert figures["other_share_pct"] == pytest.approx(2.5)
+    assert figures["offset_pair_share_pct"] == pytest.approx(100 / 9)
+    # the pairs swapped swap their figures
+    swapped = comparator_split.split(known_spectra(), OFFSET_NAMES, PAIR_NAMES, 2.35e-7, 4e-7)
+    assert swapped["preamp_uv"] == pytest.approx(158.11, rel=1e-4)
+    assert swapped["offset_uv"] == pytest.approx(447.21, rel=1e-4)
+
+
+@pytest.mark.parametrize("change", ["missing device", "pairs above the whole", "deck disagrees", "no gain", "nan"])
+def test_split_that_cannot_hold_fails(change):
+    spectra, stage_sq, pair = known_spectra(), 2.35e-7, list(PAIR_NAMES)
+    if change == "missing device":
+        pair.append("onoise_n.xcore.x5.nsg13_lv_nmos")
+    elif change == "pairs above the whole":
+        spectra["inoise_spectrum"] = spectra["inoise_spectrum"] / 2
+        stage_sq /= 4
+    elif change == "deck disagrees":
+        stage_sq *= 1.01
+    elif change == "no gain":
+        spectra["gain_sq"][3] = 0
+    else:
+        spectra["onoise_n.xcore.x4.nsg13_lv_nmos"][5] = np.nan
+    with pytest.raises(noise_model.MeasureError):
+        comparator_split.split(spectra, pair, OFFSET_NAMES, stage_sq, 4e-7)
+
+
+def test_raw_file_is_read_by_name(tmp_path):
+    spectra = known_spectra()
+    write_raw(tmp_path / "noise.raw", spectra, 10)
+    vectors = comparator_split.read_raw(tmp_path / "noise.raw")
+    assert set(vectors) == set(spectra)
+    assert vectors["frequency"][-1] == pytest.approx(1e11)
+    assert vectors["onoise_n.xcore.x7.nsg13_lv_nmos"] == pytest.approx(1e-8 * np.ones(10))
+
+
+def test_raw_file_from_ngspice(tmp_path):
+    # two 1 kohm resistors in a divider: each gives sqrt(4 k 300.15 K 1 kohm)/2 = 2.036 nV/rtHz
+    run_ngspice(tmp_path, "\n".join([
+        "raw check", "V1 in 0 DC 0 AC 1", "R1 in out 1k", "R2 out 0 1k", ".control",
+        "noise v(out) V1 dec 10 1e3 1e6 1", "setplot previous", "set filetype = ascii", "write noise.raw",
+        ".endc", ".end", ""]))
+    vectors = comparator_split.read_raw(tmp_path / "noise.raw")
+    assert vectors["onoise_r1"] == pytest.approx(2.036e-9 * np.ones(31), rel=1e-3)
+    assert vectors["onoise_spectrum"][0] == pytest.approx(2.036e-9 * math.sqrt(2), rel=1e-3)
+
+
+def test_name_written_twice_cannot_be_read(tmp_path):
+    spectra = known_spectra()
+    write_raw(tmp_path / "noise.raw", spectra, 10)
+    text = (tmp_path / "noise.raw").read_text().replace("\tonoise_n.xcore.x4.nsg13_lv_nmos\t", "\tonoise_n.xcore.x3.nsg13_lv_nmos\t")
+    (tmp_path / "noise.raw").write_text(text)
+    vectors = comparator_split.read_raw(tmp_path / "noise.raw")
+    with pytest.raises(noise_model.MeasureError):
+        comparator_split.vector(vectors, "onoise_n.xcore.x3.nsg13_lv_nmos")
+
+
+@pytest.mark.parametrize("garble", [None, "truncated", "word", "no values", "complex", "count"])
+def test_garbled_raw_file_fails(tmp_path, garble):
+    path = tmp_path / "noise.raw"
+    if garble is not None:
+        write_raw(path, known_spectra(), 10)
+        text = path.read_text()
+        text = {
+            "truncated": text[:text.rindex("\t")],
+            "word": text.replace("\t2.000000000000000e-08", "\toops", 1),
+            "no values": text.replace("Values:", "Data:"),
+            "complex": text.replace("Flags: real", "Flags: complex"),
+            "count": text.replace("No. Variables: 7", "No. Variables: 8"),
+        }[garble]
+        assert text != path.read_text()
+        path.write_text(text)
+    with pytest.raises(noise_model.MeasureError):
+        comparator_split.read_raw(path)
+
+
+def split_run(tmp_path, log):
+    spectra = known_spectra()
+    spectra["onoise_n.xcore.x1.nsg13_lv_nmos"] = spectra.pop("onoise_n.xcore.x4.nsg13_lv_nmos")
+    for name in ("x2", "x4", "x5", "x6", "x8"):
+        spectra[f"onoise_n.xcore.{name}.nsg13_lv_nmos"] = np.zeros(10)
+    write_raw(tmp_path / "preamp_noise.raw", spectra, 10)
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(CASES / "core_extracted.spice")}
+    return subprocess.run([sys.executable, str(BENCH / "comparator_split.py")], env=env, capture_output=True, text=True)
+
+
+def test_split_script_on_the_extracted_core(tmp_path):
+    result = split_run(tmp_path, "input_uv = 6.3245553203e+02\npreamp_stage_uv = 4.8476798574e+02\n")
+    assert result.returncode == 0, result.stderr
+    assert noise_model.figure(result.stdout, "preamp_uv") == pytest.approx(447.21, rel=1e-4)
+    assert noise_model.figure(result.stdout, "offset_uv") == pytest.approx(158.11, rel=1e-4)
+    assert noise_model.figure(result.stdout, "other_share_pct") == pytest.approx(2.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("log", [None, "input_uv = 6.3245553203e+02\n", "input_uv = nan\npreamp_stage_uv = 4.8476798574e+02\n"])
+def test_split_script_without_the_deck_figures_fails(tmp_path, log):
+    result = split_run(tmp_path, log)
+    assert result.returncode != 0
+    assert "preamp_uv" not in result.stdout
