@@ -86,9 +86,12 @@ $(VENV)/bin/pytest:
 unit: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
+# Run both configurations, and fail after both if either fails.
 signoff: rtl layout
-	$(SIGNOFF) run signoff/core.toml
-	$(SIGNOFF) run signoff/pixel.toml
+	@status=0; \
+	$(SIGNOFF) run signoff/core.toml || status=1; \
+	$(SIGNOFF) run signoff/pixel.toml || status=1; \
+	exit $$status
 
 test: rtl layout unit sequencer-bench sequencer-reset signoff
 	@echo "pending items:"

@@ -1079,3 +1079,14 @@ decks now start from an operating point, taken at zero supply because the
 supplies ramp from 0 V, which carries the hold's level to the inner node.
 Probes of the comparator's inner nets now use the extracted names (xcomp_dip
 for the schematic's xcomp.dip).
+
+Fine down step tripled by the drawn decode column
+-------------------------------------------------
+
+In the first offset runs on the extracted core at typ, the fine down step read
+0.27 mV against 0.078 mV on the schematic, and at 20 fF FINE stayed unbalanced
+through three retries and ended in HALT. The steering switches' kicks on the
+sink node dns only cancel when dn and dnb couple to it alike, and the long
+dns column on Metal4 ran 2 um beside the dnb column, 0.93 fF against 0.28 fF
+from dn. A vss column now runs between them, and the couplings read 0.17 and
+0.27 fF.

@@ -373,6 +373,14 @@ def draw(layout, labels=False):
     ptap(s, 6.2, 36.9, 7.0, 37.6)
     vss_strap(6.6, 37.25)
 
+    # shield dns from the dnb column
+    # dn and dnb kick dns in opposite senses at each pulse, and the kicks only cancel
+    # if both couple alike. Beside the long dns column, dnb coupled 0.93 fF against
+    # 0.28 fF for dn, which tripled the fine down step in the extracted pump.
+    shield_x = (dns_x + dnb_x) / 2
+    column(s, "Metal4", shield_x, SINK_TOP - 0.5, 37.25)
+    s.wire("Metal4", [(shield_x, 37.25), (6.6, 37.25)])
+
     # preset PMOS in its own well at vcal, ntap above
     spp = Mos(s, "pmos", 6.0, 0.13, 2, 10.2, PRESET_BOTTOM,
               flip=True, source=False, drain=False)
