@@ -12,29 +12,27 @@ Xdnn dnb pump hitb vdd vss sg13g2_nand2_1
 Xdni dn dnb vdd vss sg13g2_inv_1
 
 * sink from the ibias diode (1u/0.5u at 2 uA)
-* fine about 1/16 of the coarse 2 uA, from five devices of the diode's length in series
+* fine about a sixth of the coarse 2 uA, from two devices of the diode's length in series
+* Between pulses each fine source is parked at vcal, and its drain node shares its
+* charge with the hold at every pulse by (vcal - vhold) times that node's capacitance.
+* With five devices in series the drawn sink node's 6 fF took about 0.07 mV a pulse
+* from a 0.09 mV step at 15 mV from vcal, and FINE stayed unbalanced at 40 fF.
 * The fine sink and source are stacks of their diodes' own length, so their ratio
 * holds over the corners. A single 10 um sink ran at twice the source's current,
 * because a long channel's threshold does not follow the diode's. The sink runs about
 * 20 % above the source, because the steering switches lift the hold at the fast
 * corners, where equal currents gave a fine up step 1.6 times the down step.
 XNdf1 dns vbo ndf1 vss sg13_lv_nmos w=0.5u l=0.5u
-XNdf2 ndf1 vbo ndf2 vss sg13_lv_nmos w=0.5u l=0.5u
-XNdf3 ndf2 vbo ndf3 vss sg13_lv_nmos w=0.5u l=0.5u
-XNdf4 ndf3 vbo ndf4 vss sg13_lv_nmos w=0.5u l=0.5u
-XNdf5 ndf4 vbo vss vss sg13_lv_nmos w=0.5u l=0.5u
+XNdf2 ndf1 vbo vss vss sg13_lv_nmos w=0.5u l=0.5u
 XNdc dnc vbo vss vss sg13_lv_nmos w=1u l=0.5u
 XNdcs dns coarse dnc vss sg13_lv_nmos w=0.5u l=0.13u
 
 * source through a PMOS diode
 XNpd pdiode vbo vss vss sg13_lv_nmos w=1u l=0.5u
 XPpd pdiode pdiode vdd vdd sg13_lv_pmos w=2u l=0.5u
-* fine about 1/16 of the diode, from five devices of its length in series
+* fine about a sixth of the diode, from two devices of its length in series
 XPuf1 ups pdiode puf1 vdd sg13_lv_pmos w=0.5u l=0.5u
-XPuf2 puf1 pdiode puf2 vdd sg13_lv_pmos w=0.5u l=0.5u
-XPuf3 puf2 pdiode puf3 vdd sg13_lv_pmos w=0.5u l=0.5u
-XPuf4 puf3 pdiode puf4 vdd sg13_lv_pmos w=0.5u l=0.5u
-XPuf5 puf4 pdiode vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XPuf2 puf1 pdiode vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 XPuc upc pdiode vdd vdd sg13_lv_pmos w=2u l=0.5u
 XPucs ups coarseb upc vdd sg13_lv_pmos w=0.5u l=0.13u
 

@@ -1090,3 +1090,19 @@ sink node dns only cancel when dn and dnb couple to it alike, and the long
 dns column on Metal4 ran 2 um beside the dnb column, 0.93 fF against 0.28 fF
 from dn. A vss column now runs between them, and the couplings read 0.17 and
 0.27 fF.
+
+Fine pump held off by its parked drain
+--------------------------------------
+
+With the vss shield in place, FINE still stayed unbalanced at typ with 40 fF
+on the extracted core and ended in HALT (offset deck at typ). A printout of
+every FINE cycle showed 48 decisions of one sign while the hold fell by only
+0.02 mV a cycle. Between pulses each fine source is parked at vcal, and at
+each pulse its drain node shares its charge with the hold. The error per pulse
+is that node's capacitance times (vcal - vhold) over 3 pF, which at 15 mV from
+vcal took about 0.07 mV from a 0.09 mV step. The drawn sink node carried about
+6 fF, four times the schematic's junctions. The steering pairs now sit just
+above the mirror rows, which cuts the wiring on the two nodes from 4.6 and
+3.0 fF to 2.9 and 1.7 fF, and the fine stacks are two devices instead of five,
+so the fine steps are about 0.23 to 0.29 mV at typ (offset deck, both C_D).
+FINE then balanced at both C_D with no retry.

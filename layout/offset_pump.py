@@ -20,8 +20,8 @@ LOGIC_Y = 1.6
 SINK_TOP = 8.0
 SOURCE_BOTTOM = 10.83
 # switch rows: bottoms of the PMOS pair, NMOS trio and preset PMOS
-UP_BOTTOM = 32.0
-DOWN_BOTTOM = 37.0
+UP_BOTTOM = 16.0
+DOWN_BOTTOM = 21.0
 PRESET_BOTTOM = 40.0
 # hold capacitor: MIM origin, so that its Metal5 plate starts at x = 13.2, y = 0
 CAP_X = 13.8
@@ -194,8 +194,7 @@ def draw(layout, labels=False):
     pitch = 0.4
     widths = {0.5: 1.18, 0.13: 0.81}
     sink_plan = [("Ndc", 1.0, 0.5), ("Ndcs", 0.5, 0.13), ("Ndf1", 0.5, 0.5),
-                 ("Ndf2", 0.5, 0.5), ("Ndf3", 0.5, 0.5), ("Ndf4", 0.5, 0.5),
-                 ("Ndf5", 0.5, 0.5), ("Npd", 1.0, 0.5)]
+                 ("Ndf2", 0.5, 0.5), ("Npd", 1.0, 0.5)]
     column_x = []
     x = 0.5
     for _, w, l in sink_plan:
@@ -215,7 +214,7 @@ def draw(layout, labels=False):
     # tie the sink row sources to the ptap below
     sink_tap = (6.3, 6.6)
     ptap(s, 0.5, sink_tap[0], 12.9, sink_tap[1])
-    for device, strip in [(sink["Ndc"], 0), (sink["Ndf5"], 1), (sink["Npd"], 0)]:
+    for device, strip in [(sink["Ndc"], 0), (sink["Ndf2"], 1), (sink["Npd"], 0)]:
         xs = device.strips[strip]
         s.box("Metal1", xs - 0.08, sink_tap[1], xs + 0.08, device.bottom)
     vss_strap(12.65, sum(sink_tap) / 2)
@@ -248,8 +247,7 @@ def draw(layout, labels=False):
 
     # source row: the same columns, PMOS above the sink row
     source_plan = [("Puc", 2.0, 0.5), ("Pucs", 0.5, 0.13), ("Puf1", 0.5, 0.5),
-                   ("Puf2", 0.5, 0.5), ("Puf3", 0.5, 0.5), ("Puf4", 0.5, 0.5),
-                   ("Puf5", 0.5, 0.5), ("Ppd", 2.0, 0.5)]
+                   ("Puf2", 0.5, 0.5), ("Ppd", 2.0, 0.5)]
     source = {}
     for (name, w, l), xd in zip(source_plan, column_x):
         source[name] = Mos(s, "pmos", w, l, 1, xd, SOURCE_BOTTOM,
@@ -264,7 +262,7 @@ def draw(layout, labels=False):
     source_tap = (13.45, 13.75)
     ntap(s, 0.5, source_tap[0], 12.37, source_tap[1])
     s.box("NWell", 0.19, SOURCE_BOTTOM - 0.31, 12.68, source_tap[1] + 0.31)
-    for device, strip in [(source["Puc"], 0), (source["Puf5"], 1), (source["Ppd"], 0)]:
+    for device, strip in [(source["Puc"], 0), (source["Puf2"], 1), (source["Ppd"], 0)]:
         xs = device.strips[strip]
         s.box("Metal1", xs - 0.08, device.top, xs + 0.08, source_tap[0])
     s.box("Metal1", 0.15, source_tap[0], 0.5, source_tap[1])
@@ -323,7 +321,7 @@ def draw(layout, labels=False):
     s.box("pSD", sud.left - 0.18, UP_BOTTOM - 0.3, suh.right + 0.18, UP_BOTTOM + 0.6)
     for xs in [sud.strips[0], suh.strips[1]]:
         s.box("Metal1", xs - 0.145, strip_y - 0.18, xs + 0.145, strip_y + 0.18)
-    up_tap = (32.8, 33.1)
+    up_tap = (UP_BOTTOM + 0.8, UP_BOTTOM + 1.1)
     ntap(s, sud.left, up_tap[0], suh.right, up_tap[1])
     s.box("NWell", sud.left - 0.31, UP_BOTTOM - 0.31, suh.right + 0.31, up_tap[1] + 0.31)
     s.box("Metal1", 0.15, up_tap[0], sud.left, up_tap[1])
@@ -331,7 +329,7 @@ def draw(layout, labels=False):
 
     # ups across on Metal3 to the pair's shared strip
     ups_mid = (sud.strips[1] + suh.strips[0]) / 2
-    ups_turn = 30.5
+    ups_turn = UP_BOTTOM - 1.5
     column(s, "Metal3", ups_x, SOURCE_BOTTOM + 0.25, ups_turn)
     s.wire("Metal3", [(ups_x, ups_turn), (ups_mid, ups_turn), (ups_mid, strip_y)])
     s.via(ups_mid, strip_y, "Metal1", "Metal3")
@@ -351,7 +349,7 @@ def draw(layout, labels=False):
     bridge(s, sdh.strips[1], spn.strips[0], strip_y)
 
     # dnb and dn jog across on Metal3 below the heads
-    for xc, xg, yj in [(dnb_x, sdd.gates[0], 34.0), (dn_x, sdh.gates[0], 34.7)]:
+    for xc, xg, yj in [(dnb_x, sdd.gates[0], UP_BOTTOM + 2.0), (dn_x, sdh.gates[0], UP_BOTTOM + 2.7)]:
         column(s, "Metal4", xc, out_y, yj)
         s.via(xc, yj, "Metal3", "Metal4")
         s.wire("Metal3", [(xc, yj), (xg, yj)])
@@ -363,23 +361,23 @@ def draw(layout, labels=False):
 
     # dns across on Metal3 to the pair's shared strip
     dns_mid = (sdd.strips[1] + sdh.strips[0]) / 2
-    dns_turn = 35.4
+    dns_turn = UP_BOTTOM + 3.4
     column(s, "Metal4", dns_x, SINK_TOP - 0.25, dns_turn)
     s.via(dns_x, dns_turn, "Metal3", "Metal4")
     s.wire("Metal3", [(dns_x, dns_turn), (dns_mid, dns_turn), (dns_mid, strip_y)])
     s.via(dns_mid, strip_y, "Metal1", "Metal3")
 
     # substrate tie beside the NMOS switches
-    ptap(s, 6.2, 36.9, 7.0, 37.6)
-    vss_strap(6.6, 37.25)
+    ptap(s, 6.2, DOWN_BOTTOM - 0.1, 7.0, DOWN_BOTTOM + 0.6)
+    vss_strap(6.6, DOWN_BOTTOM + 0.25)
 
     # shield dns from the dnb column
     # dn and dnb kick dns in opposite senses at each pulse, and the kicks only cancel
     # if both couple alike. Beside the long dns column, dnb coupled 0.93 fF against
     # 0.28 fF for dn, which tripled the fine down step in the extracted pump.
     shield_x = (dns_x + dnb_x) / 2
-    column(s, "Metal4", shield_x, SINK_TOP - 0.5, 37.25)
-    s.wire("Metal4", [(shield_x, 37.25), (6.6, 37.25)])
+    column(s, "Metal4", shield_x, SINK_TOP - 0.5, DOWN_BOTTOM + 0.25)
+    s.wire("Metal4", [(shield_x, DOWN_BOTTOM + 0.25), (6.6, DOWN_BOTTOM + 0.25)])
 
     # preset PMOS in its own well at vcal, ntap above
     spp = Mos(s, "pmos", 6.0, 0.13, 2, 10.2, PRESET_BOTTOM,
