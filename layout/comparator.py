@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Mos, Sheet, contacts, tap  # noqa: E402
+from draw import Mos, Sheet, contacts, pin_ports, tap  # noqa: E402
 
 WIDTH = 24.0
 CENTER = WIDTH / 2
@@ -627,9 +627,7 @@ def draw(layout, labels=False):
     s.via(VBT_X, otail.gate_y, "Metal2", "Metal3")
 
     if labels:
-        for name, places in ports.items():
-            xp, yp = places[0]
-            s.pin("Metal3", name, xp - PAD / 2, yp - PAD / 2, xp + PAD / 2, yp + PAD / 2)
+        pin_ports(s, ports)
     return s.cell, ports
 
 

@@ -122,6 +122,13 @@ class Sheet:
         return child
 
 
+def pin_ports(sheet, ports, metal="Metal3"):
+    """Pin and label the first pad of each port."""
+    for name, places in ports.items():
+        x, y = places[0]
+        sheet.pin(metal, name, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+
 def kit_cell(layout, name):
     """Copy one standard cell of the kit into the layout, once."""
     existing = layout.cell(name)

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Mos, Sheet, kit_cell, tap  # noqa: E402
+from draw import Mos, Sheet, kit_cell, pin_ports, tap  # noqa: E402
 
 PAD = 0.38
 VIA = 0.19
@@ -442,9 +442,7 @@ def draw(layout, labels=False):
     port("vss", vss_top, TOP - PAD / 2)
 
     if labels:
-        for name, places in ports.items():
-            xp, yp = places[0]
-            s.pin("Metal3", name, xp - PAD / 2, yp - PAD / 2, xp + PAD / 2, yp + PAD / 2)
+        pin_ports(s, ports)
     return s.cell, ports
 
 
