@@ -43,7 +43,7 @@ Xfix det vrst_det vrst vcal ibias clk clk_en bias_en preset step_en pump_en coar
 Xlstep step_load step_hi vddb 0 sg13g2_inv_1
 Xlhit hit_l hit vddb 0 sg13g2_buf_1
 
-.tran 10p 112n 0 50p
+.tran 10p 144n 0 50p
 
 .control
 save v(clk) v(hit) v(vdd) v(xfix.clkc) v(xfix.xcore.xcomp_dip) v(xfix.xcore.xcomp_din)
@@ -52,9 +52,13 @@ save v(clk) v(hit) v(vdd) v(xfix.clkc) v(xfix.xcore.xcomp_dip) v(xfix.xcore.xcom
 * Compare k starts at k*tclk. BIAS takes the first 8 cycles after the wake, and
 * the search starts after compare 9. The input is changed 1.6 ns into a compare,
 * once the decision is in and while the reset is closed, and holds for the next one.
+* A second pass of 8 steps searches 2 mV either side of the first pass's result,
+* because a wrong first decision, on the first compare after BIAS, left the
+* search at the edge of its half at fast_hot on the extracted core.
 let tclk = 4n
 let first = 9
-let steps = 13
+let coarse_steps = 13
+let steps = 21
 
 * run through the bias window and the first compare
 stop when time > 37.6n
@@ -67,6 +71,11 @@ let high = 80m
 let mid = 0
 let n = 0
 while n lt steps
+  if n = coarse_steps
+    let centre = (low + high)/2
+    let low = centre - 2m
+    let high = centre + 2m
+  end
   let mid = (low + high)/2
   alter Vin dc = $&mid
   let next = (first + n + 1)*tclk + 1.6n

@@ -85,6 +85,41 @@ phase generator 94.0 uW (budget 70 uW), bias and pump 11.3 uW, vthr string
 9.9 uW, threshold step 5.3 uW, vrst 4.9 uW, output latch 4.0 uW, ibias
 2.4 uW.
 
+## Layout
+
+The comparator, its offset pump with the hold capacitor, and the core's bias
+are drawn as one core of 90.4 by 94.6 um (8548 um2), with 286 fF of extracted
+wiring. The 3 pF hold capacitor takes the middle. The pump's decode, mirrors
+and steering switches run in a strip on its left, the comparator sits above
+the pump so that vhold rises straight from the pump into the offset pair, and
+the bias with its 236 um rppd resistor sits on the right. Only static nets
+(vss, vcal and vbt) cross the channel between the pump and the comparator.
+
+![Core layout](doc/core_layout.png)
+
+`make layout` runs `layout/core.py` under `klayout -zz`, which places the
+kit's PCells one at a time and draws every wire, and writes
+`build/gds/core.gds`. `make layout-picture` writes `doc/core_layout.png` from
+that GDS. The GDS itself is never committed. `signoff run signoff/core.toml`
+checks it with the kit's KLayout DRC deck and with LVS against
+`cells/core.spice`, extracts its capacitance and runs the core's own delay
+bench, and every pixel bench then simulates the extracted core.
+
+| Block | Matching as drawn |
+|---|---|
+| Input pair | two 2-finger halves a side, A B over B A, with dummies at every row end and a ptap guard ring |
+| Offset pair | four 3-finger devices in A B B A between dummies, in a ring |
+| Di capacitors | two 4.57 um units a side, A B over B A under one vss plate |
+| Latch and output buffers | mirrored about the cell's centre line |
+| det and ref | side by side on the top edge, no clock line beside either |
+| Fine pump | sink and source stacks in one orientation, steering pairs drawn alike, a vss column between the sink node and the dnb line |
+
+Some asymmetry remains, as read from the comparator's extracted netlist. ref
+carries 4.26 fF of wiring against 2.61 fF on det, because the kick-match
+capacitor's spur joins ref. dip and din carry 17.4 and 16.9 fF. The time-out
+logic is not mirrored. The loop calibrates the static part of these
+differences away with the rest of the offset.
+
 ## Set-up and use
 
 You need the tools of this machine kind (ngspice 45 with the kit's OSDI
@@ -96,8 +131,9 @@ OPEN` means that everything that failed is on the pending list.
     make sim     # the whole-pixel stream at the typical corner
     make test    # unit tests, sequencer tests and the whole sign-off run
 
-`make test` builds the sequencer from source, runs the tests and
-`signoff run signoff/pixel.toml`, and prints `signoff/pending`. `.ci/run`
+`make test` builds the sequencer and the core's GDS from source, runs the
+tests, `signoff run signoff/core.toml` and `signoff run signoff/pixel.toml`,
+and prints `signoff/pending`. `.ci/run`
 calls `make test`. `make long` runs the stream variants of the design review
 (first bit a hit, hold started at 0 V and at vdd) at typ, slow_cold and
 fast_hot, and `make -j4 crossings` runs each block's shortest bench at the
