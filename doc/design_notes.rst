@@ -1106,3 +1106,61 @@ above the mirror rows, which cuts the wiring on the two nodes from 4.6 and
 3.0 fF to 2.9 and 1.7 fF, and the fine stacks are two devices instead of five,
 so the fine steps are about 0.23 to 0.29 mV at typ (offset deck, both C_D).
 FINE then balanced at both C_D with no retry.
+
+Delay search stuck at the edge of its half
+------------------------------------------
+
+At fast_hot on the extracted core, the delay deck's search read its first
+compare after BIAS the wrong way, so every later step read the other sign and
+the balance came out at 0 mV, the edge of the first half. The 0.25 mV compares
+then went the wrong way and the run gave no figure. A second pass of eight
+steps now searches 2 mV either side of the first pass, and fast_hot gives
+0.586 ns (signoff sim at fast_hot). At slow_cold a 0.25 mV compare after one
+of the other sign still goes the wrong way with the second pass. Its cause is
+not traced, and the row is on the pending list.
+
+Rows from schematic to extracted
+--------------------------------
+
+The table compares the CI run of adf0b89 (schematic) with the CI run of
+dedb65c (extracted core). The larger fine step comes from the fix for the
+parked drains above, and the extracted wiring adds switching power and slows
+the latch.
+
+============================  ===========================  ==============================
+Row                           Schematic                    Extracted core
+============================  ===========================  ==============================
+Hit stream, every corner      100 of 100                   100 of 100
+Threshold                     437.5 to 587.5 e             437.5 to 587.5 e at eight runs,
+                                                           above 600 e at slow_cold and
+                                                           slow_hot with 20 fF
+Delay at 1 mV                 0.508 to 1.048 ns            0.556 to 1.127 ns, no figure at
+                                                           slow_cold
+Residual offset               0.044 mV sigma               0.093 mV sigma
+Wake offset                   0.047 mV sigma               0.127 mV sigma
+Comparator noise              326 to 465 uV                338 to 503 uV
+Total noise                   151.1 to 156.9 e             166.3 to 170.0 e
+Active power                  271.1 uW                     290.0 uW
+Longest RUN time              46.2 us                      34.7 us
+vcal from the span's middle   5.1 mV                       18.8 mV
+ibias open, cal_timeout       5 of 5 edges                 0 of 5 edges
+============================  ===========================  ==============================
+
+Threshold at 20 fF, attempts so far
+-----------------------------------
+
+The threshold at the slow corners with 20 fF went above 600 e on the
+extracted core. These attempts were made on the fine pump, which sets the
+residual that the threshold carries:
+
+1. A vss shield between the dns and dnb columns equalised the switch kicks
+   (fine steps 0.091 and 0.088 mV at 20 fF, typ), but FINE still ended in
+   HALT at 40 fF.
+2. The steering pairs were moved beside the mirror rows, which cut the sink
+   node's wiring from 4.6 to 2.9 fF, still not enough at 40 fF.
+3. Fine stacks of two devices balance FINE at both C_D and over 30 samples,
+   but their 0.23 to 0.29 mV step widens the threshold's spread at 20 fF.
+
+The next attempt is to park the fine sources at a follower of vhold instead
+of vcal, so that the parked drains share no charge with the hold and the fine
+step can return to about 0.09 mV.

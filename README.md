@@ -34,55 +34,58 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and from
-a clean-clone CI run of commit adf0b89 (`.ci/run` with an empty HOME, 8 cores,
-51 minutes, `SIGNOFF OPEN`), unless the run column says otherwise. The later
-commits change documents, the pending list and one testbench task (the sequencer bench, run by hand after it: 0 failures).
+The comparator core is drawn and extracted (capacitance only), and every
+pixel bench simulates that extracted core with the schematics of the other
+blocks. The figures below are from a clean-clone CI run of commit dedb65c
+(`.ci/run` with an empty HOME, 8 cores, 51.6 minutes). It gave `SIGNOFF PASS`
+for the core and `SIGNOFF FAIL` for the pixel, because the rows that the
+extracted core now misses were not yet on the pending list. They are on it
+since. The Source column says where each figure comes from.
 
-| Row | Limit | Result | Run |
+| Row | Limit | Result | Source, run |
 |---|---|---|---|
-| Hit stream at typ | 100 of 100 | 100 | CI, typ |
-| Hit stream at every corner | 100 of 100 | 100 at all five corners | CI |
-| Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | CI, typ |
-| Threshold, 20 and 40 fF | 400 to 600 e | 437.5 (slow_hot, 40 fF) to 587.5 e (slow_cold, 20 fF) | CI |
-| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.508 (fast_cold) to 1.048 ns (slow_cold) | CI |
-| Residual offset, 30 samples | at most 0.25 mV sigma | 0.044 mV sigma, 30 of 30 samples give a figure, -0.075 to +0.075 mV | CI, typ |
-| Raw offset (reported) | none | 9.2 mV sigma, -25.2 to +14.3 mV | CI, typ |
-| Hold after COARSE within the pump's span (own rows) | 0.128 to 0.983 V at slow_cold, 0.244 to 1.174 V at fast_cold | 0.529 V at slow_cold, 0.580 V at fast_cold | CI, offset |
-| vcal from the middle of the pump's span (own row) | at most 10 mV | 5.1 mV | CI, slow_cold, pump_span |
-| Comparator noise | at most 250 uV | 325.9 (fast_cold) to 464.6 uV (fast_hot) | CI |
-| Total noise at 30 fF, 125 C | at most 110 e | 151.1 to 156.9 e | CI, noise_model |
-| Wake time after 10 us off | at most 400 ns | 255.7 ns | CI, fast_hot |
-| Wake offset, 20 samples | at most 0.25 mV sigma | 0.047 mV sigma, 20 of 20 samples give a figure | CI, fast_hot |
-| Power-down current (reported) | none | 6.5 nA at typ, 0.53 to 1169 nA | CI |
-| Cold start (reported) | none | 259.7 (fast_cold) to 315.8 ns (slow_hot) | CI |
-| Active power | at most 300 uW | 271.1 uW, without the sequencer's flip-flops | CI, typ |
-| Longest RUN time (own row) | at least 10 us | 46.2 us | CI, fast_hot, droop |
-| No decision without tail current (own rows) | valid and hit low after the short | 0 of 10 windows with valid high, 0 of 10 hits | CI, typ, tail_short |
-| ibias open (own rows) | cal_timeout high, valid never high | 5 of 5 edges with cal_timeout, valid never high | CI, typ, ibias_open |
+| Hit stream at typ | 100 of 100 | 100 | extracted core, typ |
+| Hit stream at every corner | 100 of 100 | 100 at all five corners | extracted core |
+| Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | extracted core, typ |
+| Threshold, 20 and 40 fF | 400 to 600 e | 437.5 (slow_hot, 40 fF) to 587.5 e at eight runs; above 600 e at slow_cold and slow_hot with 20 fF (missed, pending) | extracted core |
+| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.556 (fast_cold) to 1.127 ns (slow_hot); slow_cold gave no figure because a 0.25 mV compare went the wrong way (pending), and fast_hot gave none before the second search pass | extracted core |
+| Core delay at 1 mV, core alone | at most 1.2 ns | 0.518 to 1.074 ns (slow_hot) | extracted core, core_delay |
+| Residual offset, 30 samples | at most 0.25 mV sigma | 0.093 mV sigma, 30 of 30 samples give a figure | extracted core, typ |
+| Raw offset (reported) | none | 8.9 mV sigma, -26.6 to +17.9 mV | extracted core, typ |
+| Hold after COARSE within the pump's span (own rows) | 0.128 to 0.983 V at slow_cold, 0.244 to 1.174 V at fast_cold | 0.536 V at slow_cold, 0.582 V at fast_cold | extracted core, offset |
+| vcal from the middle of the pump's span (own row) | at most 10 mV | 18.8 mV (missed, pending) | extracted core, slow_cold |
+| Comparator noise | at most 250 uV | 338.3 to 502.7 uV (slow_hot) (pending) | extracted core, .noise estimate |
+| Total noise at 30 fF, 125 C | at most 110 e | 166.3 to 170.0 e (pending) | noise_model on the extracted core |
+| Wake time after 10 us off | at most 400 ns | 255.7 ns | extracted core, fast_hot |
+| Wake offset, 20 samples | at most 0.25 mV sigma | 0.127 mV sigma | extracted core, fast_hot |
+| Power-down current (reported) | none | 6.5 nA at typ | extracted core |
+| Cold start (reported) | none | 255.7 to 279.7 ns | extracted core |
+| Active power | at most 300 uW | 290.0 uW, without the sequencer's flip-flops | extracted core, typ |
+| Longest RUN time (own row) | at least 10 us | 34.7 us | extracted core, fast_hot, droop |
+| No decision without tail current (own rows) | valid and hit low after the short | 0 of 10 windows with valid high, 0 of 10 hits | extracted core, typ |
+| ibias open (own rows) | cal_timeout high, valid never high | valid never high; cal_timeout not raised within 300 cycles (missed, pending) | extracted core, typ |
 | Model agreement | at most 50 e | the model is not built yet | none |
-| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | CI |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | logic simulation |
 | Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
 
-The comparator noise is the root sum of five terms that the bench prints
-apart. At fast_hot, the worst corner, they are 260.3 uV for the input pair,
-184.6 uV for the offset pair, 316.9 uV for the latch referred through the
-pre-amplifier's gain, 111.8 uV for the Di precharge and 34.0 uV for the rest
-(CI run). The offset pair's share grew with the wider offset tail that the
-range at slow_cold needs. The design notes explain why the row is out of
-reach in this architecture within the power row.
+On the schematic, in the CI run of adf0b89, the threshold read 437.5 to
+587.5 e at every run, the delay 0.508 to 1.048 ns at every corner, the
+residual offset 0.044 mV sigma, the comparator noise 326 to 465 uV, the power
+271.1 uW and the longest RUN time 46.2 us. The design notes give the causes
+of the changes. The larger fine pump step widens the spread of the residual
+offset and of the threshold at 20 fF, and the extracted wiring adds switching
+power and slows the latch.
 
-255.7 ns_PARA
+The layout fault (a Di capacitor unit on the wrong spine) and the schematic
+slip that the drawing does not follow (tail mirror width per finger) are
+caught by LVS in the core's run. The planted logic fault (COARSE confirmed on
+three decisions) is caught by the sequencer bench. The Di capacitors left at
+the former square's size can catch nothing while the delay row gives no
+figure at slow_cold, so that fault is on the pending list too.
 
-The three planted faults (Di capacitors left at the first comparator's size
-and tail mirror width per finger, caught by the delay row, and COARSE
-confirmed on three decisions, caught by the sequencer bench) failed their
-rows in the same run. Every row not met stands in `signoff/pending` with its
-figure.
-
-Power by block at typ in the same run: comparator 139.3 uW (budget 130 uW),
-phase generator 94.0 uW (budget 70 uW), bias and pump 11.3 uW, vthr string
-9.9 uW, threshold step 5.3 uW, vrst 4.9 uW, output latch 4.0 uW, ibias
+Power by block at typ in the same run: comparator 153.6 uW (budget 130 uW),
+phase generator 97.1 uW (budget 70 uW), bias and pump 11.5 uW, vthr string
+9.9 uW, vrst 6.0 uW, threshold step 5.3 uW, output latch 4.1 uW, ibias
 2.4 uW.
 
 ## Layout
@@ -140,25 +143,31 @@ fast_hot, and `make -j4 crossings` runs each block's shortest bench at the
 crossings of the supply, temperature and passive ranges. Both stay outside
 CI.
 
-That CI run took about 374 CPU minutes of user and system time, against the budget of 200 CPU minutes, so it would not fit CI's two hours on a 2-core machine. The table sums the wall time of each simulation run of it (one thread each, eight at a time on eight cores), which counts some waiting for a shared core.
+The CI run of dedb65c took about 381 CPU minutes of user and system time
+(22759 s user, 92 s system), against the budget of 200 CPU minutes, so it
+would not fit CI's two hours on a 2-core machine. Drawing, DRC, LVS and
+extraction of the core take well under a minute of it. The table sums the
+wall time of each simulation run (one thread each, eight at a time on eight
+cores), which counts some waiting for a shared core.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| stream | 6 | 52.3 |
-| threshold | 10 | 71.9 |
-| delay | 5 | 4.6 |
-| comparator_noise | 5 | 0.4 |
-| pump_span | 5 | 2.3 |
-| offset | 32 | 80.7 |
-| wake | 25 | 137.7 |
-| droop | 1 | 4.3 |
-| tail_short | 1 | 2.1 |
-| ibias_open | 1 | 4.2 |
-| faults | 10 | 9.4 |
-| total | | 369.9 |
+| core_delay | 5 | 3.4 |
+| stream | 6 | 50.0 |
+| threshold | 10 | 66.3 |
+| delay | 5 | 4.8 |
+| comparator_noise | 5 | 0.7 |
+| pump_span | 5 | 2.7 |
+| offset | 32 | 90.4 |
+| wake | 25 | 140.0 |
+| droop | 1 | 4.5 |
+| tail_short | 1 | 2.0 |
+| ibias_open | 1 | 4.1 |
+| faults | 9 | 6.6 |
+| total | | 375.6 |
 
 The noise_model command and the sequencer tests write no deck of their own per run, so
-they are in the 374 minutes of user time but not in the table's sum.
+they are in the 381 minutes of user and system time but not in the table's sum.
 
 FINE, the staircases and the stream compare near the balance at reltol 1e-4, and the co-simulated sequencer holds ngspice's truncation-error tolerance at 1, so a wake sample still costs about 5.5 CPU minutes.
 
@@ -188,9 +197,9 @@ moves the balance that the loop finds.
 
 The hold capacitor is not corrected in RUN, and its leakage moves the
 threshold. A RUN may last at most 10 us. At fast_hot with 40 fF, where the
-leakage is largest, the hold droops by 0.0113 mV/us (46.2 usIN mV/us at the
-input), which leaves 46.2 us before the threshold reaches 600 e (droop bench
-in the CI run). For a longer scan line, take en low and high again between
+leakage is largest, the hold droops by 0.0143 mV/us (0.0072 mV/us at the
+input), which leaves 34.7 us before the threshold reaches 600 e (droop bench
+on the extracted core, CI run of dedb65c). For a longer scan line, take en low and high again between
 lines, which recalibrates in about 250 ns.
 
 ## Operation
@@ -217,7 +226,7 @@ its charge arrived.
 
 After `en` rises, the sequencer runs BIAS (8 cycles), COARSE, FINE (48
 cycles), ARM (one cycle with the step on) and then RUN with `valid` high.
-COARSE pumps at 16 times the fine charge and ends on a confirmed sign change.
+COARSE pumps at about 7 times the fine charge and ends on a confirmed sign change.
 The pump steps back after every decision, so at the balance the decisions
 alternate, and a change counts once the next decision at the same hold
 repeats it (four decisions alternating, a b a b). A COARSE search that reaches
@@ -269,8 +278,9 @@ the tap ratios by up to 1.2 % over corners).
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `pixel.spice` is the top level |
+| `layout/` | the core's layout script (`core.py` with `comparator.py`, `offset_pump.py` and the drawing routines in `draw.py`) and `picture.py`, which writes `doc/core_layout.png` |
 | `rtl/` | wake sequencer and its testbenches |
 | `benches/` | ngspice decks and the noise_model command bench; `write_decks.py` writes `stream.sp`, `threshold.sp`, `tail_short.sp` and `ibias_open.sp`; `crossings.toml` and `long.toml` hold the runs outside CI |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations (`core.toml` for the drawn core, `pixel.toml` for the pixel), locked limits and the pending list |
 | `doc/` | design review table and design notes |
 | `tests/` | unit tests of the deck writer and the noise model; `faults/` holds the planted faults |
