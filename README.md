@@ -39,8 +39,8 @@ pixel bench simulates that extracted core with the schematics of the other
 blocks. The figures below are from a clean-clone CI run of commit dedb65c
 (`.ci/run` with an empty HOME, 8 cores, 51.6 minutes). It gave `SIGNOFF PASS`
 for the core and `SIGNOFF FAIL` for the pixel, because the rows that the
-extracted core now misses were not yet on the pending list. They are on it
-since. The Source column says where each figure comes from.
+extracted core now misses were not yet on the pending list. With them listed, a
+second clean-clone run of 34b1a35 (50.0 minutes, about 368 CPU minutes) gave `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the pixel, exit 0. The Source column says where each figure comes from.
 
 | Row | Limit | Result | Source, run |
 |---|---|---|---|
