@@ -21,7 +21,10 @@ XMtail tailm vbt vss vss sg13_lv_nmos w=36u l=0.26u ng=18
 * A floating tail is charged through the pair in weak inversion for the whole
 * reset, which draws about 40 nA from det and ref and leaves a drift that
 * depends on the last decision.
-XPtp tail clkc vrst vdd sg13_lv_pmos w=2u l=0.13u  $ scaled with the pair, still small beside the reset window
+* The tail's rise after the decision couples into det through the pair and into
+* ref through the kick match. At 2 um its last millivolts still moved det minus
+* ref when the reset opened after a late decision at slow_cold.
+XPtp tail clkc vrst vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * offset pair with its own clocked tail
 * vhold above vcal speeds dip, as det above ref does
@@ -41,7 +44,7 @@ XMotail otailm vbt vss vss sg13_lv_nmos w=20u l=0.26u ng=10  $ 20 times the repl
 * decision, and a 0.25 mV compare went the wrong way at fast_hot. Held at vrst,
 * the tail of a 16/1 pair fell for most of the integration before the pair
 * conducted, and the correction at slow_cold was only 20 mV.
-XPotp oclamp clkc vrst vdd sg13_lv_pmos w=1u l=0.13u  $ only feeds the 1 um follower, half of XPtp
+XPotp oclamp clkc vrst vdd sg13_lv_pmos w=1u l=0.13u  $ only feeds the 1 um follower
 XNotf oclamp vcal otail vss sg13_lv_nmos w=1u l=0.5u  $ follower from vcal, charged from vrst
 
 * Di precharge, from the decision while the reset is closed
@@ -78,20 +81,22 @@ XMr2 ln din vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMlt latch clkcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * time-out, tips an undecided latch once both Di nodes are low
-* The long stacked PMOS puts the NOR threshold low, so the time-out follows
-* the integration speed of each corner, and the buffer keeps the tip device
-* fully off until then. A tip device driven by the bare NOR output leaned on
-* ln in ordinary compares at fast_hot.
-XPt1 tnor dip vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-XPt2 tmo din tnor vdd sg13_lv_pmos w=0.5u l=0.5u
+* The stacked PMOS put the NOR threshold low, so the time-out follows the
+* integration speed of each corner, and the buffer keeps the tip device fully
+* off until then. A tip device driven by the bare NOR output leaned on ln in
+* ordinary compares at fast_hot. With 0.5 um PMOS the time-out fired 0.7 ns
+* after both Di nodes were low at slow_cold, and a compare on the balance
+* decided after the falling edge.
+XPt1 tnor dip vdd vdd sg13_lv_pmos w=0.5u l=0.25u
+XPt2 tmo din tnor vdd sg13_lv_pmos w=0.5u l=0.25u
 XNt1 tmo dip vss vss sg13_lv_nmos w=1u l=0.13u
 XNt2 tmo din vss vss sg13_lv_nmos w=1u l=0.13u
 XPtb tmob tmo vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XNtb tmob tmo vss vss sg13_lv_nmos w=0.6u l=0.13u
 XPtc tip tmob vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XNtc tip tmob vss vss sg13_lv_nmos w=0.3u l=0.13u
-XNtip ln tip vss vss sg13_lv_nmos w=0.3u l=0.5u
-XNtipd lp vss vss vss sg13_lv_nmos w=0.3u l=0.5u  $ matches the load on ln
+XNtip ln tip vss vss sg13_lv_nmos w=0.5u l=0.5u
+XNtipd lp vss vss vss sg13_lv_nmos w=0.5u l=0.5u  $ matches the load on ln
 
 * output buffers, skewed for the rising latch node
 * The first stage switches low and the second high, so the decision edge

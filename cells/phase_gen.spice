@@ -15,7 +15,7 @@ Xenb   en_b   clk_en vdd vss sg13g2_inv_1
 Xgate  clk_gate q clk en_b vdd vss sg13g2_a21oi_1
 XPgc   ckn    clk vdd vdd sg13_lv_pmos w=2u l=0.13u  $ ckn rises with the clock edge into the inv_8
 XPgg   ckn    clk_gate vdd vdd sg13_lv_pmos w=1u l=0.13u
-XPgd   ckn    sd_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPgd   ckn    sd_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ stops the tail 0.2 ns after the decision at slow_cold, 0.4 ns at 1 um
 XNgc   ckn    clk ngc vss sg13_lv_nmos w=4u l=0.13u ng=2  $ three in series, each twice the PMOS, for equal edges
 XNgg   ngc    clk_gate ngd vss sg13_lv_nmos w=4u l=0.13u ng=2
 XNgd   ngd    sd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -31,7 +31,7 @@ Xsd    sd_n   outp outn vdd vss sg13g2_nor2_2
 * that a missing decision closes leaves it clear and opens at the next rising
 * edge. The decision edge has one PMOS and the opening edge two NMOS in
 * series, as in a NAND.
-XPqd   q      sd_n vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+XPqd   q      sd_n vdd vdd sg13_lv_pmos w=3u l=0.13u  $ the closing edge starts here
 XPqr   pq     rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ the hold path carries only leakage
 XPqu   q      undecided pq vdd sg13_lv_pmos w=0.3u l=0.13u
 XNqd   q      sd_n nq vss sg13_lv_nmos w=0.74u l=0.13u
@@ -72,8 +72,8 @@ Xclear clear  missed en_b vdd vss sg13g2_or2_1
 XPre   rpu    clear vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ in series with XPrc, as wide
 XPrc   rstb   clk rpu vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ sets the opening edge on the five switch gates
 XPrq   rstb   q rpu vdd sg13_lv_pmos w=1u l=0.13u
-XNrc   rstb   clk rpd vss sg13_lv_nmos w=3u l=0.13u ng=2  $ closing follows the decision, half the opening drive
-XNrq   rpd    q vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XNrc   rstb   clk rpd vss sg13_lv_nmos w=8u l=0.13u ng=2  $ closes the ten switch fingers about 0.15 ns after q at slow_cold
+XNrq   rpd    q vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XNre   rstb   clear vss vss sg13_lv_nmos w=1u l=0.13u  $ closes the reset with clk low, not timing
 
 * threshold step, at least 0.15 ns after the reset opens

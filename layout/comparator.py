@@ -217,7 +217,7 @@ def draw(layout, labels=False):
     timeout = {}
     for side in (-1, 1):
         n_in = single(s, "nmos", 1, 0.13, mirror(0.81, 4.89, side), row_n, False, side)
-        p_in = single(s, "pmos", 0.5, 0.5, mirror(1.18, 4.89, side), row_p - 0.5, True, side)
+        p_in = single(s, "pmos", 0.5, 0.25, mirror(0.93, 4.89, side), row_p - 0.5, True, side)
         timeout[side] = (n_in, p_in)
         rail(s, n_in[1], s1[1], n_in[0])
     ntb = single(s, "nmos", 0.6, 0.13, 4.95, row_n, False, -1)
@@ -336,7 +336,7 @@ def draw(layout, labels=False):
     row_ln = 26.8
     s2 = (29.45, 29.85)
     for side in (-1, 1):
-        tip = single(s, "nmos", 0.3, 0.5, mirror(1.18, 0.3, side), row_ln, True, side)
+        tip = single(s, "nmos", 0.5, 0.5, mirror(1.18, 0.3, side), row_ln, True, side)
         hold = single(s, "nmos", 2, 0.13, mirror(0.81, 2.03, side), row_ln, True, side)
         reset = Mos(s, "nmos", 4, 0.13, 2, mirror(1.32, 3.39, side), row_ln, flip=True, drain=False)
         buf = single(s, "nmos", 1, 0.13, mirror(0.81, 5.26, side), row_ln, True, side)
@@ -520,7 +520,7 @@ def draw(layout, labels=False):
         s.wire("Metal3", [(spine, spine_bottom[spine]), (spine, spine_top[spine])], 0.38)
 
     # place the tail reset PMOS and join tail
-    reset_t = Mos(s, "pmos", 2, 0.13, 1, 3.9, low2 + 1.0, source=False, drain=False)
+    reset_t = Mos(s, "pmos", 4, 0.13, 2, 3.9, low2 + 1.0, drain=False)
     s.box("NWell", 2.6, low2 + 0.5, reset_t.right + 0.6, reset_t.gate_y + 0.5)
     tap(s, "ntap", 3.0, reset_t.bottom, 3.4, reset_t.top)
     s.box("Metal1", VDD_X - 0.2, reset_t.top - 0.4, 3.4, reset_t.top)
