@@ -25,12 +25,15 @@ Xbstep step_en mode_lo vddb 0 sg13g2_buf_1
 Xbpump pump_en mode_lo vddb 0 sg13g2_buf_1
 Xbcoarse coarse mode_lo vddb 0 sg13g2_buf_1
 
-* input: det resets to 0.9 V + v(Vin), set by the control loop
+* input: det resets to vrst + v(Vin), set by the control loop
 * vrst_det is decoupled like vrst, so the switches' injection divides the same
 * way on both sides, and its 100 ps settling fits between the decision and the
-* opening of the reset. Vin stands on the ideal side of vrst, because its
-* charging current through vrst's 1 kohm moved the reference of ref.
-Vin vin_s vrst_s DC 0
+* opening of the reset. The controlled source follows vrst without loading it,
+* so the ripple that each decision leaves on vrst reaches det as it reaches
+* ref. Standing on the ideal side of vrst, det missed that ripple, about
+* 0.3 mV of input that followed the last decisions at slow_cold.
+Vin vin_c 0 DC 0
+Ein vin_s vin_c vrst 0 1
 Rin vin_s vrst_det 10
 Cin vrst_det 0 10p
 .ic v(vrst_det)=0.9

@@ -136,7 +136,9 @@ save v(clk_s) v(hit) v(valid) v(vdd) v(q_vdd) v(q_reset_pair) v(q_threshold_step
 * reltol 1e-4 over FINE and the stream. The stream's hits of 0 and 1000 e lie 2.7 mV
 * either side of the balance at 30 fF, and with the stream at the default the hits read
 * the same at slow_hot, fast_hot and typ, but the power at typ read 0.8 % lower (the
-* comparator's 1.5 %). COARSE and the idle RUN cycles run at the default.
+* comparator's 1.5 %). COARSE runs at the default. The idle RUN cycles before the
+* stream stay at 1e-4, because at the default the run at typ stopped there with a time
+* step too small.
 
 * COARSE starts
 stop when v(coarse_seen) > 0.6
@@ -171,7 +173,6 @@ if not (v(valid)[last] gt 0.6)
   quit 1
 end
 delete all
-option reltol=1e-3
 
 * the stream starts
 stop when v(stream_mark) > 0.6
@@ -183,7 +184,6 @@ if not (v(stream_mark)[last] gt 0.6)
   quit 1
 end
 delete all
-option reltol=1e-4
 
 resume
 

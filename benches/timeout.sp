@@ -24,8 +24,9 @@ Xbstep step_en mode_lo vddb 0 sg13g2_buf_1
 Xbpump pump_en mode_lo vddb 0 sg13g2_buf_1
 Xbcoarse coarse mode_lo vddb 0 sg13g2_buf_1
 
-* input: det resets to 0.9 V + v(Vin), as in the delay bench
-Vin vin_s vrst_s DC 0
+* input: det resets to vrst + v(Vin), as in the delay bench
+Vin vin_c 0 DC 0
+Ein vin_s vin_c vrst 0 1
 Rin vin_s vrst_det 10
 Cin vrst_det 0 10p
 .ic v(vrst_det)=0.9

@@ -84,11 +84,10 @@ XMlt latch clkcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * The stacked PMOS put the NOR threshold low, so the time-out follows the
 * integration speed of each corner, and the buffer keeps the tip device fully
 * off until then. A tip device driven by the bare NOR output leaned on ln in
-* ordinary compares at fast_hot. With 0.5 um PMOS the time-out fired 0.7 ns
-* after both Di nodes were low at slow_cold, and a compare on the balance
-* decided after the falling edge.
-XPt1 tnor dip vdd vdd sg13_lv_pmos w=0.5u l=0.25u
-XPt2 tmo din tnor vdd sg13_lv_pmos w=0.5u l=0.25u
+* ordinary compares at fast_hot. With 0.5/0.5 um PMOS the time-out acted
+* only after the falling edge at slow_cold.
+XPt1 tnor dip vdd vdd sg13_lv_pmos w=1u l=0.25u
+XPt2 tmo din tnor vdd sg13_lv_pmos w=1u l=0.25u
 XNt1 tmo dip vss vss sg13_lv_nmos w=1u l=0.13u
 XNt2 tmo din vss vss sg13_lv_nmos w=1u l=0.13u
 XPtb tmob tmo vdd vdd sg13_lv_pmos w=0.3u l=0.13u

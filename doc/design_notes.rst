@@ -1119,6 +1119,94 @@ steps now searches 2 mV either side of the first pass, and fast_hot gives
 of the other sign still goes the wrong way with the second pass. Its cause is
 not traced, and the row is on the pending list.
 
+Compare on the balance decided after the falling edge
+-----------------------------------------------------
+
+At slow_cold with 40 fF the threshold staircase stalled when a compare landed
+on the balance. Both Di nodes were low 1.17 ns after the clock pin rose, the
+latch nodes sat together near 0.52 V, and the comparator's time-out (a NOR of
+the Di nodes through two stacked 0.5/0.5 um PMOS) tipped the latch only after
+the falling edge. The phase generator's undecided flag was still high there,
+so the sequencer entered STALL. The timeout bench shows it on the extracted
+core before the change: at slow_cold its slowest test compare decided 1.76 ns
+after the clock pin, and one test compare left the flag high at the falling
+edge.
+
+The same compares showed why the threshold at slow_cold followed the cycles
+before it. The decision stopped the comparator only 0.42 ns later, because one
+1 um PMOS raised the input of the comparator clock's inv_8, and it closed the
+reset 0.26 ns later. The Di nodes fell to ground in every compare, and the
+precharge kick (about 150 mV on det at 30 fF) decayed with a time constant of
+0.17 to 0.22 ns through the 2 um det switch. After a decision at 1.4 ns the
+reset had 0.4 ns left, and det minus ref was 13.6 mV off when it opened (delay
+deck with a 40-step search, extracted core, slow_cold). After ordinary
+decisions between 0.78 and 1.1 ns it still moved by 0.5 mV.
+
+These changes went in. Each was first measured on the timeout bench at
+slow_cold with 40 fF, with the changed devices edited into the extracted
+netlist, and the layout followed. The memory figures below are the change of
+det minus ref, each from its reset level, between a compare decided by the
+time-out and the conditioning compare after it.
+
+1. The stop path. The PMOS that raises the inv_8 input is 4 um, the reset
+   latch's pull-up is 3 um and the closing stack is 8 um. The comparator then
+   stops and the reset closes about 0.2 ns after the decision. With this
+   alone the delay deck's ordinary compares moved det minus ref by up to
+   0.15 mV, and on the timeout bench a compare on the balance decided at
+   1.55 ns and moved it by 0.7 mV.
+2. The time-out. The NOR's PMOS are 1/0.25 um and the tip device is
+   0.5/0.5 um. With 0.5/0.25 um PMOS the NOR's output reached half the supply
+   only 1.6 to 1.7 ns after the clock pin at slow_cold, 0.4 ns after both Di
+   nodes were below 0.2 V, so the time-out could not act before the latch
+   decided on its own. At 1 um it reaches half the supply about 0.2 ns
+   earlier, and a compare that raced it moved det minus ref by 0.08 mV
+   instead of 0.34 mV. 0.5/0.13 um PMOS did not fit the NOR's pitch in the
+   drawing, and a narrower NMOS in the NOR changed nothing.
+3. The reset switches are 4 um, with four copies on ref. With the 2 um tail
+   preset the memory was 0.25 mV. Six-micron switches gave 0.38 mV and three
+   copies on ref 0.52 mV. With 2 um switches and the 4 um tail preset of
+   step 4 it was 0.5 mV.
+4. The tail preset is 4 um. The tail's rise couples into det through the pair
+   and into ref through the kick match, so its preset sets what is left when
+   the reset opens. The memory fell from 0.25 to 0.045 mV at 4 um, and to
+   0.06 mV at 6 um.
+
+Closing the reset directly from the comparator outputs, beside the reset
+latch, was tried and taken out again. In a compare near the balance both
+outputs rose part way and the switches began to close while det was still
+being read. The memory rose to 0.39 mV, and to 1.1 mV after the slowest
+compare.
+
+Compares that decide 1.2 to 1.3 ns after the clock pin at slow_cold still
+move det minus ref by 0.05 to 0.08 mV.
+
+Once det's level followed vrst in the bench (see the next entry), the search
+came closer to the balance, and at slow_cold a test compare decided 1.70 ns
+after the clock pin. The NOR's output passed half the supply about 1.35 ns
+after the pin, but the two buffer stages behind it, whose devices have little
+overdrive at 1.08 V and -40 C, raised the tip device's gate only about 0.3 ns
+later, while the latch was already moving the other way. The reset then had
+about 0.2 ns, and det minus ref was 10 mV off when it opened. One run each
+with 1.2 um buffer devices, a 2/0.13 um NOR, and a 1/0.13 or 1/0.5 um tip
+device left the slowest compare between 1.65 and 1.85 ns, two of them with
+the undecided flag high at the falling edge. The time-out needs a detector
+that trips earlier at slow_cold and a tip strong enough to override a latch
+that has begun to move. That redesign is not made, and timeout_memory stays
+on the pending list.
+
+Delay bench read vrst's ripple as input
+---------------------------------------
+
+With the faster stop and the 4 um switches, the delay deck at slow_cold and
+slow_hot again found its balance about 0.5 mV off, and a 0.25 mV compare
+went the wrong way. det reset to a level taken from the ideal side of vrst,
+while ref reset to vrst itself, and vrst (1 kohm with 10 pF) moved by 0.2 to
+0.4 mV with the last few decisions. In the pixel det and ref share vrst, so
+that ripple is common to both. det's level now follows vrst through a
+controlled source that draws nothing from it, and both 0.25 mV compares go
+the right way at slow_cold and slow_hot (signoff sim delay, extracted core).
+The timeout bench takes det's level the same way.
+
 Rows from schematic to extracted
 --------------------------------
 

@@ -217,7 +217,7 @@ def draw(layout, labels=False):
     timeout = {}
     for side in (-1, 1):
         n_in = single(s, "nmos", 1, 0.13, mirror(0.81, 4.89, side), row_n, False, side)
-        p_in = single(s, "pmos", 0.5, 0.25, mirror(0.93, 4.89, side), row_p - 0.5, True, side)
+        p_in = single(s, "pmos", 1, 0.25, mirror(0.93, 4.89, side), row_p - 1, True, side)
         timeout[side] = (n_in, p_in)
         rail(s, n_in[1], s1[1], n_in[0])
     ntb = single(s, "nmos", 0.6, 0.13, 4.95, row_n, False, -1)

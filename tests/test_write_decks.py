@@ -304,10 +304,10 @@ def test_threshold_is_precise_from_fine_on():
         ["v(stair_mark) > 0.6", "1e-4"]]
 
 
-def test_stream_is_precise_over_fine_and_the_stream():
+def test_stream_is_precise_from_fine_on():
     assert tolerance_steps(write_decks.stream_deck(0)) == [
-        ["v(coarse_seen) > 0.6", None], ["v(coarse_seen) < 0.6", "1e-4"], ["v(valid) > 0.6", "1e-3"],
-        ["v(stream_mark) > 0.6", "1e-4"]]
+        ["v(coarse_seen) > 0.6", None], ["v(coarse_seen) < 0.6", "1e-4"], ["v(valid) > 0.6", None],
+        ["v(stream_mark) > 0.6", None]]
 
 
 def test_probe_follows_the_sequencer():
