@@ -207,8 +207,10 @@ lines, which recalibrates in about 250 ns.
 Each 4 ns cycle has three phases. The comparator integrates from the rising
 clock edge and the output latch takes its decision. The decision stops the
 comparator clock and closes the reset switches on det and ref, so the Di
-nodes precharge and the tails return to vrst while det and ref are held. A comparator that has not decided
-once both Di nodes are low tips its own latch. The switches open shortly after
+nodes precharge and the tails return to vrst while det and ref are held.
+A comparator that has not decided once both Di nodes are low tips its own
+latch, so a compare on the balance decides within the high phase (timeout
+bench). The switches open shortly after
 the falling clock edge, driven by one stage from the clock pin. The threshold
 step follows through a kit delay cell, and the comparator compares at the next
 rising edge. A hit is read on `hit` two rising edges after the cycle in which
@@ -217,10 +219,10 @@ its charge arrived.
 | Event | Time in a 4 ns cycle |
 |---|---|
 | compare starts (clk rises) | 0 |
-| decision on hit, 1 mV input | 0.51 to 1.05 ns from the clk pin over the corners (delay bench) |
-| reset closes, comparator precharges | at the decision |
+| decision on hit, 1 mV input | 0.55 to 1.15 ns from the clk pin over the corners (delay bench) |
+| reset closes, comparator precharges | 0.04 to 0.10 ns after hit changes (delay bench) |
 | clk falls | 2.0 ns |
-| reset opens | 0.05 to 0.12 ns after the falling edge, 0.87 to 1.49 ns after it closed (delay bench) |
+| reset opens | 0.07 to 0.17 ns after the falling edge, 0.91 to 1.50 ns after it closed (delay bench) |
 | threshold step | 0.16 to 0.41 ns after the reset opens |
 | hit pulses may start | 2.45 to 2.8 ns |
 
