@@ -93,8 +93,8 @@ let kfirst = ktest
 * tighter tolerances for the fine pass
 * At reltol 1e-4 the node voltages settle to about 100 uV, so the search stops
 * well short of the balance and its slowest compare decides like one 0.1 mV
-* away. At reltol 1e-5 and vntol 10 nV it closes on the balance, where the
-* comparator's own time-out decides.
+* away. At reltol 1e-5 and vntol 10 nV it comes closer, and its slowest
+* compares run into the comparator's own time-out at the slow corners.
 option reltol=1e-5 vntol=1e-8
 alter Vin dc = $&conditioning
 let next = (ktest - 1)*tclk + 0.3n

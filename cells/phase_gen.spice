@@ -72,7 +72,7 @@ Xclear clear  missed en_b vdd vss sg13g2_or2_1
 XPre   rpu    clear vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ in series with XPrc, as wide
 XPrc   rstb   clk rpu vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ sets the opening edge on the five switch gates
 XPrq   rstb   q rpu vdd sg13_lv_pmos w=1u l=0.13u
-XNrc   rstb   clk rpd vss sg13_lv_nmos w=8u l=0.13u ng=2  $ closes the ten switch fingers about 0.15 ns after q at slow_cold
+XNrc   rstb   clk rpd vss sg13_lv_nmos w=8u l=0.13u ng=2  $ drives the ten switch fingers, so the reset closes close behind the decision
 XNrq   rpd    q vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XNre   rstb   clear vss vss sg13_lv_nmos w=1u l=0.13u  $ closes the reset with clk low, not timing
 

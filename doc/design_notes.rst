@@ -1122,15 +1122,14 @@ not traced, and the row is on the pending list.
 Compare on the balance decided after the falling edge
 -----------------------------------------------------
 
-At slow_cold with 40 fF the threshold staircase stalled when a compare landed
-on the balance. Both Di nodes were low 1.17 ns after the clock pin rose, the
-latch nodes sat together near 0.52 V, and the comparator's time-out (a NOR of
-the Di nodes through two stacked 0.5/0.5 um PMOS) tipped the latch only after
-the falling edge. The phase generator's undecided flag was still high there,
-so the sequencer entered STALL. The timeout bench shows it on the extracted
-core before the change: at slow_cold its slowest test compare decided 1.76 ns
-after the clock pin, and one test compare left the flag high at the falling
-edge.
+A compare on the balance at slow_cold could decide after the falling clock
+edge. The comparator's time-out (a NOR of the Di nodes through two stacked
+0.5/0.5 um PMOS, two inverters and a tip device on ln) acted too late, the
+phase generator's undecided flag was still high at the falling edge, and the
+sequencer entered STALL, which ends a threshold staircase without a figure.
+The timeout bench shows it on the extracted core before the change: at
+slow_cold its slowest test compare decided 1.76 ns after the clock pin, and
+one test compare left the flag high at the falling edge.
 
 The same compares showed why the threshold at slow_cold followed the cycles
 before it. The decision stopped the comparator only 0.42 ns later, because one
@@ -1140,13 +1139,14 @@ precharge kick (about 150 mV on det at 30 fF) decayed with a time constant of
 0.17 to 0.22 ns through the 2 um det switch. After a decision at 1.4 ns the
 reset had 0.4 ns left, and det minus ref was 13.6 mV off when it opened (delay
 deck with a 40-step search, extracted core, slow_cold). After ordinary
-decisions between 0.78 and 1.1 ns it still moved by 0.5 mV.
+decisions between 0.78 and 1.1 ns it still moved by up to 0.5 mV.
 
 These changes went in. Each was first measured on the timeout bench at
 slow_cold with 40 fF, with the changed devices edited into the extracted
 netlist, and the layout followed. The memory figures below are the change of
-det minus ref, each from its reset level, between a compare decided by the
-time-out and the conditioning compare after it.
+det minus ref, each from its reset level, between the slowest test compares
+(1.16 to 1.2 ns after the clock pin, decided by the latch itself) and the
+conditioning compare after them.
 
 1. The stop path. The PMOS that raises the inv_8 input is 4 um, the reset
    latch's pull-up is 3 um and the closing stack is 8 um. The comparator then
@@ -1156,10 +1156,9 @@ time-out and the conditioning compare after it.
    1.55 ns and moved it by 0.7 mV.
 2. The time-out. The NOR's PMOS are 1/0.25 um and the tip device is
    0.5/0.5 um. With 0.5/0.25 um PMOS the NOR's output reached half the supply
-   only 1.6 to 1.7 ns after the clock pin at slow_cold, 0.4 ns after both Di
-   nodes were below 0.2 V, so the time-out could not act before the latch
-   decided on its own. At 1 um it reaches half the supply about 0.2 ns
-   earlier, and a compare that raced it moved det minus ref by 0.08 mV
+   only 1.5 ns after the clock pin at slow_cold, 0.35 ns after both Di nodes
+   were below 0.2 V, so the time-out could not act before the latch decided
+   on its own. At 1 um it reaches half the supply about 0.2 ns earlier, and a compare that raced it moved det minus ref by 0.08 mV
    instead of 0.34 mV. 0.5/0.13 um PMOS did not fit the NOR's pitch in the
    drawing, and a narrower NMOS in the NOR changed nothing.
 3. The reset switches are 4 um, with four copies on ref. With the 2 um tail
@@ -1173,7 +1172,7 @@ time-out and the conditioning compare after it.
 
 Closing the reset directly from the comparator outputs, beside the reset
 latch, was tried and taken out again. In a compare near the balance both
-outputs rose part way and the switches began to close while det was still
+outputs can rise part way, so that stack can conduct while det is still
 being read. The memory rose to 0.39 mV, and to 1.1 mV after the slowest
 compare.
 
@@ -1182,17 +1181,22 @@ move det minus ref by 0.05 to 0.08 mV.
 
 Once det's level followed vrst in the bench (see the next entry), the search
 came closer to the balance, and at slow_cold a test compare decided 1.70 ns
-after the clock pin. The NOR's output passed half the supply about 1.35 ns
+after the clock pin. The NOR's output passed half the supply about 1.3 ns
 after the pin, but the two buffer stages behind it, whose devices have little
 overdrive at 1.08 V and -40 C, raised the tip device's gate only about 0.3 ns
 later, while the latch was already moving the other way. The reset then had
-about 0.2 ns, and det minus ref was 10 mV off when it opened. One run each
-with 1.2 um buffer devices, a 2/0.13 um NOR, and a 1/0.13 or 1/0.5 um tip
-device left the slowest compare between 1.65 and 1.85 ns, two of them with
-the undecided flag high at the falling edge. The time-out needs a detector
+about 0.2 ns, and det minus ref was about 10 mV off when it opened. Five
+runs with 1.2 um buffer devices, a 2/0.13 um NOR and a 1/0.13 or 1/0.5 um tip
+device, alone or together, left the slowest compare between 1.65 and
+1.85 ns, three of them with the undecided flag high at the falling edge. The time-out needs a detector
 that trips earlier at slow_cold and a tip strong enough to override a latch
 that has begun to move. That redesign is not made, and timeout_memory stays
-on the pending list.
+on the pending list. The threshold staircase shows the same limit: at
+slow_cold with 20 fF a compare left the undecided flag high, and valid was
+low for 7 of the 18 reads (signoff sim threshold at the five corners), so the
+threshold and threshold_valid rows stay open there too. In the CI run of
+6752d5d the stream at slow_cold stalled the same way in FINE, and valid never
+rose.
 
 Delay bench read vrst's ripple as input
 ---------------------------------------

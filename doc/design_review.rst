@@ -423,9 +423,7 @@ the specification and the changed plan. Figures in the last column come from
        decisions) fails the bench; met
    * - DR31
      - At slow_cold a compare on the balance decided after the falling edge,
-       stalling the pixel, and the short reset after slow decisions left det
-       off.
-     - blocks threshold, delay
-     - Faster time-out, stop and closing edge; 4 um reset switches and tail
-       preset.
-     - timeout bench, five corners: STATUS
+       and slow decisions left det off after reset.
+     - blocks threshold
+     - Faster time-out and stop; 4 um reset switches and tail preset.
+     - timeout and threshold benches; open at slow_cold

@@ -36,37 +36,52 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 
 The comparator core is drawn and extracted (capacitance only), and every
 pixel bench simulates that extracted core with the schematics of the other
-blocks. The figures below are from a clean-clone CI run of commit dedb65c
-(`.ci/run` with an empty HOME, 8 cores, 51.6 minutes). It gave `SIGNOFF PASS`
-for the core and `SIGNOFF FAIL` for the pixel, because the rows that the
-extracted core now misses were not yet on the pending list. With them listed, a
-second clean-clone run of 34b1a35 (50.0 minutes, about 368 CPU minutes) gave `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the pixel, exit 0. The Source column says where each figure comes from.
+blocks. Most figures below are from a clean-clone run of `.ci/run` on commit
+6752d5d (empty HOME, 8 cores), read from its per-run logs. That run gave
+`SIGNOFF PASS` for the core. Its pixel run had not finished when this table
+was written, and it lacked the pending row for the stream at slow_cold, which
+is now listed. The rows marked 912dcd6 come from the clean-clone run of that
+commit, whose time-out NOR had 0.5/0.25 um PMOS, and the timeout rows from
+`signoff sim` at each corner on the drawn core of 6752d5d. The Source column
+says where each figure comes from.
 
 | Row | Limit | Result | Source, run |
 |---|---|---|---|
 | Hit stream at typ | 100 of 100 | 100 | extracted core, typ |
-| Hit stream at every corner | 100 of 100 | 100 at all five corners | extracted core |
+| Hit stream at every corner | 100 of 100 | 100 at four corners; at slow_cold a FINE compare on the balance stalled the sequencer and valid never rose (missed, pending) | extracted core |
 | Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | extracted core, typ |
-| Threshold, 20 and 40 fF | 400 to 600 e | 437.5 (slow_hot, 40 fF) to 587.5 e at eight runs; above 600 e at slow_cold and slow_hot with 20 fF (missed, pending) | extracted core |
-| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.556 (fast_cold) to 1.127 ns (slow_hot); slow_cold gave no figure because a 0.25 mV compare went the wrong way (pending), and fast_hot gave none before the second search pass | extracted core |
-| Core delay at 1 mV, core alone | at most 1.2 ns | 0.518 to 1.074 ns (slow_hot) | extracted core, core_delay |
-| Residual offset, 30 samples | at most 0.25 mV sigma | 0.093 mV sigma, 30 of 30 samples give a figure | extracted core, typ |
-| Raw offset (reported) | none | 8.9 mV sigma, -26.6 to +17.9 mV | extracted core, typ |
-| Hold after COARSE within the pump's span (own rows) | 0.128 to 0.983 V at slow_cold, 0.244 to 1.174 V at fast_cold | 0.536 V at slow_cold, 0.582 V at fast_cold | extracted core, offset |
+| Threshold, 20 and 40 fF | 400 to 600 e | 462.5 (slow_hot, 20 fF) to 587.5 e (fast_cold, 40 fF) at nine runs; no figure at slow_cold with 20 fF, where the staircase stalled (missed, pending) | extracted core |
+| Threshold reads with valid high (own row) | 0 of 18 reads with valid low | 0 at nine runs, 7 at slow_cold with 20 fF (missed, pending) | extracted core, threshold |
+| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.551 (fast_cold) to 1.150 ns (slow_hot) | extracted core |
+| Core delay at 1 mV, core alone | at most 1.2 ns | 0.522 to 1.083 ns (slow_cold) | extracted core, core_delay |
+| Compare on the balance, decision (own row) | at most 2.0 ns from the clk pin | 0.59 (fast_hot) to 1.70 ns (slow_cold) | extracted core, 40 fF, timeout |
+| Compare on the balance, undecided flag (own row) | 0 compares | 0 at every corner | extracted core, 40 fF, timeout |
+| Reset memory after a compare on the balance (own row) | at most 0.05 mV | 0.003 to 0.049 mV at three corners; 0.49 mV at slow_hot and 10.1 mV at slow_cold (missed, pending) | extracted core, 40 fF, timeout |
+| Residual offset, 30 samples | at most 0.25 mV sigma | 0.10 mV sigma, 30 of 30 samples give a figure | extracted core, typ |
+| Raw offset (reported) | none | 9.8 mV sigma, -17.4 to +20.7 mV | extracted core, typ |
+| Hold after COARSE within the pump's span (own rows) | 0.128 to 0.983 V at slow_cold, 0.244 to 1.174 V at fast_cold | 0.543 V at slow_cold, 0.577 V at fast_cold | extracted core, offset, 912dcd6 |
 | vcal from the middle of the pump's span (own row) | at most 10 mV | 18.8 mV (missed, pending) | extracted core, slow_cold |
-| Comparator noise | at most 250 uV | 338.3 to 502.7 uV (slow_hot) (pending) | extracted core, .noise estimate |
-| Total noise at 30 fF, 125 C | at most 110 e | 166.3 to 170.0 e (pending) | noise_model on the extracted core |
-| Wake time after 10 us off | at most 400 ns | 255.7 ns | extracted core, fast_hot |
-| Wake offset, 20 samples | at most 0.25 mV sigma | 0.127 mV sigma | extracted core, fast_hot |
-| Power-down current (reported) | none | 6.5 nA at typ | extracted core |
-| Cold start (reported) | none | 255.7 to 279.7 ns | extracted core |
-| Active power | at most 300 uW | 290.0 uW, without the sequencer's flip-flops | extracted core, typ |
-| Longest RUN time (own row) | at least 10 us | 34.7 us | extracted core, fast_hot, droop |
-| No decision without tail current (own rows) | valid and hit low after the short | 0 of 10 windows with valid high, 0 of 10 hits | extracted core, typ |
-| ibias open (own rows) | cal_timeout high, valid never high | valid never high; cal_timeout not raised within 300 cycles (missed, pending) | extracted core, typ |
+| Comparator noise | at most 250 uV | 336.5 to 501.7 uV (slow_hot) (pending) | extracted core, .noise estimate |
+| Total noise at 30 fF, 125 C | at most 110 e | 168.0 to 172.2 e (pending) | noise_model on the extracted core |
+| Wake time after 10 us off | at most 400 ns | 255.8 ns | extracted core, fast_hot, 912dcd6 |
+| Wake offset, 20 samples | at most 0.25 mV sigma | 0.109 mV sigma | extracted core, fast_hot, 912dcd6 |
+| Power-down current (reported) | none | 6.7 nA at typ | extracted core, 912dcd6 |
+| Cold start (reported) | none | 255.8 to 331.8 ns | extracted core, 912dcd6 |
+| Active power | at most 300 uW | 296.0 uW, without the sequencer's flip-flops | extracted core, typ |
+| Longest RUN time (own row) | at least 10 us | 41.7 us | extracted core, fast_hot, droop, 912dcd6 |
+| No decision without tail current (own rows) | valid and hit low after the short | 0 of 10 windows with valid high, 0 of 10 hits | extracted core, typ, 912dcd6 |
+| ibias open (own rows) | cal_timeout high, valid never high | valid never high; cal_timeout not raised within 300 cycles (missed, pending) | extracted core, typ, 912dcd6 |
 | Model agreement | at most 50 e | the model is not built yet | none |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | logic simulation |
 | Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
+
+The timeout bench searches the balance at 40 fF with a conditioning compare
+before every test compare, so each test compare starts from the same history,
+and runs its fine pass at reltol 1e-5. Its slowest compares are as close to
+the balance as the simulator resolves, and at the slow corners they run into
+the comparator's own time-out. At slow_cold the time-out still acts late, so
+such a compare decides up to 1.70 ns after the clock pin and leaves the reset
+only about 0.2 ns to settle det and ref. The design notes give the analysis.
 
 On the schematic, in the CI run of adf0b89, the threshold read 437.5 to
 587.5 e at every run, the delay 0.508 to 1.048 ns at every corner, the
@@ -80,18 +95,18 @@ The layout fault (a Di capacitor unit on the wrong spine) and the schematic
 slip that the drawing does not follow (tail mirror width per finger) are
 caught by LVS in the core's run. The planted logic fault (COARSE confirmed on
 three decisions) is caught by the sequencer bench. The Di capacitors left at
-the former square's size can catch nothing while the delay row gives no
-figure at slow_cold, so that fault is on the pending list too.
+the former square's size are caught by the delay row.
 
-Power by block at typ in the same run: comparator 153.6 uW (budget 130 uW),
-phase generator 97.1 uW (budget 70 uW), bias and pump 11.5 uW, vthr string
-9.9 uW, vrst 6.0 uW, threshold step 5.3 uW, output latch 4.1 uW, ibias
-2.4 uW.
+Power by block at typ in the run of 6752d5d: comparator 145.4 uW (budget
+130 uW), phase generator 111.1 uW (budget 70 uW), bias and pump 11.5 uW, vthr
+string 9.9 uW, vrst 6.2 uW, threshold step 5.3 uW, output latch 4.1 uW, ibias
+2.4 uW. The faster stop saves comparator power, and the wider reset switches
+and their driver cost it in the phase generator.
 
 ## Layout
 
 The comparator, its offset pump with the hold capacitor, and the core's bias
-are drawn as one core of 90.4 by 94.6 um (8548 um2), with 286 fF of extracted
+are drawn as one core of 90.4 by 94.6 um (8548 um2), with 287 fF of extracted
 wiring. The 3 pF hold capacitor takes the middle. The pump's decode, mirrors
 and steering switches run in a strip on its left, the comparator sits above
 the pump so that vhold rises straight from the pump into the offset pair, and
@@ -118,8 +133,8 @@ bench, and every pixel bench then simulates the extracted core.
 | Fine pump | sink and source stacks in one orientation, steering pairs drawn alike, a vss column between the sink node and the dnb line |
 
 Some asymmetry remains, as read from the comparator's extracted netlist. ref
-carries 4.26 fF of wiring against 2.61 fF on det, because the kick-match
-capacitor's spur joins ref. dip and din carry 17.4 and 16.9 fF. The time-out
+carries 4.35 fF of wiring against 2.70 fF on det, because the kick-match
+capacitor's spur joins ref. dip and din carry 17.2 and 16.7 fF. The time-out
 logic is not mirrored. The loop calibrates the static part of these
 differences away with the rest of the offset.
 
@@ -168,6 +183,10 @@ cores), which counts some waiting for a shared core.
 
 The noise_model command and the sequencer tests write no deck of their own per run, so
 they are in the 381 minutes of user and system time but not in the table's sum.
+Since that run the timeout bench adds five runs of 4.3 to 5.8 minutes (24.6
+CPU minutes in `signoff sim` at each corner), and the stream keeps reltol
+1e-4 over its idle RUN cycles. The CPU time of the whole CI run of 6752d5d
+was not measured.
 
 FINE, the staircases and the stream compare near the balance at reltol 1e-4, and the co-simulated sequencer holds ngspice's truncation-error tolerance at 1, so a wake sample still costs about 5.5 CPU minutes.
 
