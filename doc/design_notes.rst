@@ -1196,7 +1196,10 @@ slow_cold with 20 fF a compare left the undecided flag high, and valid was
 low for 7 of the 18 reads (signoff sim threshold at the five corners), so the
 threshold and threshold_valid rows stay open there too. In the CI run of
 6752d5d the stream at slow_cold stalled the same way in FINE, and valid never
-rose.
+rose. With ibias left open at typ, valid was high at 207 edges (signoff sim
+ibias_open on 6752d5d), where it never rose before these changes: the
+sequencer left calibration although the pump could not move the hold. Its
+cause is not traced, and the row ibias_open_valid is on the pending list.
 
 Delay bench read vrst's ripple as input
 ---------------------------------------

@@ -69,8 +69,8 @@ says where each figure comes from.
 | Cold start (reported) | none | 255.8 to 331.8 ns | extracted core, 912dcd6 |
 | Active power | at most 300 uW | 296.0 uW, without the sequencer's flip-flops | extracted core, typ |
 | Longest RUN time (own row) | at least 10 us | 41.7 us | extracted core, fast_hot, droop, 912dcd6 |
-| No decision without tail current (own rows) | valid and hit low after the short | 0 of 10 windows with valid high, 0 of 10 hits | extracted core, typ, 912dcd6 |
-| ibias open (own rows) | cal_timeout high, valid never high | valid never high; cal_timeout not raised within 300 cycles (missed, pending) | extracted core, typ, 912dcd6 |
+| No decision without tail current (own rows) | valid and hit low after the short | 0 of 10 windows with valid high, 0 of 10 hits | extracted core, typ, signoff sim on 6752d5d |
+| ibias open (own rows) | cal_timeout high, valid never high | valid high at 207 edges and cal_timeout not raised within 300 cycles (both missed, pending) | extracted core, typ, signoff sim on 6752d5d |
 | Model agreement | at most 50 e | the model is not built yet | none |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | logic simulation |
 | Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
