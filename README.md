@@ -59,7 +59,7 @@ says where each figure comes from.
 | Reset memory after a compare on the balance (own row) | at most 0.05 mV | 0.003 to 0.049 mV at three corners; 0.49 mV at slow_hot and 10.1 mV at slow_cold (missed, pending) | extracted core, 40 fF, timeout |
 | Residual offset, 30 samples | at most 0.25 mV sigma | 0.10 mV sigma, 30 of 30 samples give a figure | extracted core, typ |
 | Raw offset (reported) | none | 9.8 mV sigma, -17.4 to +20.7 mV | extracted core, typ |
-| Hold after COARSE within the pump's span (own rows) | 0.128 to 0.983 V at slow_cold, 0.244 to 1.174 V at fast_cold | 0.543 V at slow_cold, 0.577 V at fast_cold | extracted core, offset, 912dcd6 |
+| Hold after COARSE within the pump's span (own rows) | 0.128 to 0.983 V at slow_cold, 0.244 to 1.174 V at fast_cold | 0.543 V at slow_cold, 0.577 V at fast_cold | extracted core, offset, signoff sim on 6752d5d |
 | vcal from the middle of the pump's span (own row) | at most 10 mV | 18.8 mV (missed, pending) | extracted core, slow_cold |
 | Comparator noise | at most 250 uV | 336.5 to 501.7 uV (slow_hot) (pending) | extracted core, .noise estimate |
 | Total noise at 30 fF, 125 C | at most 110 e | 168.0 to 172.2 e (pending) | noise_model on the extracted core |
