@@ -68,7 +68,7 @@ says where each figure comes from.
 | Power-down current (reported) | none | 6.7 nA at typ | extracted core, 912dcd6 |
 | Cold start (reported) | none | 255.8 to 331.8 ns | extracted core, 912dcd6 |
 | Active power | at most 300 uW | 296.0 uW, without the sequencer's flip-flops | extracted core, typ |
-| Longest RUN time (own row) | at least 10 us | 41.7 us | extracted core, fast_hot, droop, 912dcd6 |
+| Longest RUN time (own row) | at least 10 us | 30.9 us | extracted core, fast_hot, droop, signoff sim on 6752d5d |
 | No decision without tail current (own rows) | valid and hit low after the short | 0 of 10 windows with valid high, 0 of 10 hits | extracted core, typ, signoff sim on 6752d5d |
 | ibias open (own rows) | cal_timeout high, valid never high | valid high at 207 edges and cal_timeout not raised within 300 cycles (both missed, pending) | extracted core, typ, signoff sim on 6752d5d |
 | Model agreement | at most 50 e | the model is not built yet | none |
@@ -216,9 +216,9 @@ moves the balance that the loop finds.
 
 The hold capacitor is not corrected in RUN, and its leakage moves the
 threshold. A RUN may last at most 10 us. At fast_hot with 40 fF, where the
-leakage is largest, the hold droops by 0.0143 mV/us (0.0072 mV/us at the
-input), which leaves 34.7 us before the threshold reaches 600 e (droop bench
-on the extracted core, CI run of dedb65c). For a longer scan line, take en low and high again between
+leakage is largest, the hold droops by 0.0162 mV/us (0.0081 mV/us at the
+input), which leaves 30.9 us before the threshold reaches 600 e (droop bench
+on the extracted core, signoff sim on 6752d5d). For a longer scan line, take en low and high again between
 lines, which recalibrates in about 250 ns.
 
 ## Operation
