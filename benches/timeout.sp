@@ -131,6 +131,8 @@ resume
 * decision of each test compare, from the clock pin to the first comparator
 * output, and the phase generator's undecided flag at the falling edge, which
 * the sequencer samples
+* The margin is the time from the flag's fall to the clock pin's falling edge,
+* negative where the flag falls after that edge or not at all.
 * The residual is det minus ref, each from its reset level, as the reset opens
 * after the falling edge. The memory of a test compare is the change of that
 * residual from the conditioning compare after it. A reset that does not open
@@ -140,6 +142,7 @@ let decided = v(xfix.outp) + v(xfix.outn)
 let residual = v(det) - v(vrst_det) - v(xfix.ref) + v(vrst)
 let slowest_ns = 0
 let undecided = 0
+let margin_ns = 4
 let memory_mv = 0
 let k = kfirst
 while k lt kend
@@ -151,6 +154,11 @@ while k lt kend
   meas tran tdec when decided=$&half rise=1 td=$&tstart
   meas tran tfall when v(clk)=$&half fall=1 td=$&tstart
   meas tran flag find v(xfix.undecided) at=$&tfall
+  let tclear = tfall + tclk
+  meas tran tclear when v(xfix.undecided)=$&half fall=1 td=$&tpin
+  if 1e9*(tfall - tclear) lt margin_ns
+    let margin_ns = 1e9*(tfall - tclear)
+  end
   if flag gt half
     let undecided = undecided + 1
   end
@@ -177,6 +185,6 @@ end
 
 let decision_ns = slowest_ns
 let balance_mv = 1e3*(low + high)/2
-print decision_ns undecided memory_mv balance_mv
+print decision_ns undecided margin_ns memory_mv balance_mv
 .endc
 .end

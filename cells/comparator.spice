@@ -80,22 +80,23 @@ XMr1 lp dip vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMr2 ln din vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMlt latch clkcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* time-out, tips an undecided latch once both Di nodes are low
-* The stacked PMOS put the NOR threshold low, so the time-out follows the
-* integration speed of each corner, and the buffer keeps the tip device fully
-* off until then. A tip device driven by the bare NOR output leaned on ln in
-* ordinary compares at fast_hot. With 0.5/0.5 um PMOS the time-out acted
-* only after the falling edge at slow_cold.
-XPt1 tnor dip vdd vdd sg13_lv_pmos w=1u l=0.25u
-XPt2 tmo din tnor vdd sg13_lv_pmos w=1u l=0.25u
-XNt1 tmo dip vss vss sg13_lv_nmos w=1u l=0.13u
-XNt2 tmo din vss vss sg13_lv_nmos w=1u l=0.13u
-XPtb tmob tmo vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XNtb tmob tmo vss vss sg13_lv_nmos w=0.6u l=0.13u
-XPtc tip tmob vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XNtc tip tmob vss vss sg13_lv_nmos w=0.3u l=0.13u
-XNtip ln tip vss vss sg13_lv_nmos w=0.5u l=0.5u
-XNtipd lp vss vss vss sg13_lv_nmos w=0.5u l=0.5u  $ matches the load on ln
+* time-out, forces outp once both Di nodes are low
+* At 1.08 V and -40 C the latch sits near half supply on the balance, where
+* both of its devices are below threshold, and it regenerates with a time
+* constant of about 0.2 ns. A tip on the latch only moved that balance, so the
+* time-out drives the output stage instead, where a strong device settles the
+* decision in two fast edges. lnb cuts the force off once ln has begun to
+* rise, so a decided or resolving outn is left alone.
+* With 1/0.25 um NOR PMOS and two buffer stages the force came 0.5 ns later
+* at slow_cold, after the falling edge on the balance.
+XPt1 tnor dip vdd vdd sg13_lv_pmos w=2u l=0.13u  $ with the 0.5 um NMOS, tmo passes half supply 0.16 ns earlier at slow_cold than with 1/0.25 um
+XPt2 tmo din tnor vdd sg13_lv_pmos w=2u l=0.13u
+XNt1 tmo dip vss vss sg13_lv_nmos w=0.5u l=0.13u
+XNt2 tmo din vss vss sg13_lv_nmos w=0.5u l=0.13u
+XNfo lpb tmo fo vss sg13_lv_nmos w=2u l=0.13u  $ outweighs the 0.5 um buffer PMOS at any lp
+XNfg fo lnb vss vss sg13_lv_nmos w=1u l=0.13u  $ a light load on lnb, which sets the decision edge
+XNmo lnb vss mo vss sg13_lv_nmos w=2u l=0.13u  $ matches the loads on lpb and lnb
+XNmg mo lpb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * output buffers, skewed for the rising latch node
 * The first stage switches low and the second high, so the decision edge

@@ -22,7 +22,7 @@ XNgd   ngd    sd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 Xdrv   clkc   ckn vdd vss sg13g2_inv_8
 
 * decision, from either comparator output
-* The comparator tips its own latch once both Di nodes are low, so no
+* The comparator forces outp once both Di nodes are low, so no
 * separate time-out is needed here.
 Xsd    sd_n   outp outn vdd vss sg13g2_nor2_2
 

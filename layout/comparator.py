@@ -216,24 +216,27 @@ def draw(layout, labels=False):
     rail(s, ck_n.strips[0], s1[1], ck_n)
     timeout = {}
     for side in (-1, 1):
-        n_in = single(s, "nmos", 1, 0.13, mirror(0.81, 4.89, side), row_n, False, side)
-        p_in = single(s, "pmos", 1, 0.25, mirror(0.93, 4.89, side), row_p - 1, True, side)
+        n_in = single(s, "nmos", 0.5, 0.13, mirror(0.81, 4.89, side), row_n, False, side)
+        p_in = single(s, "pmos", 2, 0.13, mirror(0.81, 4.89, side), row_p - 2, True, side)
         timeout[side] = (n_in, p_in)
         rail(s, n_in[1], s1[1], n_in[0])
-    ntb = single(s, "nmos", 0.6, 0.13, 4.95, row_n, False, -1)
-    ptb = single(s, "pmos", 0.3, 0.13, 4.5, row_p - 0.3, True, -1)
-    ntc = single(s, "nmos", 0.3, 0.13, 18.54, row_n, False, 1)
-    ptc = single(s, "pmos", 0.6, 0.13, 18.99, row_p - 0.6, True, 1)
-    rail(s, ntb[1], s1[1], ntb[0])
-    rail(s, ntc[1], s1[1], ntc[0])
+
+    # place the output force and its load match beside the NOR
+    # The force (gate tmo) and its cut-off (gate lnb) sit on opposite sides,
+    # so lpb and lnb stay local and only the stack nodes cross.
+    force = single(s, "nmos", 2, 0.13, 5.0, row_n, False, -1)[0]
+    match_cut = single(s, "nmos", 1, 0.13, 3.8, row_n, False, -1)[0]
+    cut = single(s, "nmos", 1, 0.13, WIDTH - 5.81, row_n, False, 1)[0]
+    match = single(s, "nmos", 2, 0.13, WIDTH - 4.61, row_n, False, 1)[0]
+    rail(s, match_cut.strips[0], s1[1], match_cut)
+    rail(s, cut.strips[1], s1[1], cut)
 
     # lay the well strip between the PMOS rows
     t1 = (19.95, 20.45)
     s.box("NWell", 2.8, 15.0, 21.2, 23.5)
     tap(s, "ntap", 3.3, t1[0], 20.7, t1[1])
     s.box("Metal1", 0.2, t1[0], 23.8, t1[1])
-    for device, x in ((ck_p, ck_p.strips[0]), (timeout[-1][1][0], timeout[-1][1][1]),
-                      (ptb[0], ptb[1]), (ptc[0], ptc[1])):
+    for device, x in ((ck_p, ck_p.strips[0]), (timeout[-1][1][0], timeout[-1][1][1])):
         rail(s, x, t1[0], device)
 
     # widen the inverter gate bar, start clkcb
@@ -253,53 +256,42 @@ def draw(layout, labels=False):
         s.via(spine, 15.6, "Metal1", "Metal3")
 
     # route tmo and tnor
-    tmo_y, tmob_y, tnor_y, tip_y = 16.2, 16.8, 17.4, 18.0
+    tmo_y, tnor_y = 16.2, 17.55
     (n_l, _, n_l_drain), (p_l, _, p_l_drain) = timeout[-1]
     (_, _, n_r_drain), (_, p_r_outer, p_r_inner) = timeout[1]
     mid_n = (row_n + n_l.top) / 2
-    mid_p = (p_l.bottom + p_l.top) / 2
     for x, y, track in ((n_l_drain, mid_n, tmo_y), (n_r_drain, mid_n, tmo_y),
-                        (p_l_drain, mid_p, tnor_y), (p_r_inner, mid_p, tnor_y),
-                        (p_r_outer, mid_p, tmo_y)):
+                        (p_r_outer, p_l.top - 0.4, tmo_y)):
         s.via(x, y, "Metal1", "Metal3")
         s.wire("Metal3", [(x, y), (x, track)], 0.2)
         s.via(x, track, "Metal2", "Metal3")
-    xtb = (ntb[0].gates[0] + ptb[0].gates[0]) / 2
-    x1, x2 = sorted((ntb[0].gates[0], ptb[0].gates[0]))
-    s.box("Metal1", x1 - 0.15, ntb[0].gate_y, x2 + 0.15, ptb[0].gate_y)
-    s.via(xtb, tmo_y, "Metal1", "Metal2")
-    s.wire("Metal2", [(xtb, tmo_y), (p_r_outer, tmo_y)], 0.3)
+    for metal in ("Metal2", "Metal3"):
+        s.box(metal, n_r_drain - 0.19, tmo_y - 0.19, p_r_outer + 0.19, tmo_y + 0.19)
+    for x in (p_l_drain, p_r_inner):
+        s.via(x, tnor_y, "Metal1", "Metal2")
     s.wire("Metal2", [(p_l_drain, tnor_y), (p_r_inner, tnor_y)], 0.3)
 
-    # route tmob
-    y_n = (ntb[0].bottom + ntb[0].top) / 2
-    y_p = (ptb[0].bottom + ptb[0].top) / 2
-    s.via(ntb[2], y_n, "Metal1", "Metal3")
-    s.via(ptb[2], y_p, "Metal1", "Metal3")
-    widen(s, ptb[2], y_p)
-    s.wire("Metal3", [(ntb[2], y_n), (ntb[2], tmob_y)], 0.2)
-    s.wire("Metal3", [(ptb[2], y_p), (ptb[2], tmob_y)], 0.2)
-    s.wire("Metal3", [(ptb[2], tmob_y), (ntb[2], tmob_y)], 0.38)
-    s.via(ntb[2], tmob_y, "Metal2", "Metal3")
-    xtc = (ntc[0].gates[0] + ptc[0].gates[0]) / 2
-    x1, x2 = sorted((ntc[0].gates[0], ptc[0].gates[0]))
-    s.box("Metal1", x1 - 0.15, ntc[0].gate_y, x2 + 0.15, ptc[0].gate_y)
-    s.via(xtc, tmob_y, "Metal1", "Metal2")
-    s.wire("Metal2", [(min(ntb[2], ptb[2]), tmob_y), (xtc, tmob_y)], 0.3)
+    # take tmo to the force gate
+    xf = force.gates[0]
+    s.via(xf, force.gate_y, "Metal1", "Metal2")
+    widen(s, xf, force.gate_y)
+    s.wire("Metal2", [(xf, force.gate_y), (xf, tmo_y), (p_r_outer, tmo_y)], 0.3)
 
-    # route tip
-    y_n = (ntc[0].bottom + ntc[0].top) / 2
-    y_p = (ptc[0].bottom + ptc[0].top) / 2
-    s.via(ntc[2], y_n, "Metal1", "Metal3")
-    widen(s, ntc[2], y_n)
-    s.via(ptc[2], y_p, "Metal1", "Metal3")
-    s.wire("Metal3", [(ntc[2], y_n), (ntc[2], tip_y)], 0.2)
-    s.wire("Metal3", [(ptc[2], y_p), (ptc[2], tip_y)], 0.2)
-    s.wire("Metal3", [(ptc[2], tip_y), (ntc[2], tip_y)], 0.38)
-    s.via(ntc[2], tip_y, "Metal2", "Metal3")
-    tip_x = 12.89
-    s.wire("Metal2", [(tip_x, tip_y), (ntc[2], tip_y)], 0.3)
-    s.via(tip_x, tip_y, "Metal2", "Metal3")
+    # cross the stack nodes, fo on Metal2 and mo on Metal5
+    fo_y, mo_y = 13.55, 12.8
+    # fo drops below the short cut device's gate pad
+    jog_x, cut_y = cut.strips[0] - 0.7, 13.0
+    s.via(force.strips[1], fo_y, "Metal1", "Metal2")
+    s.via(cut.strips[0], cut_y, "Metal1", "Metal2")
+    s.wire("Metal2", [(force.strips[1], fo_y), (jog_x, fo_y), (jog_x, cut_y), (cut.strips[0], cut_y)], 0.3)
+    for x in (match_cut.strips[1], match.strips[1]):
+        s.via(x, mo_y, "Metal1", "Metal5")
+    s.wire("Metal5", [(match_cut.strips[1], mo_y), (match.strips[1], mo_y)], 0.3)
+
+    # tie the match gate to vss beside it
+    xt = match.right + 0.3
+    s.box("Metal1", match.gates[0], match.gate_y - 0.13, xt + 0.08, match.gate_y + 0.13)
+    s.box("Metal1", xt - 0.08, s1[1] - 0.1, xt + 0.08, match.gate_y)
 
     # place the latch PMOS row
     row_lp = 21.06
@@ -336,15 +328,13 @@ def draw(layout, labels=False):
     row_ln = 26.8
     s2 = (29.45, 29.85)
     for side in (-1, 1):
-        tip = single(s, "nmos", 0.5, 0.5, mirror(1.18, 0.3, side), row_ln, True, side)
         hold = single(s, "nmos", 2, 0.13, mirror(0.81, 2.03, side), row_ln, True, side)
         reset = Mos(s, "nmos", 4, 0.13, 2, mirror(1.32, 3.39, side), row_ln, flip=True, drain=False)
         buf = single(s, "nmos", 1, 0.13, mirror(0.81, 5.26, side), row_ln, True, side)
         out = single(s, "nmos", 0.5, 0.13, mirror(0.81, 6.62, side), row_ln, True, side)
-        lat[side].update({"tip": tip, "hold": hold, "reset": reset, "buf_n": buf, "out_n": out})
+        lat[side].update({"hold": hold, "reset": reset, "buf_n": buf, "out_n": out})
         for device in (hold, buf, out):
             rail(s, device[1], s2[0], device[0])
-        rail(s, tip[2], s2[0], tip[0])
         for x in reset.sources:
             rail(s, x, s2[0], reset)
     tap(s, "ptap", 2.6, s2[0], 21.4, s2[1])
@@ -404,30 +394,16 @@ def draw(layout, labels=False):
     node_y = row_ln + 0.6
     for side, track in ((-1, lp_y), (1, ln_y)):
         d = lat[side]
-        reset, hold, tip = d["reset"], d["hold"], d["tip"]
-        xs = [reset.strips[1], hold[2], tip[1]]
-        for x in xs[:2]:
+        reset, hold = d["reset"], d["hold"]
+        xs = [reset.strips[1], hold[2]]
+        for x in xs:
             s.via(x, node_y, "Metal1", "Metal2")
-        s.via(tip[1], row_ln + 0.15, "Metal1", "Metal2")
-        widen(s, tip[1], row_ln + 0.15)
-        s.wire("Metal2", [(tip[1], row_ln + 0.15), (tip[1], node_y)], 0.38)
         s.wire("Metal2", [(min(xs), node_y), (max(xs), node_y)], 0.3)
         xv = d["cross_p"].drains[0]
         s.via(xv, d["cross_p"].drain_y, "Metal2", "Metal3")
         s.via(xv, track, "Metal2", "Metal3")
         s.via(xv, node_y, "Metal2", "Metal3")
         s.wire("Metal3", [(xv, d["cross_p"].drain_y), (xv, node_y)], 0.3)
-
-    # tie the load-match gate to its source
-    load = lat[-1]["tip"]
-    s.box("Metal1", load[0].gate_left, load[0].gate_y - 0.13, load[2] + 0.08, load[0].gate_y + 0.13)
-    s.box("Metal1", load[2] - 0.08, load[0].gate_y, load[2] + 0.08, row_ln + 0.1)
-
-    # land tip on its gate
-    tip_dev = lat[1]["tip"][0]
-    tip_gate = tip_dev.gate_left
-    s.wire("Metal3", [(tip_x, tip_y), (tip_x, 25.3), (tip_gate, 25.3), (tip_gate, tip_dev.gate_y)], 0.2)
-    s.via(tip_gate, tip_dev.gate_y, "Metal1", "Metal3")
 
     # route lpb, lnb and the outputs
     out_x = {}
@@ -453,6 +429,24 @@ def draw(layout, labels=False):
         s.wire("Metal2", [(out_n[2], yn), (xo, yn)], 0.3)
         s.via(xo, yn, "Metal2", "Metal3")
         out_x[side] = xo
+
+        # drop lpb onto the force drain and lnb onto the match drain, each
+        # with the cut-off gate of the other stack
+        drain, gate = (force, match_cut) if side < 0 else (match, cut)
+        xr = 4.8 if side < 0 else WIDTH - 4.8
+        xd = drain.strips[0]
+        y_top, y_low = 20.2, 14.3
+        s.wire("Metal3", [(xv, yp), (xv, y_top)], 0.3)
+        s.via(xv, y_top, "Metal2", "Metal3")
+        s.wire("Metal2", [(xv, y_top), (xr, y_top)], 0.3)
+        s.via(xr, y_top, "Metal2", "Metal3")
+        riser(s, xr, y_low, y_top, 0.3)
+        s.via(xr, y_low, "Metal2", "Metal3")
+        s.via(xd, y_low, "Metal1", "Metal2")
+        s.wire("Metal2", [(xd, y_low), (xr, y_low)], 0.3)
+        s.via(gate.gates[0], gate.gate_y, "Metal1", "Metal3")
+        widen(s, gate.gates[0], gate.gate_y)
+        s.wire("Metal3", [(gate.gates[0], gate.gate_y), (xr, gate.gate_y)], 0.3)
 
     # tap the spines onto the precharge drains and reset gates
     for side, spine in ((-1, DIP_X), (1, DIN_X)):
