@@ -76,8 +76,9 @@ save v(clk_s) v(hit) v(valid) v(coarse_seen) v(stair_mark)
 * there: xtrtol=7 halved the run time but changed the stream at fast_hot and stopped
 * the run at slow_hot with a time step too small.
 
-* reltol 1e-4 over FINE and the staircase, whose decisions lie near the balance. COARSE
-* and the idle RUN cycles before the staircase run at the default.
+* reltol 1e-4 over FINE, the idle RUN cycles and the staircase, whose decisions lie near
+* the balance. COARSE runs at the default. At the default over the idle RUN cycles the
+* run at slow_hot with 20 fF stopped there with a time step too small.
 
 * COARSE starts
 stop when v(coarse_seen) > 0.6
@@ -112,7 +113,6 @@ if not (v(valid)[last] gt 0.6)
   quit 1
 end
 delete all
-option reltol=1e-3
 
 * the staircase starts
 stop when v(stair_mark) > 0.6
@@ -124,7 +124,6 @@ if not (v(stair_mark)[last] gt 0.6)
   quit 1
 end
 delete all
-option reltol=1e-4
 
 resume
 

@@ -12,7 +12,7 @@ ELECTRON = 1.602176634e-19
 # 20 fF, 93 at slow_cold with 40 fF). The staircase waits for one failed FINE
 # check too, which adds about 60 cycles. With FINE at 40 cycles such retries
 # came at slow_hot with 40 fF and at fast_hot with 20 fF.
-# Idle cycles before either run at the default tolerance, so margin is cheap.
+# The idle cycles before either run at FINE's tolerance, so margin is not cheap.
 RUN_CYCLE = 122
 STAIR_CYCLE = 186
 STREAM_CYCLES = 100
@@ -163,10 +163,11 @@ STAIR_STARTS = ("v(stair_mark) > 0.6", "v(stair_mark)[last] gt 0.6", "the stairc
 # FINE's decisions and the staircase's lie near the balance. At the default
 # tolerance FINE settled the hold 1.4 mV off at typ, and decisions up to 1.6 mV
 # from the balance went the wrong way at 40 fF.
-THRESHOLD_LEGS = [(COARSE_STARTS, None), (FINE_STARTS, "1e-4"), (RUN_STARTS, "1e-3"), (STAIR_STARTS, "1e-4")]
+THRESHOLD_LEGS = [(COARSE_STARTS, None), (FINE_STARTS, "1e-4"), (RUN_STARTS, None), (STAIR_STARTS, None)]
 THRESHOLD_REASON = [
-    "* reltol 1e-4 over FINE and the staircase, whose decisions lie near the balance. COARSE",
-    "* and the idle RUN cycles before the staircase run at the default.",
+    "* reltol 1e-4 over FINE, the idle RUN cycles and the staircase, whose decisions lie near",
+    "* the balance. COARSE runs at the default. At the default over the idle RUN cycles the",
+    "* run at slow_hot with 20 fF stopped there with a time step too small.",
 ]
 STREAM_STARTS = ("v(stream_mark) > 0.6", "v(stream_mark)[last] gt 0.6", "the stream")
 STREAM_LEGS = [(COARSE_STARTS, None), (FINE_STARTS, "1e-4"), (RUN_STARTS, None), (STREAM_STARTS, None)]

@@ -87,16 +87,18 @@ XMlt latch clkcb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * time-out drives the output stage instead, where a strong device settles the
 * decision in two fast edges. lnb cuts the force off once ln has begun to
 * rise, so a decided or resolving outn is left alone.
-* With 1/0.25 um NOR PMOS and two buffer stages the force came 0.5 ns later
-* at slow_cold, after the falling edge on the balance.
-XPt1 tnor dip vdd vdd sg13_lv_pmos w=2u l=0.13u  $ with the 0.5 um NMOS, tmo passes half supply 0.16 ns earlier at slow_cold than with 1/0.25 um
-XPt2 tmo din tnor vdd sg13_lv_pmos w=2u l=0.13u
-XNt1 tmo dip vss vss sg13_lv_nmos w=0.5u l=0.13u
-XNt2 tmo din vss vss sg13_lv_nmos w=0.5u l=0.13u
+* With 1/0.25 um NOR PMOS and two buffer stages the tip came after the latch
+* had begun to move at slow_cold.
+XPt1 tnor dip vdd vdd sg13_lv_pmos w=1u l=0.13u  $ 2 um forced 0.1 ns earlier at slow_cold but drew 1.2 uW more at typ
+XPt2 tmo din tnor vdd sg13_lv_pmos w=1u l=0.13u
+XNt1 tmo dip vss vss sg13_lv_nmos w=0.3u l=0.13u  $ weak, so little crowbar while the Di nodes fall
+XNt2 tmo din vss vss sg13_lv_nmos w=0.3u l=0.13u
 XNfo lpb tmo fo vss sg13_lv_nmos w=2u l=0.13u  $ outweighs the 0.5 um buffer PMOS at any lp
-XNfg fo lnb vss vss sg13_lv_nmos w=1u l=0.13u  $ a light load on lnb, which sets the decision edge
-XNmo lnb vss mo vss sg13_lv_nmos w=2u l=0.13u  $ matches the loads on lpb and lnb
-XNmg mo lpb vss vss sg13_lv_nmos w=1u l=0.13u
+XNfg fo lnb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* load match on the other buffer output
+XNmd lnb vss vss vss sg13_lv_nmos w=2u l=0.13u
+XNmg vss lpb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * output buffers, skewed for the rising latch node
 * The first stage switches low and the second high, so the decision edge

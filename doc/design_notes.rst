@@ -1181,25 +1181,67 @@ move det minus ref by 0.05 to 0.08 mV.
 
 Once det's level followed vrst in the bench (see the next entry), the search
 came closer to the balance, and at slow_cold a test compare decided 1.70 ns
-after the clock pin. The NOR's output passed half the supply about 1.3 ns
-after the pin, but the two buffer stages behind it, whose devices have little
-overdrive at 1.08 V and -40 C, raised the tip device's gate only about 0.3 ns
-later, while the latch was already moving the other way. The reset then had
-about 0.2 ns, and det minus ref was about 10 mV off when it opened. Five
-runs with 1.2 um buffer devices, a 2/0.13 um NOR and a 1/0.13 or 1/0.5 um tip
-device, alone or together, left the slowest compare between 1.65 and
-1.85 ns, three of them with the undecided flag high at the falling edge. The time-out needs a detector
-that trips earlier at slow_cold and a tip strong enough to override a latch
-that has begun to move. That redesign is not made, and timeout_memory stays
-on the pending list. The threshold staircase shows the same limit: at
-slow_cold with 20 fF a compare left the undecided flag high, and valid was
-low for 7 of the 18 reads (signoff sim threshold at the five corners), so the
-threshold and threshold_valid rows stay open there too. In the CI run of
-6752d5d the stream at slow_cold stalled the same way in FINE, and valid never
-rose. With ibias left open at typ, valid was high at 207 edges (signoff sim
-ibias_open on 6752d5d), where it never rose before these changes: the
-sequencer left calibration although the pump could not move the hold. Its
-cause is not traced, and the row ibias_open_valid is on the pending list.
+after the clock pin with the tip on the latch. The cause is the latch itself.
+On the balance at 1.08 V and -40 C its nodes sit near 0.52 V, where both its
+NMOS and PMOS run about 2.5 uA below threshold (a dc run of a 2/4 um
+self-biased pair at ss: gm/Id about 26 per volt), and it regenerates with a
+time constant of about 0.2 ns. A tip on the latch adds no gain, so it only
+moves the balance, and the compares that the search finds near the new one
+are as slow. Sixteen variants were run on the timeout deck at slow_cold with
+40 fF, with the devices edited into the extracted netlist:
+
+1. 1.2 um buffer devices, a 2/0.13 um NOR and 1/0.13 or 1/0.5 um tip devices,
+   alone or together (five runs): slowest compare 1.65 to 1.85 ns, three with
+   the undecided flag high at the falling edge.
+2. A PMOS tip on lp gated by outn, 1 and 2 um, one with a 0.5 um NOR NMOS
+   (three runs): 1.75 to 1.88 ns.
+3. A 1 or 2 um tip on ln driven straight from the NOR (three runs): 1.62 to
+   1.91 ns, and the 2 um tip fought decided latches.
+4. Tips on ln gated by the inverse of outn, or by lnb with a faster NOR
+   (five runs): 1.49 to 1.69 ns.
+
+The time-out now drives the output stage. A 2 um device gated by the NOR's
+output pulls lpb low, so outp rises in two fast edges whatever the latch
+does, and a 1 um device gated by lnb cuts it off once ln has begun to rise.
+The NOR's NMOS are 0.3 um, so its output leaves ground while the Di nodes are
+still falling. The NOR's PMOS set the time of the force against the power:
+
+============================  ==================  ============  ==============  ===========
+NOR PMOS and NMOS             Slowest compare,    Flag margin   Memory, 40 fF   Power, typ
+                              slow_cold
+============================  ==================  ============  ==============  ===========
+2/0.13 and 0.5/0.13 um        1.28 to 1.34 ns     0.42 ns       0.31 mV         300.1 uW
+2/0.13 and 0.3/0.13 um        1.28 to 1.33 ns     0.44 ns       0.38 mV         299.8 uW
+1/0.13 and 0.5/0.13 um        1.39 to 1.45 ns     0.31 ns       1.91 mV         298.8 uW
+1/0.13 and 0.3/0.13 um        1.39 to 1.44 ns     0.31 ns       2.0 mV          298.6 uW
+============================  ==================  ============  ==============  ===========
+
+The figures are from signoff sim timeout at slow_cold with 20, 30 and 40 fF
+and signoff sim stream at typ, each on the redrawn and extracted core; the
+first line's power is from the CI run of 462b7c4. The last line went in,
+because the active power row leaves no room. Its slowest compare at slow_hot
+decides 1.20 to 1.22 ns after the clock pin, with the flag low 0.53 ns before
+the falling edge. The loads on lpb and lnb cost about 10 to 15 ps of delay at
+1 mV (signoff sim delay at the slow corners).
+
+Where the latch resolves toward outn after the force, both outputs rise.
+The output latch takes the later one, so the decision is still one of the
+two answers to a compare on the balance, but the latch's late swing meets the
+closing reset, and det minus ref after it differs from a decided compare by
+2.0 mV at slow_cold and 0.18 mV at slow_hot, against the 0.05 mV of
+timeout_memory. The force with a tip on ln as well gave 0.96 mV. timeout_memory
+stays on the pending list.
+
+A dynamic NOR, reset by the latch clock, would draw no crowbar current and
+let the wider PMOS back in. It was not tried.
+
+With the force, the stream at slow_cold read 100 of 100, every staircase kept
+valid high, and with ibias open valid no longer rose (CI run of 462b7c4,
+whose NOR had 2 um PMOS). Why valid rose with ibias open in the tip circuit
+was not traced. The staircase at slow_hot with 20 fF stopped in that run with
+a time step too small in the idle RUN cycles at the default tolerance. Those
+cycles now run at reltol 1e-4, as in the stream deck, and the staircase there
+read 487.5 e (signoff sim threshold on the circuit of 462b7c4).
 
 Delay bench read vrst's ripple as input
 ---------------------------------------

@@ -425,5 +425,6 @@ the specification and the changed plan. Figures in the last column come from
      - At slow_cold a compare on the balance decided after the falling edge,
        and slow decisions left det off after reset.
      - blocks threshold
-     - Faster time-out and stop; 4 um reset switches and tail preset.
-     - timeout and threshold benches; open at slow_cold
+     - The time-out forces the output stage, since the latch resolves in 0.2 ns
+       steps there; faster stop, 4 um reset switches and tail preset.
+     - timeout, stream and threshold benches; reset memory open at slow_cold

@@ -216,20 +216,21 @@ def draw(layout, labels=False):
     rail(s, ck_n.strips[0], s1[1], ck_n)
     timeout = {}
     for side in (-1, 1):
-        n_in = single(s, "nmos", 0.5, 0.13, mirror(0.81, 4.89, side), row_n, False, side)
-        p_in = single(s, "pmos", 2, 0.13, mirror(0.81, 4.89, side), row_p - 2, True, side)
+        n_in = single(s, "nmos", 0.3, 0.13, mirror(0.81, 4.89, side), row_n, False, side)
+        p_in = single(s, "pmos", 1, 0.13, mirror(0.81, 4.89, side), row_p - 1, True, side)
         timeout[side] = (n_in, p_in)
         rail(s, n_in[1], s1[1], n_in[0])
 
     # place the output force and its load match beside the NOR
     # The force (gate tmo) and its cut-off (gate lnb) sit on opposite sides,
-    # so lpb and lnb stay local and only the stack nodes cross.
+    # so lpb and lnb stay local and only the stack node crosses.
     force = single(s, "nmos", 2, 0.13, 5.0, row_n, False, -1)[0]
     match_cut = single(s, "nmos", 1, 0.13, 3.8, row_n, False, -1)[0]
     cut = single(s, "nmos", 1, 0.13, WIDTH - 5.81, row_n, False, 1)[0]
     match = single(s, "nmos", 2, 0.13, WIDTH - 4.61, row_n, False, 1)[0]
-    rail(s, match_cut.strips[0], s1[1], match_cut)
-    rail(s, cut.strips[1], s1[1], cut)
+    for device, x in ((match_cut, match_cut.strips[0]), (match_cut, match_cut.strips[1]),
+                      (cut, cut.strips[1]), (match, match.strips[1])):
+        rail(s, x, s1[1], device)
 
     # lay the well strip between the PMOS rows
     t1 = (19.95, 20.45)
@@ -256,13 +257,14 @@ def draw(layout, labels=False):
         s.via(spine, 15.6, "Metal1", "Metal3")
 
     # route tmo and tnor
-    tmo_y, tnor_y = 16.2, 17.55
+    tmo_y, tnor_y = 16.2, 18.45
     (n_l, _, n_l_drain), (p_l, _, p_l_drain) = timeout[-1]
     (_, _, n_r_drain), (_, p_r_outer, p_r_inner) = timeout[1]
     mid_n = (row_n + n_l.top) / 2
     for x, y, track in ((n_l_drain, mid_n, tmo_y), (n_r_drain, mid_n, tmo_y),
-                        (p_r_outer, p_l.top - 0.4, tmo_y)):
+                        (p_r_outer, p_l.top - 0.21, tmo_y)):
         s.via(x, y, "Metal1", "Metal3")
+        widen(s, x, y)
         s.wire("Metal3", [(x, y), (x, track)], 0.2)
         s.via(x, track, "Metal2", "Metal3")
     for metal in ("Metal2", "Metal3"):
@@ -277,16 +279,13 @@ def draw(layout, labels=False):
     widen(s, xf, force.gate_y)
     s.wire("Metal2", [(xf, force.gate_y), (xf, tmo_y), (p_r_outer, tmo_y)], 0.3)
 
-    # cross the stack nodes, fo on Metal2 and mo on Metal5
-    fo_y, mo_y = 13.55, 12.8
+    # cross the stack node
+    fo_y = 13.55
     # fo drops below the short cut device's gate pad
     jog_x, cut_y = cut.strips[0] - 0.7, 13.0
     s.via(force.strips[1], fo_y, "Metal1", "Metal2")
     s.via(cut.strips[0], cut_y, "Metal1", "Metal2")
     s.wire("Metal2", [(force.strips[1], fo_y), (jog_x, fo_y), (jog_x, cut_y), (cut.strips[0], cut_y)], 0.3)
-    for x in (match_cut.strips[1], match.strips[1]):
-        s.via(x, mo_y, "Metal1", "Metal5")
-    s.wire("Metal5", [(match_cut.strips[1], mo_y), (match.strips[1], mo_y)], 0.3)
 
     # tie the match gate to vss beside it
     xt = match.right + 0.3

@@ -300,8 +300,8 @@ def tolerance_steps(lines):
 
 def test_threshold_is_precise_from_fine_on():
     assert tolerance_steps(write_decks.threshold_deck()) == [
-        ["v(coarse_seen) > 0.6", None], ["v(coarse_seen) < 0.6", "1e-4"], ["v(valid) > 0.6", "1e-3"],
-        ["v(stair_mark) > 0.6", "1e-4"]]
+        ["v(coarse_seen) > 0.6", None], ["v(coarse_seen) < 0.6", "1e-4"], ["v(valid) > 0.6", None],
+        ["v(stair_mark) > 0.6", None]]
 
 
 def test_stream_is_precise_from_fine_on():

@@ -227,8 +227,8 @@ Each 4 ns cycle has three phases. The comparator integrates from the rising
 clock edge and the output latch takes its decision. The decision stops the
 comparator clock and closes the reset switches on det and ref, so the Di
 nodes precharge and the tails return to vrst while det and ref are held.
-A comparator that has not decided once both Di nodes are low tips its own
-latch, so a compare on the balance decides within the high phase (timeout
+Once both Di nodes are low, the comparator forces outp unless ln has begun to
+rise, so a compare on the balance decides within the high phase (timeout
 bench). The switches open shortly after
 the falling clock edge, driven by one stage from the clock pin. The threshold
 step follows through a kit delay cell, and the comparator compares at the next
