@@ -69,7 +69,7 @@ crossings: $(addprefix crossing-,$(CROSSINGS))
 crossing-%: rtl layout
 	@mkdir -p $(BUILD)/crossings
 	@status=0; \
-	for bench in delay comparator_noise threshold; do \
+	for bench in delay comparator_noise threshold timeout; do \
 	  at=$$( [ $$bench = threshold ] && echo "--at cdet=4e-14" ); \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $* $$at -D crossing=$* \
 	    > $(BUILD)/crossings/$$bench.$*.log 2>&1 || status=1; \

@@ -97,7 +97,9 @@ alter Vsar dc = 0
 * At each edge the sequencer samples hit, which still holds the decision of the
 * compare before. COARSE ends when four samples alternate, or in HALT after 256
 * cycles. FINE lasts 48 cycles, and ARM follows only if FINE's last 16 samples hold
-* at most 12 of one sign, else COARSE runs again, at most three times.
+* at most 12 of one sign, else COARSE runs again, at most three times. ARM waits
+* for the first sample from the 48th on that reads no hit, up to the 55th, and a
+* hit there counts as a failed check.
 let mode = 1
 let count = 0
 let seen = 0
@@ -150,11 +152,27 @@ while mode lt 3
     if count ge 32
       let ones = ones + sample
     end
+    let failed = 0
+    let done = 0
     if count = 47
-      if (ones le 12) and (ones ge 4)
-        alter Vpump dc = 0
-        let mode = 3
+      if (ones gt 12) or (ones lt 4)
+        let failed = 1
+      end
+    end
+    if (count ge 47) and (failed = 0)
+      if sample = 0
+        let done = 1
       else
+        if count = 54
+          let failed = 1
+        end
+      end
+    end
+    if done = 1
+      alter Vpump dc = 0
+      let mode = 3
+    else
+      if failed = 1
         if retry = 3
           echo HALT: FINE unbalanced after three retries
           quit 1
@@ -164,9 +182,9 @@ while mode lt 3
         let retry = retry + 1
         let count = 0
         let seen = 0
+      else
+        let count = count + 1
       end
-    else
-      let count = count + 1
     end
   end
   let n = n + 1

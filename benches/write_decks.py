@@ -83,7 +83,8 @@ def pulse(name, cycle, electrons, share):
     return f"I{name} det 0 PULSE(0 {amps:.6g} {{{start}}} 100p 100p 900p 1)"
 
 
-def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, legs=(), reason=(), ibias="ibias"):
+def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, legs=(), reason=(), ibias="ibias", enable=None):
+    rise = f"0 0 {{{RESET_NS}n+{ENABLE_CYCLES}*tclk+0.5n}} 0 {{{RESET_NS}n+{ENABLE_CYCLES}*tclk+0.55n}} {{vdd}}"
     lines = [
         title,
         f"* Written by benches/write_decks.py ({origin}); edit the writer, not this file.",
@@ -101,7 +102,7 @@ def pixel_bench(title, origin, sources, stop_cycle, saved=SAVED, legs=(), reason
         f"* cold start: rst_n low for {RESET_NS} ns, en {ENABLE_CYCLES} cycles later",
         f"Vrstn rst_n_s 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS}.05n {{vdd}})",
         "Xbrstn rst_n rst_n_s vddb 0 sg13g2_buf_1",
-        f"Ven en_s 0 PWL(0 0 {{{RESET_NS}n+{ENABLE_CYCLES}*tclk+0.5n}} 0 {{{RESET_NS}n+{ENABLE_CYCLES}*tclk+0.55n}} {{vdd}})",
+        f"Ven en_s 0 PWL({enable or rise})",
         "Xben en en_s vddb 0 sg13g2_buf_1",
         "",
         "* trim code 8, static pins tied to the supply rails through 1 kohm",
@@ -514,8 +515,115 @@ def ibias_open_deck():
     return lines
 
 
+# Threshold over several wakes: en falls after each staircase and rises again, so
+# COARSE starts from the last hold and FINE ends at another point of its dither.
+# Levels after an empty cycle only, 10 e apart, at one corner and C_D. The 5 e
+# steps of the first version of this deck cost twice the cycles for each wake,
+# and four wakes with 10 e steps ran past 40 minutes at fast_cold.
+WAKES = 3
+WAKE_LOW, WAKE_HIGH, WAKE_STEP = 450, 650, 10
+# en stays low for a different number of cycles before each later wake, so the
+# wakes do not repeat one another's timing. A later wake needs at least 70
+# cycles from en to valid (two synchroniser edges, one to leave OFF, 8 BIAS, a
+# few COARSE, 48 to 55 FINE and ARM), and each later staircase starts 100
+# cycles after en.
+WAKE_OFF_CYCLES = [4, 9]
+WAKE_SETTLE = 100
+
+
+def wakes_schedule():
+    """Staircase start of each wake, and the cycles at which en falls and rises again."""
+    levels = list(range(WAKE_LOW, WAKE_HIGH + 1, WAKE_STEP))
+    starts, toggles, start = [], [], STAIR_CYCLE
+    for wake in range(WAKES):
+        starts.append(start)
+        end = start + 2 * len(levels) + 2
+        if wake < WAKES - 1:
+            off = WAKE_OFF_CYCLES[wake]
+            toggles.append((end, end + off))
+            start = end + off + WAKE_SETTLE
+    return levels, starts, toggles, starts[-1] + 2 * len(levels) + 2
+
+
+def threshold_wakes_deck():
+    levels, starts, toggles, stop = wakes_schedule()
+    enable = [f"0 0 {{{RESET_NS}n+{ENABLE_CYCLES}*tclk+0.5n}} 0 {{{RESET_NS}n+{ENABLE_CYCLES}*tclk+0.55n}} {{vdd}}"]
+    # en falls after each staircase and rises again
+    for low, high in toggles:
+        enable.append(f"{{{low}*tclk+0.5n}} {{vdd}} {{{low}*tclk+0.55n}} 0 "
+                      f"{{{high}*tclk+0.5n}} 0 {{{high}*tclk+0.55n}} {{vdd}}")
+    sources = [
+        *STEP_STOPS,
+    ]
+    for wake, start in enumerate(starts):
+        sources.append(f"* wake {wake + 1}: staircase from cycle {start}, empty then level")
+        for k, electrons in enumerate(levels):
+            sources.append(pulse(f"w{wake}l{k}", start + 2 * k + 1, electrons, 0.5))
+    lines = pixel_bench("kutter-spark threshold over several wakes", "threshold over wakes", sources, stop,
+                        legs=WAKES_LEGS, reason=WAKES_REASON, enable=" ".join(enable))
+    lines += [
+        *reached(stop),
+        *sampled(),
+        f"* levels {WAKE_LOW} to {WAKE_HIGH} e, {WAKE_STEP} e apart, after an empty cycle, for each wake",
+        "compose starts values " + " ".join(map(str, starts)),
+        f"let threshold_max = 0",
+        f"let threshold_min = 1e4",
+        "let invalid = 0",
+        "let figures = 0",
+        "let w = 0",
+        f"while w lt {WAKES}",
+        "  let zeros = 0",
+        "  let first = 0",
+        "  let last_seen = 0",
+        "  let k = 0",
+        f"  while k lt {len(levels)}",
+        *["  " + line for line in sample_at("starts[w]+2*k+1")],
+        "    let invalid = invalid + (good = 0)",
+        "    let zeros = zeros + (seen = 0)",
+        "    if k = 0",
+        "      let first = seen",
+        "    end",
+        "    let last_seen = seen",
+        "    let k = k + 1",
+        "  end",
+        "  if first = 0 and last_seen = 1",
+        f"    let electrons = {WAKE_LOW - WAKE_STEP / 2} + {WAKE_STEP}*zeros",
+        "    let figures = figures + 1",
+        "    if electrons gt threshold_max",
+        "      let threshold_max = electrons",
+        "    end",
+        "    if electrons lt threshold_min",
+        "      let threshold_min = electrons",
+        "    end",
+        "    let wake = w + 1",
+        "    echo \"wake $&wake reads $&electrons e\"",
+        "  else",
+        "    let wake = w + 1",
+        "    echo \"wake $&wake gives no threshold: first level reads $&first, last level $&last_seen\"",
+        "  end",
+        "  let w = w + 1",
+        "end",
+        "",
+        "* every wake must give a figure with valid high at every read",
+        f"if invalid = 0 and figures = {WAKES}",
+        "  print threshold_max threshold_min",
+        "end",
+        "print invalid figures",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+WAKES_LEGS = [(COARSE_STARTS, None), (FINE_STARTS, "1e-4")]
+WAKES_REASON = [
+    "* reltol 1e-4 from the first FINE to the end, over the later wakes too, whose",
+    "* FINE decisions and staircase reads lie near the balance.",
+]
+
+
 DECKS = {"stream": lambda: stream_deck(0), "threshold": threshold_deck, "tail_short": tail_short_deck,
-         "ibias_open": ibias_open_deck}
+         "ibias_open": ibias_open_deck, "threshold_wakes": threshold_wakes_deck}
 
 
 def main():

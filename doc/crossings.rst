@@ -48,3 +48,49 @@ crossings. At slow_cold_high the calibration needed more than one FINE run,
 and valid came 31 cycles after the staircase had started, so the bench gave
 no figure. The cause of the failed checks at that crossing has not been
 traced, and the case stays on the pending list.
+
+Compare on the balance at the crossings
+---------------------------------------
+
+The timeout bench was added to ``make crossings`` with the comparator whose
+time-out forces the output stage. The runs below are ``signoff sim
+benches/crossings.toml timeout`` at each crossing on the drawn and extracted
+core of 1ef76af, once each and outside CI, at 20, 30 and 40 fF. The crossing
+configuration judges the decision, the undecided flag and the margin before
+the falling edge with the pixel's limits. It holds no reset memory row, so
+the memory figures below are reported, not judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Slowest decision from the clk pin
+     - Compares with the flag high at the falling edge
+     - Least flag margin before the falling edge
+     - Reset memory at 20, 30 and 40 fF
+   * - slow_cold_high
+     - 0.909 to 0.979 ns
+     - 0
+     - 0.879 ns
+     - 0.035, 0.026 and 0.050 mV
+   * - fast_hot_low
+     - 0.669 to 0.672 ns
+     - 0
+     - 1.150 ns
+     - 0.285, 0.245 and 0.198 mV
+   * - fast_wcs
+     - 0.716 to 0.725 ns
+     - 0
+     - 1.134 ns
+     - 0.225, 0.118 and 0.061 mV
+   * - slow_bcs
+     - 0.961 to 0.969 ns
+     - 0
+     - 0.841 ns
+     - 0.128, 0.042 and 0.005 mV
+
+A compare on the balance decides with at least 0.84 ns to spare at every
+crossing. The reset memory after such a compare stays above the 0.05 mV of
+the pixel's timeout_memory row at 40 fF at fast_hot_low and fast_wcs, as it
+does at slow_cold and slow_hot among the sign-off corners; that row is on the
+pending list.

@@ -1243,6 +1243,12 @@ a time step too small in the idle RUN cycles at the default tolerance. Those
 cycles now run at reltol 1e-4, as in the stream deck, and the staircase there
 read 487.5 e (signoff sim threshold on the circuit of 462b7c4).
 
+In the CI run of 1ef76af (the final NOR) the threshold row held at all ten
+runs, slow_cold with 40 fF among them, and every staircase kept valid high.
+The timeout bench at the four crossings of ``make crossings`` decided every
+compare on the balance with the flag low at least 0.84 ns before the falling
+edge (the Crossings document gives the runs).
+
 Delay bench read vrst's ripple as input
 ---------------------------------------
 
@@ -1268,16 +1274,25 @@ the latch.
 Row                           Schematic                    Extracted core
 ============================  ===========================  ==============================
 Hit stream, every corner      100 of 100                   100 of 100
-Threshold                     437.5 to 587.5 e             437.5 to 587.5 e at eight runs,
+Threshold                     437.5 to 587.5 e             fails at slow_cold with 40 fF,
+                                                           where other runs of this
+                                                           circuit stalled and this
+                                                           run's staircase met no
+                                                           compare on the balance, and
                                                            above 600 e at slow_cold and
-                                                           slow_hot with 20 fF
+                                                           slow_hot with 20 fF; 437.5 to
+                                                           587.5 e over the eight runs
+                                                           with a figure, the slow_cold
+                                                           40 fF one among them (per-run
+                                                           figures not kept)
 Delay at 1 mV                 0.508 to 1.048 ns            0.556 to 1.127 ns, no figure at
                                                            slow_cold
 Residual offset               0.044 mV sigma               0.093 mV sigma
 Wake offset                   0.047 mV sigma               0.127 mV sigma
 Comparator noise              326 to 465 uV                338 to 503 uV
 Total noise                   151.1 to 156.9 e             166.3 to 170.0 e
-Active power                  271.1 uW                     290.0 uW
+Active power                  271.1 uW                     290.0 uW, without the
+                                                           sequencer's flip-flops
 Longest RUN time              46.2 us                      34.7 us
 vcal from the span's middle   5.1 mV                       18.8 mV
 ibias open, cal_timeout       5 of 5 edges                 0 of 5 edges
@@ -1301,3 +1316,39 @@ residual that the threshold carries:
 The next attempt is to park the fine sources at a follower of vhold instead
 of vcal, so that the parked drains share no charge with the hold and the fine
 step can return to about 0.09 mV.
+
+Threshold moved with the end of FINE's dither
+---------------------------------------------
+
+At fast_cold with 40 fF the threshold read just above 600 e in some runs and
+about 560 e in others. The threshold step alone gives about 550 e there, and
+FINE ends at whatever point of its dither its 48th decision leaves. The fine
+pump steps the hold by 0.19 to 0.28 mV each way (offset deck at typ, two
+samples), and over the wakes below the threshold spread over 467.5 to
+617.5 e, more than the room between the step and 600 e.
+
+The threshold_wakes deck shows it: one run takes en low and high again after
+each staircase, so each wake's FINE ends at another point, and reads the
+threshold after empty cycles at each wake. On the circuit of 1ef76af at
+fast_cold with 40 fF, a first version of the deck (levels 520 to 650 e in
+5 e steps, three wakes) read 577.5 and 617.5 e and no figure at the third
+wake, whose threshold lay below 520 e. With levels from 450 e it read 572.5,
+467.5 and 572.5 e.
+
+Fix: FINE now ends on the first decision from its 48th on that reads no hit,
+waiting up to eight decisions, and a longer run of hits counts as a failed
+check. After a no-hit decision the pump has stepped toward the hit side, so
+the hold ends in the same half of its dither at every wake, and the end point
+spans half the step. The half was chosen at typ, where the threshold deck
+read 512.5 and 487.5 e at 20 and 40 fF with the no-hit end and 512.5 and
+537.5 e with the hit end (signoff sim threshold at typ). The trim code stays
+at 8. The offset deck's control block follows the same rule. The sequencer
+bench checks the rule at every calibration, with hits at FINE's end and hits
+through the whole wait, and ``tests/faults/fine_end_any_sign.patch``, which
+ends FINE whatever its last decision read, fails it.
+
+On the changed sequencer the deck with levels from 450 e read 497.5, 527.5
+and 477.5 e at three wakes, and the threshold deck read 487.5 to 512.5 e at
+fast_cold and slow_hot (signoff sim threshold_wakes and threshold at
+fast_cold, signoff sim threshold at slow_hot).
+

@@ -427,4 +427,10 @@ the specification and the changed plan. Figures in the last column come from
      - blocks threshold
      - The time-out forces the output stage, since the latch resolves in 0.2 ns
        steps there; faster stop, 4 um reset switches and tail preset.
-     - timeout, stream and threshold benches; reset memory open at slow_cold
+     - timeout, stream and threshold benches; reset memory open at slow_cold and slow_hot
+   * - DR32
+     - FINE ended anywhere in its dither, so the threshold at fast_cold with
+       40 fF moved by over 100 e between wakes.
+     - erodes threshold
+     - FINE ends on a decision that read no hit, so the hold ends in one half.
+     - threshold_wakes at fast_cold, sequencer bench, planted fault; met

@@ -5,6 +5,7 @@
 module tb_wake_sequencer;
 
     localparam int TCLK = 4000;   // ps
+    localparam int FINE_CYCLES = 48, END_WAIT = 8;   // as in the sequencer
     localparam int M_OFF = 0, M_BIAS = 1, M_COARSE = 2, M_FINE = 3,
                    M_ARM = 4, M_RUN = 5, M_HALT = 6, M_BAD = 7;
 
@@ -70,6 +71,7 @@ module tb_wake_sequencer;
     logic base = 1'b0, hit_idle = 1'b0;
     bit   idle_toggle = 1'b0;
     int   k_coarse = 0, k_mode = 0, last_mode = M_OFF;
+    logic last_fine = 1'bx;        // the last decision made in FINE
 
     always @(posedge clk) begin
         int m, n;
@@ -86,6 +88,7 @@ module tb_wake_sequencer;
                     upset_mode[i] = -1;
                 end
             hit <= decision;
+            if (m == M_FINE) last_fine = decision;
             if (m == M_COARSE) hold_uv += decision ? coarse_up : -coarse_down;
             if (m == M_FINE)   hold_uv += decision ? fine_up : -fine_down;
         end else if (m == M_COARSE) begin
@@ -96,6 +99,7 @@ module tb_wake_sequencer;
         end else if (m == M_FINE) begin
             k_coarse = 0;
             hit <= ~hit;
+            last_fine = ~hit;
         end else begin
             k_coarse = 0;
             hit <= idle_toggle ? ~hit : hit_idle;
@@ -195,6 +199,25 @@ module tb_wake_sequencer;
                  mname(mode), $time);
     endtask
 
+    // FINE now (its first cycle), balanced: it lasts FINE_CYCLES cycles and then
+    // waits, up to END_WAIT decisions in all, for one that read no hit. ARM
+    // must follow such a decision.
+    int fine_len;
+    task automatic expect_fine_end(input string what);
+        fine_len = 0;
+        check(mode == M_FINE, $sformatf("%s: expected FINE, is %s", what, mname(mode)));
+        while (mode == M_FINE && fine_len < FINE_CYCLES + END_WAIT + 10) begin
+            @(sampled);
+            fine_len++;
+        end
+        check(fine_len >= FINE_CYCLES && fine_len < FINE_CYCLES + END_WAIT,
+              $sformatf("%s: FINE lasted %0d cycles, expected %0d to %0d", what, fine_len,
+                        FINE_CYCLES, FINE_CYCLES + END_WAIT - 1));
+        check(mode == M_ARM, $sformatf("%s: after FINE came %s, expected ARM", what, mname(mode)));
+        check(last_fine === 1'b0, $sformatf("%s: FINE ended after a decision of %b", what, last_fine));
+        $display("  %-28s FINE   %4d cycles -> %s at %0t ps", what, fine_len, mname(mode), $time);
+    endtask
+
     // Stay in m for n cycles.
     task automatic expect_stay(input int m, input int n, input string what);
         int bad = 0;
@@ -277,7 +300,7 @@ module tb_wake_sequencer;
         start_from_off(what);
         expect_len(M_BIAS, 8, M_COARSE, what);
         expect_len(M_COARSE, coarse_len, M_FINE, what);
-        expect_len(M_FINE, 48, M_ARM, what);
+        expect_fine_end(what);
         expect_len(M_ARM, 1, M_RUN, what);
         check(out_bits[5] === 1'b1, {what, ": valid not 1 in RUN"});
     endtask
@@ -316,11 +339,17 @@ module tb_wake_sequencer;
         fine_runs = 0;
         while (mode == M_FINE && fine_runs < 5) begin
             n = 0;
-            while (mode == M_FINE && n < 60) begin
+            while (mode == M_FINE && n < FINE_CYCLES + END_WAIT + 10) begin
                 @(sampled);
                 n++;
             end
-            check(n == 48, $sformatf("%s: FINE lasted %0d cycles, expected 48", what, n));
+            fine_len = n;
+            check(n >= FINE_CYCLES && n < FINE_CYCLES + END_WAIT,
+                  $sformatf("%s: FINE lasted %0d cycles, expected %0d to %0d", what, n,
+                            FINE_CYCLES, FINE_CYCLES + END_WAIT - 1));
+            if (mode == M_ARM)
+                check(last_fine === 1'b0,
+                      $sformatf("%s: FINE ended after a decision of %b", what, last_fine));
             $display("  %-28s FINE   %4d cycles, %6d uV off -> %s at %0t ps", what, n,
                      hold_uv, mname(mode), $time);
             fine_runs++;
@@ -329,6 +358,12 @@ module tb_wake_sequencer;
         check(mode == M_ARM, $sformatf("%s: %s after FINE, expected ARM", what, mname(mode)));
         check(hold_uv <= 2 * fine_down && hold_uv >= -2 * fine_up,
               $sformatf("%s: ARM %0d uV from the balance", what, hold_uv));
+        // Without upsets the last no-hit decision leaves the hold in the
+        // no-hit half of its dither, one down step below where it read.
+        if (upset_at.size() == 0)
+            check(hold_uv < fine_up - fine_down && hold_uv >= -fine_down,
+                  $sformatf("%s: ARM %0d uV from the balance, outside the no-hit half of the dither",
+                            what, hold_uv));
         expect_len(M_ARM, 1, M_RUN, what);
         check(out_bits[5] === 1'b1, {what, ": valid not 1 in RUN"});
     endtask
@@ -402,6 +437,28 @@ module tb_wake_sequencer;
         for (int k = 34; k <= 48; k++) upset(M_FINE, k, 1'b1);
         calibrate(-8_000, "hits through FINE");
         check(fine_runs == 2, $sformatf("hits through FINE: %0d FINE runs, expected 2", fine_runs));
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        clear_upsets();
+
+        // 8b. Hits at FINE's end, after the check window: ARM waits for the
+        //     first decision that reads no hit.
+        for (int k = FINE_CYCLES + 1; k <= FINE_CYCLES + 3; k++) upset(M_FINE, k, 1'b1);
+        upset(M_FINE, FINE_CYCLES, 1'b1);
+        calibrate(-8_000, "hits at FINE's end");
+        check(fine_runs == 1, $sformatf("hits at FINE's end: %0d FINE runs, expected 1", fine_runs));
+        check(fine_len >= FINE_CYCLES + 4,
+              $sformatf("hits at FINE's end: FINE lasted %0d cycles, expected at least %0d",
+                        fine_len, FINE_CYCLES + 4));
+        en_set(1'b0);
+        wait_mode(M_OFF, 4, "en low");
+        clear_upsets();
+
+        // 8c. Hits through the whole wait: a failed check, COARSE again, then RUN.
+        for (int k = FINE_CYCLES; k < FINE_CYCLES + END_WAIT; k++) upset(M_FINE, k, 1'b1);
+        calibrate(-8_000, "hits through FINE's end");
+        check(fine_runs == 2, $sformatf("hits through FINE's end: %0d FINE runs, expected 2",
+                                        fine_runs));
         en_set(1'b0);
         wait_mode(M_OFF, 4, "en low");
         clear_upsets();

@@ -8,6 +8,7 @@ module wake_sequencer_core #(
     parameter int FINE_CYCLES   = 48,
     parameter int CHECK_CYCLES  = 16,
     parameter int CHECK_MAX     = 12,
+    parameter int END_WAIT      = 8,
     parameter int RETRIES       = 3
 ) (
     input  logic clk,
@@ -46,6 +47,7 @@ module wake_sequencer_core #(
     logic [1:0] retry, retry_nx;      // FINE checks failed since en rose
     logic [4:0] ones_in;
     logic       in_window, balanced;
+    logic       fine_failed;          // FINE's check failed at this edge
     logic       en_meta, en_s;        // en synchroniser
     logic       pre_meta;             // preset release chain
     logic       missed;               // undecided at the last falling edge
@@ -117,6 +119,7 @@ module wake_sequencer_core #(
         seen_nx    = seen;
         ones_nx    = ones;
         retry_nx   = retry;
+        fine_failed = 1'b0;
 
         if (!en_s) begin
             state_nx = S_OFF;
@@ -146,10 +149,22 @@ module wake_sequencer_core #(
                         state_nx = S_HALT;
                 end
                 S_FINE: begin
+                    // End on a decision that read no hit
+                    // The pump has stepped after every decision, so the hold
+                    // ends in one half of its dither, the same half at every
+                    // wake: the one that a no-hit decision steps it into. A
+                    // balanced window waits up to END_WAIT decisions for one;
+                    // a longer run of hits counts as a failed check.
                     ones_nx = ones_in;
-                    if (cnt == 8'(FINE_CYCLES - 1)) begin
-                        if (balanced)                 state_nx = S_ARM;
-                        else if (retry == 2'(RETRIES)) state_nx = S_HALT;
+                    fine_failed = 1'b0;
+                    if (cnt == 8'(FINE_CYCLES - 1) && !balanced)
+                        fine_failed = 1'b1;
+                    else if (cnt >= 8'(FINE_CYCLES - 1)) begin
+                        if (!hit)                                        state_nx = S_ARM;
+                        else if (cnt == 8'(FINE_CYCLES + END_WAIT - 2)) fine_failed = 1'b1;
+                    end
+                    if (fine_failed) begin
+                        if (retry == 2'(RETRIES)) state_nx = S_HALT;
                         else begin
                             state_nx = S_COARSE;
                             retry_nx = retry + 2'd1;

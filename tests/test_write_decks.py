@@ -77,6 +77,20 @@ def test_threshold_deck_interleaves_prior_windows():
     assert sum(line.startswith("Ilevel") for line in lines) == 2 * len(levels)
 
 
+def test_wakes_keep_en_high_over_every_staircase():
+    levels, starts, toggles, stop = write_decks.wakes_schedule()
+    assert len(starts) == write_decks.WAKES and len(toggles) == write_decks.WAKES - 1
+    for start, (low, high) in zip(starts[1:], toggles):
+        # en falls after the previous staircase and rises WAKE_SETTLE cycles before this one
+        assert start - high == write_decks.WAKE_SETTLE
+    for start, (low, _) in zip(starts, toggles):
+        # the last read of a staircase is two edges after its last window, before en falls
+        assert start + 2 * len(levels) + 1 < low
+    assert stop >= starts[-1] + 2 * len(levels) + 1
+    lines = write_decks.threshold_wakes_deck()
+    assert sum(line.startswith("Iw") for line in lines) == write_decks.WAKES * len(levels)
+
+
 @pytest.mark.parametrize("name", sorted(write_decks.DECKS))
 def test_committed_decks_are_current(name):
     committed = (write_decks.HERE / f"{name}.sp").read_text()

@@ -198,7 +198,7 @@ FINE, the staircases and the stream compare near the balance at reltol 1e-4, and
 | `det` | analog | about vrst | detector node (PIN cathode) |
 | `clk` | input | CMOS | 250 MHz, 50 % duty |
 | `rst_n` | input | CMOS | power-on reset of the sequencer; presets the hold capacitor to vcal while low, for at least 100 ns |
-| `en` | input | CMOS | low powers the macro down |
+| `en` | input | CMOS | low powers the macro down; clk must be stopped (held low) too for the power-down current in the results table |
 | `trim[3:0]` | input | CMOS, static | threshold trim; code 8 is the typical code, held at every corner |
 | `vrst` | analog | 0.90 V | reset level of det and ref, and level of the comparator's tails between compares; about 4 uA at typ |
 | `vcal` | analog | 0.56 V | reference gate of the offset pair, preset level of the hold capacitor and well of the preset switch |
@@ -219,7 +219,9 @@ threshold. A RUN may last at most 10 us. At fast_hot with 40 fF, where the
 leakage is largest, the hold droops by 0.0162 mV/us (0.0081 mV/us at the
 input), which leaves 30.9 us before the threshold reaches 600 e (droop bench
 on the extracted core, signoff sim on 6752d5d). For a longer scan line, take en low and high again between
-lines, which recalibrates in about 250 ns.
+lines, which recalibrates in about 250 ns. The correction is found at the
+supply of the wake and holds only there, so vdd must keep its level for the
+whole RUN. After a supply change, take en low and high again.
 
 ## Operation
 
@@ -245,8 +247,8 @@ its charge arrived.
 | threshold step | 0.16 to 0.41 ns after the reset opens |
 | hit pulses may start | 2.45 to 2.8 ns |
 
-After `en` rises, the sequencer runs BIAS (8 cycles), COARSE, FINE (48
-cycles), ARM (one cycle with the step on) and then RUN with `valid` high.
+After `en` rises, the sequencer runs BIAS (8 cycles), COARSE, FINE (48 to
+55 cycles), ARM (one cycle with the step on) and then RUN with `valid` high.
 COARSE pumps at about 7 times the fine charge and ends on a confirmed sign change.
 The pump steps back after every decision, so at the balance the decisions
 alternate, and a change counts once the next decision at the same hold
@@ -257,7 +259,11 @@ FINE's last 16 decisions must hold at most 12 of one sign, or COARSE starts
 again. After three such retries the sequencer enters HALT. At the balance the
 share of each sign follows the ratio of the fine pump's two steps, so a
 window with more than 12 of one sign means that the hold was still moving or
-that hits upset the loop.
+that hits upset the loop. A balanced FINE ends on the first decision from its
+48th on that reads no hit, so the pump's last step leaves the hold in the same
+half of its dither at every wake, and the threshold does not move by a whole
+fine step from one wake to the next. Eight hits in a row there count as a
+failed check.
 
 | State | Entered | Pump | Step | valid | cal_timeout |
 |---|---|---|---|---|---|
@@ -265,7 +271,7 @@ that hits upset the loop.
 | BIAS | en high, for 8 cycles | off | off | 0 | 0 |
 | COARSE | after BIAS, or after a failed FINE check | coarse | off | 0 | 0 |
 | FINE | confirmed sign change | fine | off | 0 | 0 |
-| ARM | balanced FINE, for one cycle | off | on | 0 | 0 |
+| ARM | balanced FINE, after a decision that read no hit, for one cycle | off | on | 0 | 0 |
 | RUN | after ARM | off | on | 1 | 0 |
 | HALT | 256 COARSE cycles, or a fourth failed FINE check | off | on | 0 | 1 |
 | STALL | a compare without a decision | off | off | 0 | 0 |
@@ -301,7 +307,7 @@ the tap ratios by up to 1.2 % over corners).
 | `cells/` | one SPICE subcircuit a block; `pixel.spice` is the top level |
 | `layout/` | the core's layout script (`core.py` with `comparator.py`, `offset_pump.py` and the drawing routines in `draw.py`) and `picture.py`, which writes `doc/core_layout.png` |
 | `rtl/` | wake sequencer and its testbenches |
-| `benches/` | ngspice decks and the noise_model command bench; `write_decks.py` writes `stream.sp`, `threshold.sp`, `tail_short.sp` and `ibias_open.sp`; `crossings.toml` and `long.toml` hold the runs outside CI |
+| `benches/` | ngspice decks and the noise_model command bench; `write_decks.py` writes `stream.sp`, `threshold.sp`, `threshold_wakes.sp`, `tail_short.sp` and `ibias_open.sp`; `crossings.toml` and `long.toml` hold the runs outside CI |
 | `signoff/` | sign-off configurations (`core.toml` for the drawn core, `pixel.toml` for the pixel), locked limits and the pending list |
 | `doc/` | design review table and design notes |
 | `tests/` | unit tests of the deck writer and the noise model; `faults/` holds the planted faults |
