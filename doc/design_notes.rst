@@ -1333,7 +1333,12 @@ threshold after empty cycles at each wake. On the circuit of 1ef76af at
 fast_cold with 40 fF, a first version of the deck (levels 520 to 650 e in
 5 e steps, three wakes) read 577.5 and 617.5 e and no figure at the third
 wake, whose threshold lay below 520 e. With levels from 450 e it read 572.5,
-467.5 and 572.5 e.
+467.5 and 572.5 e. The deck as committed (three wakes, 450 to 650 e in 10 e
+steps, en low for 4 and 9 cycles between them) read 575, 465 and 565 e on
+that sequencer, within the row: its wakes did not end FINE at the top of the
+dither, so the committed row does not fail on the circuit before the fix,
+and only its first version did. A four-wake version ran past the bench's
+40 minutes at fast_cold.
 
 Fix: FINE now ends on the first decision from its 48th on that reads no hit,
 waiting up to eight decisions, and a longer run of hits counts as a failed
@@ -1347,8 +1352,10 @@ bench checks the rule at every calibration, with hits at FINE's end and hits
 through the whole wait, and ``tests/faults/fine_end_any_sign.patch``, which
 ends FINE whatever its last decision read, fails it.
 
-On the changed sequencer the deck with levels from 450 e read 497.5, 527.5
-and 477.5 e at three wakes, and the threshold deck read 487.5 to 512.5 e at
-fast_cold and slow_hot (signoff sim threshold_wakes and threshold at
-fast_cold, signoff sim threshold at slow_hot).
+On the changed sequencer the 5 e version with levels from 450 e read 497.5,
+527.5 and 477.5 e, the committed deck 505, 525 and 465 e (signoff sim
+threshold_wakes at fast_cold, 40 fF), and the threshold deck 487.5 to
+512.5 e at all five corners with 20 and 40 fF (signoff sim threshold at each
+corner). Over the wakes the highest threshold fell from 575 to 525 e and the
+spread from 110 to 60 e; the lowest stayed at 465 e.
 

@@ -433,4 +433,5 @@ the specification and the changed plan. Figures in the last column come from
        40 fF moved by over 100 e between wakes.
      - erodes threshold
      - FINE ends on a decision that read no hit, so the hold ends in one half.
-     - threshold_wakes at fast_cold, sequencer bench, planted fault; met
+     - threshold_wakes at fast_cold: highest 525 e (was 575); sequencer
+       bench, planted fault; met

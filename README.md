@@ -36,72 +36,90 @@ removes the comparator's offset while the macro wakes up. The macro runs from
 
 The comparator core is drawn and extracted (capacitance only), and every
 pixel bench simulates that extracted core with the schematics of the other
-blocks. Most figures below are from a clean-clone run of `.ci/run` on commit
-6752d5d (empty HOME, 8 cores), read from its per-run logs. That run gave
-`SIGNOFF PASS` for the core. Its pixel run had not finished when this table
-was written, and it lacked the pending row for the stream at slow_cold, which
-is now listed. The rows marked 912dcd6 come from the clean-clone run of that
-commit, whose time-out NOR had 0.5/0.25 um PMOS, and the timeout rows from
-`signoff sim` at each corner on the drawn core of 6752d5d. The Source column
-says where each figure comes from.
+blocks. The figures below are from a clean-clone run of `.ci/run` on commit
+c9e5c5d (empty HOME, 8 cores), read from its report and per-run logs, except
+where the Source column names another run. The crossings rows come from
+`make crossings` outside CI.
 
 | Row | Limit | Result | Source, run |
 |---|---|---|---|
 | Hit stream at typ | 100 of 100 | 100 | extracted core, typ |
-| Hit stream at every corner | 100 of 100 | 100 at four corners; at slow_cold a FINE compare on the balance stalled the sequencer and valid never rose (missed, pending) | extracted core |
+| Hit stream at every corner | 100 of 100 | 100 at every corner | extracted core, 30 fF |
 | Hit stream at 333 MHz (stretch) | 100 of 100 | 100 | extracted core, typ |
-| Threshold, 20 and 40 fF | 400 to 600 e | 462.5 (slow_hot, 20 fF) to 587.5 e (fast_cold, 40 fF) at nine runs; no figure at slow_cold with 20 fF, where the staircase stalled (missed, pending) | extracted core |
-| Threshold reads with valid high (own row) | 0 of 18 reads with valid low | 0 at nine runs, 7 at slow_cold with 20 fF (missed, pending) | extracted core, threshold |
-| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.551 (fast_cold) to 1.150 ns (slow_hot) | extracted core |
-| Core delay at 1 mV, core alone | at most 1.2 ns | 0.522 to 1.083 ns (slow_cold) | extracted core, core_delay |
-| Compare on the balance, decision (own row) | at most 2.0 ns from the clk pin | 0.59 (fast_hot) to 1.70 ns (slow_cold) | extracted core, 40 fF, timeout |
-| Compare on the balance, undecided flag (own row) | 0 compares | 0 at every corner | extracted core, 40 fF, timeout |
-| Reset memory after a compare on the balance (own row) | at most 0.05 mV | 0.003 to 0.049 mV at three corners; 0.49 mV at slow_hot and 10.1 mV at slow_cold (missed, pending) | extracted core, 40 fF, timeout |
-| Residual offset, 30 samples | at most 0.25 mV sigma | 0.10 mV sigma, 30 of 30 samples give a figure | extracted core, typ |
-| Raw offset (reported) | none | 9.8 mV sigma, -17.4 to +20.7 mV | extracted core, typ |
-| Hold after COARSE within the pump's span (own rows) | 0.128 to 0.983 V at slow_cold, 0.244 to 1.174 V at fast_cold | 0.543 V at slow_cold, 0.577 V at fast_cold | extracted core, offset, signoff sim on 6752d5d |
+| Threshold, 20 and 40 fF | 400 to 600 e | 487.5 to 512.5 e at all ten runs | extracted core, threshold |
+| Threshold reads with valid high (own row) | 0 of 18 reads with valid low | 0 at all ten runs | extracted core, threshold |
+| Threshold over three wakes, highest and lowest (own rows) | 400 to 600 e | 525 e highest and 465 e lowest (505, 525 and 465 e at the three wakes) | extracted core, fast_cold, 40 fF, threshold_wakes |
+| Clock-to-decision delay at 1 mV | at most 1.2 ns | 0.557 (fast_cold) to 1.168 ns (slow_hot) | extracted core |
+| Core delay at 1 mV, core alone | at most 1.2 ns | 0.526 (fast_cold) to 1.098 ns (slow_cold) | extracted core, core_delay |
+| Compare on the balance, decision (own row) | at most 2.0 ns from the clk pin | 0.540 (fast_hot) to 1.436 ns (slow_cold, 40 fF) | extracted core, 20, 30 and 40 fF, timeout |
+| Compare on the balance, undecided flag (own row) | 0 compares | 0 at every corner and C_D | extracted core, 20, 30 and 40 fF, timeout |
+| Compare on the balance, flag low before the falling edge (own row) | at least 0.25 ns | 0.307 ns (slow_cold, 40 fF) to 1.341 ns | extracted core, 20, 30 and 40 fF, timeout |
+| Compare on the balance at the crossings | as the three rows above | decision 0.67 to 0.98 ns, no flag high, margin at least 0.84 ns | extracted core of 1ef76af, make crossings |
+| Reset memory after a compare on the balance (own row) | at most 0.05 mV | 0.004 to 0.046 mV at fast_cold, fast_hot and typ; 0.184 mV at slow_hot and 2.00 mV at slow_cold (missed, pending) | extracted core, 40 fF, timeout |
+| Residual offset, 30 samples | at most 0.25 mV sigma | 0.073 mV sigma, 30 of 30 samples give a figure | extracted core, typ |
+| Raw offset (reported) | none | 9.07 mV sigma, -17.1 to +20.9 mV | extracted core, typ |
+| Hold after COARSE within the pump's span (own rows) | 0.128 to 0.983 V at slow_cold, 0.244 to 1.174 V at fast_cold | 0.543 V at slow_cold, 0.577 V at fast_cold | extracted core, offset |
 | vcal from the middle of the pump's span (own row) | at most 10 mV | 18.8 mV (missed, pending) | extracted core, slow_cold |
-| Comparator noise | at most 250 uV | 336.5 to 501.7 uV (slow_hot) (pending) | extracted core, .noise estimate |
-| Total noise at 30 fF, 125 C | at most 110 e | 168.0 to 172.2 e (pending) | noise_model on the extracted core |
-| Wake time after 10 us off | at most 400 ns | 255.8 ns | extracted core, fast_hot, 912dcd6 |
-| Wake offset, 20 samples | at most 0.25 mV sigma | 0.109 mV sigma | extracted core, fast_hot, 912dcd6 |
-| Power-down current (reported) | none | 6.7 nA at typ | extracted core, 912dcd6 |
-| Cold start (reported) | none | 255.8 to 331.8 ns | extracted core, 912dcd6 |
-| Active power | at most 300 uW | 296.0 uW, without the sequencer's flip-flops | extracted core, typ |
-| Longest RUN time (own row) | at least 10 us | 30.9 us | extracted core, fast_hot, droop, signoff sim on 6752d5d |
-| No decision without tail current (own rows) | valid and hit low after the short | 0 of 10 windows with valid high, 0 of 10 hits | extracted core, typ, signoff sim on 6752d5d |
-| ibias open (own rows) | cal_timeout high, valid never high | valid high at 207 edges and cal_timeout not raised within 300 cycles (both missed, pending) | extracted core, typ, signoff sim on 6752d5d |
+| Comparator noise | at most 250 uV | 339.1 to 510.6 uV (slow_hot) (missed, pending) | extracted core, .noise estimate |
+| Total noise at 30 fF, 125 C | at most 110 e | 168.2 to 174.1 e (missed, pending) | noise_model on the extracted core |
+| Wake time after 10 us off | at most 400 ns | 259.8 ns | extracted core, fast_hot |
+| Wake offset, 20 samples | at most 0.25 mV sigma | 0.075 mV sigma | extracted core, fast_hot |
+| Power-down current (reported) | none | 6.8 nA at typ with clk held low | extracted core |
+| Cold start (reported) | none | 255.8 to 331.8 ns | extracted core |
+| Active power | at most 300 uW | 298.6 uW without the sequencer's flip-flops; missed once they are counted (pending) | extracted core, typ |
+| Longest RUN time (own row) | at least 10 us | 32.7 us | extracted core, fast_hot, droop |
+| No decision without tail current (own rows) | valid and hit low after the short | 0 of 10 windows with valid high, 0 of 10 hits | extracted core, typ |
+| ibias open (own rows) | cal_timeout high, valid never high | valid never high; cal_timeout not raised within 300 cycles, 0 of 5 edges (missed, pending) | extracted core, typ |
 | Model agreement | at most 50 e | the model is not built yet | none |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | logic simulation |
 | Sequencer flow | no violation, no negative slack | the flow script is not built yet | none |
 
-The timeout bench searches the balance at 40 fF with a conditioning compare
-before every test compare, so each test compare starts from the same history,
-and runs its fine pass at reltol 1e-5. Its slowest compares are as close to
-the balance as the simulator resolves, and at the slow corners they run into
-the comparator's own time-out. At slow_cold the time-out still acts late, so
-such a compare decides up to 1.70 ns after the clock pin and leaves the reset
-only about 0.2 ns to settle det and ref. The design notes give the analysis.
+The threshold deck reads a staircase in 25 e steps, so its figures are the
+middles of 25 e bins. The threshold_wakes deck takes en low and high again
+after each staircase, so each wake's FINE ends at another point of its
+dither, and reads 10 e steps. FINE ends on a decision that read no hit
+(Operation), which keeps the hold in one half of its dither; with the
+previous rule the same deck read 575, 465 and 565 e, and an earlier version
+of it 617.5 e (design notes).
+
+The timeout bench searches the balance at 20, 30 and 40 fF with a
+conditioning compare before every test compare, so each test compare starts
+from the same history, and runs its fine pass at reltol 1e-5. Its slowest
+compares are as close to the balance as the simulator resolves, and there
+the comparator's own time-out forces outp once both Di nodes are low. Where
+the latch still resolves toward outn after the force, both outputs rise, and
+det minus ref after the reset differs from a decided compare by more than
+the 0.05 mV of the memory row at slow_cold and slow_hot. The design notes
+give the analysis and the attempts.
+
+The active power row counts the transistors of every block and the bench
+references. The sequencer's flip-flops run in the co-simulation and draw no
+current there. Five of them (the en synchroniser, the preset chain and the
+flag sampler), the clock gate's latch and its AND stay on the free 250 MHz
+clock in RUN, and the kit's typical Liberty gives each sg13g2_dfrbp_1 about
+0.031 pJ a clock cycle with its data quiet, 7.7 uW at 250 MHz, against the
+1.4 uW left under 300 uW. So the row is missed once they are counted.
 
 On the schematic, in the CI run of adf0b89, the threshold read 437.5 to
 587.5 e at every run, the delay 0.508 to 1.048 ns at every corner, the
 residual offset 0.044 mV sigma, the comparator noise 326 to 465 uV, the power
-271.1 uW and the longest RUN time 46.2 us. The design notes give the causes
-of the changes. The larger fine pump step widens the spread of the residual
-offset and of the threshold at 20 fF, and the extracted wiring adds switching
-power and slows the latch.
+271.1 uW and the longest RUN time 46.2 us, with the sequencer of that run.
+The design notes give the causes of the changes. The larger fine pump step
+widens the spread of the residual offset, and the extracted wiring adds
+switching power and slows the latch.
 
 The layout fault (a Di capacitor unit on the wrong spine) and the schematic
 slip that the drawing does not follow (tail mirror width per finger) are
-caught by LVS in the core's run. The planted logic fault (COARSE confirmed on
-three decisions) is caught by the sequencer bench. The Di capacitors left at
-the former square's size are caught by the delay row.
+caught by LVS in the core's run. The planted logic faults (COARSE confirmed
+on three decisions, and FINE ended whatever its last decision read) are
+caught by the sequencer bench. The Di capacitors left at the former square's size are caught by the delay
+row: with them the delay bench at slow_hot finds no decision for one of its
+compares and gives no figure.
 
-Power by block at typ in the run of 6752d5d: comparator 145.4 uW (budget
-130 uW), phase generator 111.1 uW (budget 70 uW), bias and pump 11.5 uW, vthr
-string 9.9 uW, vrst 6.2 uW, threshold step 5.3 uW, output latch 4.1 uW, ibias
-2.4 uW. The faster stop saves comparator power, and the wider reset switches
-and their driver cost it in the phase generator.
+Power by block at typ (stream at typ in this run): comparator 147.9 uW
+(budget 130 uW), phase generator 111.2 uW (budget 70 uW), bias and pump
+11.5 uW, vthr string 9.9 uW, vrst 6.2 uW, threshold step 5.3 uW, output latch
+4.1 uW, ibias 2.4 uW.
 
 ## Layout
 
@@ -154,41 +172,45 @@ tests, `signoff run signoff/core.toml` and `signoff run signoff/pixel.toml`,
 and prints `signoff/pending`. `.ci/run`
 calls `make test`. `make long` runs the stream variants of the design review
 (first bit a hit, hold started at 0 V and at vdd) at typ, slow_cold and
-fast_hot, and `make -j4 crossings` runs each block's shortest bench at the
+fast_hot, and `make -j4 crossings` runs each block's shortest bench and the timeout bench at the
 crossings of the supply, temperature and passive ranges. Both stay outside
 CI.
 
-The CI run of dedb65c took about 381 CPU minutes of user and system time
-(22759 s user, 92 s system), against the budget of 200 CPU minutes, so it
-would not fit CI's two hours on a 2-core machine. Drawing, DRC, LVS and
-extraction of the core take well under a minute of it. The table sums the
-wall time of each simulation run (one thread each, eight at a time on eight
-cores), which counts some waiting for a shared core.
+The whole clean-clone run of c9e5c5d took 111 minutes of wall time on 8
+cores, with up to ten simulations at a time for its first 46 minutes, because
+two runs outside CI shared the machine. Its CPU time was not measured. The
+table sums the wall time of each simulation run from its deck's start to its
+log's end (one thread each), which counts the waiting for a shared core, so
+it is an upper bound of their CPU time. Against the budget of 200 CPU minutes
+the run is over even so: the earlier run of dedb65c, before the timeout and
+threshold_wakes benches, took about 381 CPU minutes of user and system time.
+Drawing, DRC, LVS and extraction of the core take well under a minute.
 
-| Bench | Runs | CPU minutes |
+| Bench | Runs | Wall minutes, summed |
 |---|---|---|
-| core_delay | 5 | 3.4 |
-| stream | 6 | 50.0 |
-| threshold | 10 | 66.3 |
-| delay | 5 | 4.8 |
+| core_delay | 5 | 3.7 |
+| stream | 6 | 91.9 |
+| threshold | 10 | 156.5 |
+| threshold_wakes | 1 | 33.8 |
+| delay | 5 | 10.8 |
 | comparator_noise | 5 | 0.7 |
-| pump_span | 5 | 2.7 |
-| offset | 32 | 90.4 |
-| wake | 25 | 140.0 |
-| droop | 1 | 4.5 |
-| tail_short | 1 | 2.0 |
-| ibias_open | 1 | 4.1 |
-| faults | 9 | 6.6 |
-| total | | 375.6 |
+| timeout | 15 | 88.6 |
+| pump_span | 5 | 3.7 |
+| offset | 32 | 129.2 |
+| wake | 25 | 200.1 |
+| droop | 1 | 6.2 |
+| tail_short | 1 | 2.8 |
+| ibias_open | 1 | 6.7 |
+| faults | 5 | 6.9 |
+| total | | 741.6 |
 
-The noise_model command and the sequencer tests write no deck of their own per run, so
-they are in the 381 minutes of user and system time but not in the table's sum.
-Since that run the timeout bench adds five runs of 4.3 to 5.8 minutes (24.6
-CPU minutes in `signoff sim` at each corner), and the stream keeps reltol
-1e-4 over its idle RUN cycles. The CPU time of the whole CI run of 6752d5d
-was not measured.
-
-FINE, the staircases and the stream compare near the balance at reltol 1e-4, and the co-simulated sequencer holds ngspice's truncation-error tolerance at 1, so a wake sample still costs about 5.5 CPU minutes.
+The noise_model command and the sequencer tests write no deck of their own
+per run, so they are not in the table's sum. FINE, the staircases and the
+stream compare near the balance at reltol 1e-4, and the co-simulated
+sequencer holds ngspice's truncation-error tolerance at 1, so a wake sample
+still costs several CPU minutes. threshold_wakes is one run of 531 cycles and
+took 33.8 minutes, the longest single run, and it started late in the run,
+so it set the run's end.
 
 ## Ports
 
@@ -216,12 +238,13 @@ moves the balance that the loop finds.
 
 The hold capacitor is not corrected in RUN, and its leakage moves the
 threshold. A RUN may last at most 10 us. At fast_hot with 40 fF, where the
-leakage is largest, the hold droops by 0.0162 mV/us (0.0081 mV/us at the
-input), which leaves 30.9 us before the threshold reaches 600 e (droop bench
-on the extracted core, signoff sim on 6752d5d). For a longer scan line, take en low and high again between
-lines, which recalibrates in about 250 ns. The correction is found at the
-supply of the wake and holds only there, so vdd must keep its level for the
-whole RUN. After a supply change, take en low and high again.
+leakage is largest, the hold droops by 0.0154 mV/us (0.0077 mV/us at the
+input), which leaves 32.7 us before the threshold reaches 600 e (droop bench
+on the extracted core, CI run of c9e5c5d). For a longer scan line, take en
+low and high again between lines, which recalibrates in about 260 ns. The
+correction is found at the supply of the wake and holds only there, so vdd
+must keep its level for the whole RUN. After a supply change, take en low and
+high again.
 
 ## Operation
 
@@ -240,10 +263,10 @@ its charge arrived.
 | Event | Time in a 4 ns cycle |
 |---|---|
 | compare starts (clk rises) | 0 |
-| decision on hit, 1 mV input | 0.55 to 1.15 ns from the clk pin over the corners (delay bench) |
-| reset closes, comparator precharges | 0.04 to 0.10 ns after hit changes (delay bench) |
+| decision on hit, 1 mV input | 0.56 to 1.17 ns from the clk pin over the corners (delay bench, CI run of c9e5c5d) |
+| reset closes, comparator precharges | 0.04 to 0.10 ns after hit changes (delay bench, CI run of c9e5c5d) |
 | clk falls | 2.0 ns |
-| reset opens | 0.07 to 0.17 ns after the falling edge, 0.91 to 1.50 ns after it closed (delay bench) |
+| reset opens | 0.07 to 0.17 ns after the falling edge, 0.88 to 1.49 ns after it closed (delay bench, CI run of c9e5c5d) |
 | threshold step | 0.16 to 0.41 ns after the reset opens |
 | hit pulses may start | 2.45 to 2.8 ns |
 
@@ -289,7 +312,9 @@ settling there.
 The trim code picks one of 16 taps of the rppd string on vthr, and the step
 from that tap to vthr sets the charge. Code 0 gives the smallest step and each
 code adds about 25 e. Code 8 was chosen at typ as the code closest to 500 e
-and is held at every corner. The table was measured on the threshold step
+and is held at every corner. In the whole pixel at typ it reads 512.5 e at
+20 fF and 487.5 e at 40 fF (threshold deck, CI run of c9e5c5d), and FINE's
+end on a no-hit decision was chosen there too (design notes). The table was measured on the threshold step
 alone, with det held at 0.90 V and the step repeated at 250 MHz, before the
 string's top and bottom units were merged into single resistors (which moves
 the tap ratios by up to 1.2 % over corners).
