@@ -55,10 +55,11 @@ Compare on the balance at the crossings
 The timeout bench was added to ``make crossings`` with the comparator whose
 time-out forces the output stage. The runs below are ``signoff sim
 benches/crossings.toml timeout`` at each crossing on the drawn and extracted
-core of 1ef76af, once each and outside CI, at 20, 30 and 40 fF. The crossing
-configuration judges the decision, the undecided flag and the margin before
-the falling edge with the pixel's limits. It holds no reset memory row, so
-the memory figures below are reported, not judged.
+core of 1ef76af, once each and outside CI, at 20, 30 and 40 fF, with the
+decision, undecided-flag and margin rows of the pixel's configuration. The
+crossing configuration now includes the timeout rows from the same file as
+the pixel's, the reset memory row (at 40 fF) among them; these runs were made
+before that, so their memory figures were reported, not judged.
 
 .. list-table::
    :header-rows: 1

@@ -156,7 +156,6 @@ module wake_sequencer_core #(
                     // balanced window waits up to END_WAIT decisions for one;
                     // a longer run of hits counts as a failed check.
                     ones_nx = ones_in;
-                    fine_failed = 1'b0;
                     if (cnt == 8'(FINE_CYCLES - 1) && !balanced)
                         fine_failed = 1'b1;
                     else if (cnt >= 8'(FINE_CYCLES - 1)) begin

@@ -333,6 +333,6 @@ the tap ratios by up to 1.2 % over corners).
 | `layout/` | the core's layout script (`core.py` with `comparator.py`, `offset_pump.py` and the drawing routines in `draw.py`) and `picture.py`, which writes `doc/core_layout.png` |
 | `rtl/` | wake sequencer and its testbenches |
 | `benches/` | ngspice decks and the noise_model command bench; `write_decks.py` writes `stream.sp`, `threshold.sp`, `threshold_wakes.sp`, `tail_short.sp` and `ibias_open.sp`; `crossings.toml` and `long.toml` hold the runs outside CI |
-| `signoff/` | sign-off configurations (`core.toml` for the drawn core, `pixel.toml` for the pixel), locked limits and the pending list |
+| `signoff/` | sign-off configurations (`core.toml` for the drawn core, `pixel.toml` for the pixel, `timeout.toml` with the timeout bench and its rows, which the crossings also include), locked limits and the pending list |
 | `doc/` | design review table and design notes |
 | `tests/` | unit tests of the deck writer and the noise model; `faults/` holds the planted faults |
